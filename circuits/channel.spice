@@ -1,0 +1,24 @@
+* gamutpixel channel
+
+.subckt channel vdd vss in inj iref range trim0 trim1 trim2 trim3 hit
+
+xbias iref vcasp vcasn vref vknee ib_csa ib_fol ib_krum ib_comp ib_tdac vdd vss bias
+xcsa in out iref vcasp vcasn ib_csa vdd vss csa
+xagfb in out vknee iref vdd vss agfb
+xkrum in sfo bl ib_krum range vdd vss krum
+xfollower out sfo ib_fol vdd vss follower
+xtdac vref bl thr ib_tdac range trim0 trim1 trim2 trim3 vdd vss tdac
+xcomp sfo thr hit ib_comp vdd vss comp
+
+* injection capacitor
+* 20 fF, 1 ke per 8 mV of step on inj
+xcinj inj in cap_cmim w=3.6u l=3.6u
+
+* estimated wire loads
+cw_in in vss 10f
+cw_out out vss 5f
+cw_sfo sfo vss 5f
+cw_bl bl vss 3f
+cw_thr thr vss 3f
+
+.ends channel
