@@ -1,27 +1,32 @@
 * Charge-sensitive amplifier, folded cascode
 
-.subckt csa in out vbp vcasp vcasn ibias vdd vss
+.subckt csa in fb out vbp vcasp vcasn ibias vdd vss
 
-* input pair side
+* input device
 * 6 uA, gm/ID 22, Cgs about 25 fF on the input
 xmin fold in vdd vdd sg13_lv_pmos w=10u l=0.4u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 
 * fold sink mirror
 * 0.5 uA reference from bias
-xmsd ibias ibias vss vss sg13_lv_nmos w=0.66u l=2u as=0.2244p ad=0.2244p ps=2u pd=2u
-* 8 uA (16x), gm/ID 15 so its noise stays below the input device's; VDSsat 0.13 V
-xmsk fold ibias vss vss sg13_lv_nmos w=10.6u l=2u ng=4 as=2.809p ad=2.014p ps=18.02u pd=12.12u
+xmsd ibias ibias vss vss sg13_lv_nmos w=0.33u l=1u as=0.1122p ad=0.1122p ps=1.34u pd=1.34u
+* 10 uA (20x), gm/ID 15 so its noise stays below the input device's; two fingers
+* at L 1u keep the fold node light, because the folding pole sets the margin with Cadd in
+xmsk fold ibias vss vss sg13_lv_nmos w=6.6u l=1u ng=2 as=2.244p ad=1.254p ps=14.56u pd=7.36u
 
 * cascode branch
-* 2 uA, gm/ID 22, short for a high folding pole
-xmcn out vcasn fold vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* 2 uA cascode, keeps 0.42 V with the load
-xmcp out vcasp load vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* 2 uA from vbp (4x the iref diode density)
-xmld load vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* 4 uA, gm/ID 22, short for a high folding pole
+xmcn out vcasn fold vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* 4 uA cascode, keeps 0.42 V with the load
+xmcp out vcasp load vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* 4 uA from vbp (4x the iref diode density)
+xmld load vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * feedback capacitor
-* 5 fF, 1/Cf = 32 uV/e
-xcf out in cap_cmim w=1.8u l=1.8u
+* 5 fF, 1/Cf = 32 uV/e; fb is tied to in in the channel and split only to open the loop
+xcf out fb cap_cmim w=1.8u l=1.8u
+
+* output compensation
+* 15 fF lowers the crossover with Cadd in to 60 MHz, for 68 deg of margin
+xcc out vss cap_cmim w=3.1u l=3.1u
 
 .ends csa

@@ -32,10 +32,14 @@ xmdiode hold hold vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=
 xmcomp in hold vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hold capacitor
-* 1.26 pF accumulation PMOS, gate on hold, well at vss; an inversion or NMOS
-* capacitor at 0.9 V leaks nA through the thin gate oxide, this one 10 pA.
+* 2.5 pF of accumulation PMOS, gate on hold, well at vss. It keeps the compensation
+* current within about 4 % over a 3 us pulse. An inversion or NMOS capacitor at 0.9 V
+* would leak nA through the thin gate oxide, this one about 30 pA.
 xmhold1 vss hold vss vss sg13_lv_pmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmhold2 vss hold vss vss sg13_lv_pmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmhold3 vss hold vss vss sg13_lv_pmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmhold4 vss hold vss vss sg13_lv_pmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmhold5 vss hold vss vss sg13_lv_pmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmhold6 vss hold vss vss sg13_lv_pmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 .ends krum

@@ -1,0 +1,33 @@
+* Channel test fixture
+
+.subckt dut vdd inj_source range_level trim0_level trim1_level trim2_level trim3_level hit_buffered
+
+* channel under test
+xchannel vdd 0 in inj iref range trim0 trim1 trim2 trim3 hit channel
+
+* detector
+cdet in 0 150f
+ileak 0 in {ileak}
+
+* bias reference
+iref iref 0 0.5u
+
+* injection source impedance
+rinj inj_source inj 1k
+
+* digital inputs through kit inverters, so the levels are inverted twice
+xrange_a range_b range_level vdd 0 sg13g2_inv_1
+xrange_b range range_b vdd 0 sg13g2_inv_1
+xtrim0_a trim0_b trim0_level vdd 0 sg13g2_inv_1
+xtrim0_b trim0 trim0_b vdd 0 sg13g2_inv_1
+xtrim1_a trim1_b trim1_level vdd 0 sg13g2_inv_1
+xtrim1_b trim1 trim1_b vdd 0 sg13g2_inv_1
+xtrim2_a trim2_b trim2_level vdd 0 sg13g2_inv_1
+xtrim2_b trim2 trim2_b vdd 0 sg13g2_inv_1
+xtrim3_a trim3_b trim3_level vdd 0 sg13g2_inv_1
+xtrim3_b trim3 trim3_b vdd 0 sg13g2_inv_1
+
+* hit load, one standard-cell input
+xload hit_buffered hit vdd 0 sg13g2_inv_1
+
+.ends dut
