@@ -6,9 +6,9 @@ gamutpixel CSA loop gain by double injection at the input gate
 
 .subckt loopcut vdd range_level vac=0 iac=0
 * channel blocks, wired as in the channel but with the input gate split from the input node
-xbias iref vcasp vcasn vref vknee ib_csa ib_fol ib_krum ib_comp ib_tdac vdd 0 bias
-xcsa gate in out iref vcasp vcasn ib_csa vdd 0 csa
-xagfb in out vknee iref vdd 0 agfb
+xbias iref vbp vcasp vcasn vref vknee ib_csa ib_fol ib_krum ib_comp ib_tdac vdd 0 bias
+xcsa gate in out vbp vcasp vcasn ib_csa vdd 0 csa
+xagfb in out vknee vbp vdd 0 agfb
 xkrum in sfo bl ib_krum range vdd 0 krum
 xfollower out sfo ib_fol vdd 0 follower
 xtdac vref bl thr ib_tdac range trim0 trim1 trim2 trim3 vdd 0 tdac

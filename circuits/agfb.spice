@@ -3,14 +3,15 @@
 .subckt agfb in out vknee vbp vdd vss
 
 * follower current
-* 3 uA from vbp; 0.26 V headroom at 1.14 V with x at 0.88 V
-xmsrc x vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* 4.5 uA from vbp; the follower pole sets the margin with Cadd in. About 0.3 V of
+* headroom at 1.14 V with x near 0.8 V.
+xmsrc x vbp vdd vdd sg13_lv_pmos w=36u l=2u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u
 
 * min(out, vknee) followers, bodies on x
-* gate on out; no body effect, gm/ID 20 at 3 uA
-xmout vss out x x sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* gate on out; no body effect, gm/ID 17 at 4.5 uA, small so x stays light
+xmout vss out x x sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * same size as the out device, so the knee sits at vknee
-xmknee vss vknee x x sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmknee vss vknee x x sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * added feedback capacitor
 * 80 fF, joins the feedback once out falls below vknee

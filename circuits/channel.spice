@@ -2,9 +2,9 @@
 
 .subckt channel vdd vss in inj iref range trim0 trim1 trim2 trim3 hit
 
-xbias iref vcasp vcasn vref vknee ib_csa ib_fol ib_krum ib_comp ib_tdac vdd vss bias
-xcsa in in out iref vcasp vcasn ib_csa vdd vss csa
-xagfb in out vknee iref vdd vss agfb
+xbias iref vbp vcasp vcasn vref vknee ib_csa ib_fol ib_krum ib_comp ib_tdac vdd vss bias
+xcsa in in out vbp vcasp vcasn ib_csa vdd vss csa
+xagfb in out vknee vbp vdd vss agfb
 xkrum in sfo bl ib_krum range vdd vss krum
 xfollower out sfo ib_fol vdd vss follower
 xtdac vref bl thr ib_tdac range trim0 trim1 trim2 trim3 vdd vss tdac

@@ -11,7 +11,17 @@ xmin fold in vdd vdd sg13_lv_pmos w=10u l=0.4u ng=4 as=2.65p ad=1.9p ps=17.12u p
 xmsd ibias ibias vss vss sg13_lv_nmos w=0.33u l=1u as=0.1122p ad=0.1122p ps=1.34u pd=1.34u
 * 10 uA (20x), gm/ID 15 so its noise stays below the input device's; two fingers
 * at L 1u keep the fold node light, because the folding pole sets the margin with Cadd in
-xmsk fold ibias vss vss sg13_lv_nmos w=6.6u l=1u ng=2 as=2.244p ad=1.254p ps=14.56u pd=7.36u
+xmsk fold sinkgate vss vss sg13_lv_nmos w=6.6u l=1u ng=2 as=2.244p ad=1.254p ps=14.56u pd=7.36u
+
+* sink gate filter
+* The mirror ratio of 20 multiplies the reference noise, so the gate is filtered at
+* tens of kHz: four PMOS in weak inversion (about 25 MOhm) and 1 pF of NMOS gate.
+xmr1 ibias vss r1 ibias sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmr2 r1 vss r2 r1 sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmr3 r2 vss r3 r2 sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmr4 r3 vss sinkgate r3 sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmcap1 vss sinkgate vss vss sg13_lv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmcap2 vss sinkgate vss vss sg13_lv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * cascode branch
 * 4 uA, gm/ID 22, short for a high folding pole
@@ -27,6 +37,6 @@ xcf out fb cap_cmim w=1.8u l=1.8u
 
 * output compensation
 * 15 fF lowers the crossover with Cadd in to 60 MHz, for 68 deg of margin
-xcc out vss cap_cmim w=3.1u l=3.1u
+xcc out vss cap_cmim w=4.78u l=4.78u
 
 .ends csa

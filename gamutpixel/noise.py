@@ -26,9 +26,8 @@ def enc_electrons(freq, density, gain_v_per_e):
 def contributions(freq, spectra, gain_v_per_e):
     """ENC in electrons of each named partial spectrum, and their total.
 
-    Each spectrum is in V/sqrt(Hz), like the `onoise_<device>` vectors
-    that ngspice saves with `.options noiseprint`. Returns a dict of
-    electrons by name and the quadrature sum of all of them.
+    Each spectrum is in V/sqrt(Hz). Returns a dict of electrons by name and
+    the quadrature sum of all of them.
     """
     freq = _frequency(freq)
     gain = _gain(gain_v_per_e)
@@ -43,6 +42,51 @@ def contributions(freq, spectra, gain_v_per_e):
     # Add in quadrature
     total = math.sqrt(sum(value * value for value in each.values()))
     return each, total
+
+
+def device_totals(names, values, prefix="onoise_total_"):
+    """Integrated output noise of each noise source from an ngspice noise summary.
+
+    ngspice lists a device under `onoise_total_<kind>.<path>` and its noise
+    sources under the same name with a suffix such as `_idid`. With the
+    kit's compiled MOS models the device line does not match its sources, so
+    a name that others extend with '_' is dropped and the sources are kept.
+    A name seen twice is kept once.
+    """
+    if len(names) != len(values):
+        raise NoiseError(f"{len(names)} names for {len(values)} values")
+    totals = {}
+    for name, value in zip(names, values):
+        if not name.startswith(prefix) or name in totals:
+            continue
+        value = float(value)
+        if not math.isfinite(value) or value < 0:
+            raise NoiseError(f"{name} is {value!r}")
+        totals[name[len(prefix):]] = value
+    if not totals:
+        raise NoiseError(f"no name starts with {prefix}")
+    devices = [key for key in totals if any(other.startswith(key + "_") for other in totals)]
+    for key in devices:
+        del totals[key]
+    return totals
+
+
+def grouped_electrons(totals, groups, gain_v_per_e):
+    """ENC in electrons of groups of devices, with the rest in 'rest'.
+
+    `totals` maps a device to its integrated output noise in V rms, and
+    `groups` maps a group name to a text that the device names contain.
+    A device matching two groups is an error, because it would count twice.
+    """
+    gain = _gain(gain_v_per_e)
+    power = {name: 0.0 for name in groups}
+    power["rest"] = 0.0
+    for device, volts in totals.items():
+        matches = [name for name, text in groups.items() if text in device]
+        if len(matches) > 1:
+            raise NoiseError(f"{device} matches groups {matches}")
+        power[matches[0] if matches else "rest"] += volts * volts
+    return {name: math.sqrt(value) / gain for name, value in power.items()}
 
 
 def _rms(freq, density):

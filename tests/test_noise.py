@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from gamutpixel.errors import NoiseError
+from gamutpixel import noise
 from gamutpixel.noise import ELEMENTARY_CHARGE, contributions, enc_electrons
 
 F_LOW = 1e3
@@ -99,3 +100,41 @@ def test_bad_partial_spectrum_is_named():
     spectra = {"xcsa.xm1": [1e-9, 1e-9, 1e-9], "xcsa.xm2": [1e-9, -1e-9, 1e-9]}
     with pytest.raises(NoiseError, match="xcsa.xm2 is negative"):
         contributions([1.0, 2.0, 3.0], spectra, GAIN)
+
+
+def test_device_totals_keep_sources_and_drop_repeats():
+    names = [
+        "onoise_total",
+        "onoise_total_n.x1.m1",
+        "onoise_total_n.x1.m1_flicker",
+        "onoise_total_n.x1.m1_flicker",
+        "onoise_total_n.x1.m1_idid",
+        "onoise_total_r.x2_thermal",
+        "inoise_total_n.x1.m1",
+    ]
+    values = [5.0, 30.0, 2.0, 2.0, 3.0, 4.0, 9.0]
+    totals = noise.device_totals(names, values)
+    assert totals == {"n.x1.m1_flicker": 2.0, "n.x1.m1_idid": 3.0, "r.x2_thermal": 4.0}
+
+
+def test_device_totals_reject_negative_and_missing():
+    with pytest.raises(NoiseError):
+        noise.device_totals(["onoise_total_n.a"], [-1.0])
+    with pytest.raises(NoiseError):
+        noise.device_totals(["inoise_total_n.a"], [1.0])
+    with pytest.raises(NoiseError):
+        noise.device_totals(["onoise_total_n.a"], [1.0, 2.0])
+
+
+def test_grouped_electrons_in_quadrature():
+    # 3 and 4 uV in one group give 5 uV; at 2 uV/e that is 2.5 e
+    totals = {"n.xcsa.xmin.m": 3e-6, "n.xcsa.xmin.dup": 4e-6, "n.xkrum.xma": 2e-6, "n.xbias.xmref": 6e-6}
+    result = noise.grouped_electrons(totals, {"input": ".xmin.", "krum": ".xkrum."}, 2e-6)
+    assert result["input"] == pytest.approx(2.5)
+    assert result["krum"] == pytest.approx(1.0)
+    assert result["rest"] == pytest.approx(3.0)
+
+
+def test_grouped_electrons_reject_double_match():
+    with pytest.raises(NoiseError):
+        noise.grouped_electrons({"n.xkrum.xmin": 1e-6}, {"input": ".xmin", "krum": ".xkrum."}, 1e-6)
