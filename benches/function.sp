@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 xdut vdd inj_source range_level trim0_level trim1_level trim2_level trim3_level hit_buffered dut
 
 * injection steps with 5 ns edges, fine range, mid code
-vinj inj_source 0 pwl(0 0 2u 0 2.005u {step_small} 6u {step_small} 6.005u {step_small+step_large})
+vinj inj_source 0 dc 0 ac 1 pwl(0 0 2u 0 2.005u {step_small} 6u {step_small} 6.005u {step_small+step_large})
 vrange range_level 0 0
 vtrim0 trim0_level 0 {vdd}
 vtrim1 trim1_level 0 {vdd}
@@ -24,8 +24,15 @@ vtrim3 trim3_level 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.hit) v(xdut.xchannel.sfo) i(vinj)
+
+* measure the injection capacitor at 1 MHz
+ac lin 1 1meg 1meg
+let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
+echo "$&cinj_measured" > cinj.txt
+setplot const
+
+save v(xdut.hit) v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
 tran 2n 14u
-wrdata function.txt v(xdut.hit) v(xdut.xchannel.sfo) i(vinj)
+wrdata function.txt v(xdut.hit) v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
 .endc
 .end

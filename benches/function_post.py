@@ -3,7 +3,7 @@
 import os
 import sys
 
-from gamutpixel.charge import injected_electrons
+from gamutpixel.charge import read_capacitance, step_electrons
 from gamutpixel.tot import pulses
 from gamutpixel.waveform import read_wrdata
 
@@ -18,7 +18,9 @@ def main():
     t = wave["time"]
     hit = wave["v(xdut.hit)"]
     sfo = wave["v(xdut.xchannel.sfo)"]
-    current = wave["i(vinj)"]
+    top = wave["v(xdut.inj)"]
+    bottom = wave["v(xdut.in)"]
+    cinj = read_capacitance(os.path.join(run, "cinj.txt"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     end = t[-1]
 
@@ -45,8 +47,8 @@ def main():
         errors += 1
 
     print(f"errors = {errors}")
-    print(f"q_small_e = {injected_electrons(t, current, SMALL_AT - 1e-8, LARGE_AT - 1e-8):.1f}")
-    print(f"q_large_e = {injected_electrons(t, current, LARGE_AT - 1e-8, end):.1f}")
+    print(f"q_small_e = {step_electrons(cinj, t, top, bottom, SMALL_AT - 1e-8, LARGE_AT - 1e-8):.1f}")
+    print(f"q_large_e = {step_electrons(cinj, t, top, bottom, LARGE_AT - 1e-8, end):.1f}")
     print(f"baseline_shift_mv = {1e3 * (after - before):.3f}")
     print(f"sfo_baseline_v = {before:.4f}")
     if len(large) == 1:

@@ -23,6 +23,13 @@ vtrim3 trim3_level 0 0
 set wr_singlescale
 set wr_vecnames
 
+* measure the injection capacitor at 1 MHz
+ac lin 1 1meg 1meg
+let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
+echo "$&cinj_measured" > cinj.txt
+setplot const
+
+
 * output noise at sfo, 1 kHz to 1 GHz, with each device's integrated part
 noise v(xdut.xchannel.sfo) vinj dec 20 1k 1g
 setplot noise1
@@ -33,9 +40,9 @@ wrdata noise_total.txt all
 setplot const
 
 * measure the pulse height per electron at sfo
-save v(xdut.xchannel.sfo) i(vinj)
+save v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
 tran 1n 2u
-wrdata noise_gain.txt v(xdut.xchannel.sfo) i(vinj)
+wrdata noise_gain.txt v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
 
 .endc
 .end

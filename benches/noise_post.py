@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from gamutpixel.charge import injected_electrons
+from gamutpixel.charge import read_capacitance, step_electrons
 from gamutpixel.errors import MeasurementError
 from gamutpixel.noise import device_totals, enc_electrons, grouped_electrons
 from gamutpixel.waveform import read_wrdata
@@ -30,7 +30,8 @@ def main():
     wave = read_wrdata(os.path.join(run, "noise_gain.txt"))
     t = wave["time"]
     sfo = wave["v(xdut.xchannel.sfo)"]
-    charge = injected_electrons(t, wave["i(vinj)"], STEP_AT - 1e-8, t[-1])
+    cinj = read_capacitance(os.path.join(run, "cinj.txt"))
+    charge = step_electrons(cinj, t, wave["v(xdut.inj)"], wave["v(xdut.in)"], STEP_AT - 1e-8, t[-1])
     height = sfo[t < STEP_AT][-1] - np.min(sfo[t >= STEP_AT])
     gain = height / charge
     print(f"charge {charge:.1f} e, pulse height {1e3 * height:.3f} mV, {1e6 * gain:.3f} uV/e")

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 xdut vdd inj_source range_level trim0_level trim1_level trim2_level trim3_level hit_buffered dut
 
 * injection step with a 5 ns edge, mid code
-vinj inj_source 0 pwl(0 0 1u 0 1.005u {step})
+vinj inj_source 0 dc 0 ac 1 pwl(0 0 1u 0 1.005u {step})
 vrange range_level 0 {range*vdd}
 vtrim0 trim0_level 0 {vdd}
 vtrim1 trim1_level 0 {vdd}
@@ -23,13 +23,20 @@ vtrim3 trim3_level 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.hit) i(vinj)
+
+* measure the injection capacitor at 1 MHz
+ac lin 1 1meg 1meg
+let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
+echo "$&cinj_measured" > cinj.txt
+setplot const
+
+save v(xdut.hit) v(xdut.inj) v(xdut.in)
 let index = 0
 foreach q 2000 4000 6000 7500 10000 15000 20000 25000
   alterparam charge=$q
   reset
   tran 2n 5u
-  wrdata tot_{$&index}.txt v(xdut.hit) i(vinj)
+  wrdata tot_{$&index}.txt v(xdut.hit) v(xdut.inj) v(xdut.in)
   let index = index + 1
 end
 .endc

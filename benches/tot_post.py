@@ -3,7 +3,7 @@
 import os
 import sys
 
-from gamutpixel.charge import injected_electrons
+from gamutpixel.charge import read_capacitance, step_electrons
 from gamutpixel.linearity import inl_percent, reversals
 from gamutpixel.tot import single_pulse
 from gamutpixel.waveform import read_wrdata
@@ -16,12 +16,13 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     charges, tots, leads = [], [], []
+    cinj = read_capacitance(os.path.join(run, "cinj.txt"))
 
     # measure every charge
     for index in range(POINTS):
         wave = read_wrdata(os.path.join(run, f"tot_{index}.txt"))
         t = wave["time"]
-        charge = injected_electrons(t, wave["i(vinj)"], STEP_AT - 1e-8, t[-1])
+        charge = step_electrons(cinj, t, wave["v(xdut.inj)"], wave["v(xdut.in)"], STEP_AT - 1e-8, t[-1])
         rise, fall = single_pulse(t, wave["v(xdut.hit)"], vdd / 2, after=STEP_AT - 1e-8)
         charges.append(charge)
         tots.append(fall - rise)

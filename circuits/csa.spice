@@ -32,11 +32,13 @@ xmcp out vcasp load vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12
 xmld load vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * feedback capacitor
-* 5 fF, 1/Cf = 32 uV/e; fb is tied to in in the channel and split only to open the loop
-xcf out fb cap_cmim w=1.8u l=1.8u
+* 4 fF, 1/Cf = 40 uV/e; fb is tied to in in the channel and split only to open the loop.
+* Below 5 fF the pulse for 2 ke clears the tanh region of the Krummenacher pair
+* better, which keeps the fine range linear.
+xcf out fb cap_cmim w=1.58u l=1.58u
 
 * output compensation
-* 15 fF lowers the crossover with Cadd in to 60 MHz, for 68 deg of margin
+* 35 fF puts the crossover with Cadd in near 60 MHz, for 65 deg of margin
 xcc out vss cap_cmim w=4.78u l=4.78u
 
 .ends csa
