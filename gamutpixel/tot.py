@@ -150,3 +150,22 @@ def _time(value, name):
     if not math.isfinite(value):
         raise TimingError(f"{name} time {value} is not finite")
     return value
+
+
+def settle_time(t, v, final, tolerance):
+    """The last time the record is farther than `tolerance` from `final`.
+
+    Raises TimingError where the record ends outside the band, because the
+    settling time is then unknown.
+    """
+    t, v = _record(t, v)
+    tolerance = float(tolerance)
+    if not math.isfinite(tolerance) or tolerance <= 0:
+        raise TimingError(f"tolerance {tolerance!r} must be positive")
+    outside = np.abs(v - float(final)) > tolerance
+    if outside[-1]:
+        raise TimingError(f"the record ends {v[-1] - final:+.6g} from the final value, outside the band")
+    if not outside.any():
+        return float(t[0])
+    last = int(np.nonzero(outside)[0][-1])
+    return float(t[last + 1])

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from gamutpixel.errors import TimingError
-from gamutpixel.tot import crossing, leading_edge, pulses, single_pulse, tot
+
+from gamutpixel.tot import crossing, leading_edge, pulses, settle_time, single_pulse, tot
 
 LEVEL = 0.6
 NS = 1e-9
@@ -207,3 +208,26 @@ def test_crossing_directions():
         crossing(t, v, 0.6, "rise", after=6 * NS)
     with pytest.raises(TimingError, match="direction"):
         crossing(t, v, 0.6, "up")
+
+
+def test_settle_time_known_answer():
+    # exponential settling from 0 to 1 V with tau 10 us: 1 mV band reached at tau ln(1000)
+    t = np.linspace(0, 200e-6, 20001)
+    v = 1.0 - np.exp(-t / 10e-6)
+    assert settle_time(t, v, 1.0, 1e-3) == pytest.approx(10e-6 * np.log(1000), rel=1e-3)
+
+
+def test_settle_time_counts_the_last_excursion():
+    # settled at 5 us, then a kick out of the band at 50 us that is back at 60 us
+    t = np.linspace(0, 100e-6, 1001)
+    v = np.where(t < 5e-6, 0.5, 1.0)
+    v = np.where((t > 50e-6) & (t < 60e-6), 1.01, v)
+    assert settle_time(t, v, 1.0, 1e-3) == pytest.approx(60e-6, abs=0.2e-6)
+
+
+def test_settle_time_unsettled_record_raises():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(TimingError):
+        settle_time(t, 1.0 - np.exp(-t / 10e-6), 1.0, 1e-3)
+    with pytest.raises(TimingError):
+        settle_time(t, np.ones_like(t), 1.0, 0.0)
