@@ -35,7 +35,7 @@ let index = 0
 foreach q 2000 5000 7500 10000 25000 50000 75000 100000
   alterparam charge=$q
   reset
-  tran 2n 5u
+  tran 2n 7u
   wrdata tot_{$&index}.txt v(xdut.hit) v(xdut.inj) v(xdut.in)
   let index = index + 1
 end

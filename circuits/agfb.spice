@@ -3,9 +3,9 @@
 .subckt agfb in out vknee vbp vdd vss
 
 * follower current
-* 4.5 uA from vbp; the follower pole sets the margin with Cadd in. About 0.3 V of
-* headroom at 1.14 V with x near 0.8 V.
-xmsrc x vbp vdd vdd sg13_lv_pmos w=36u l=2u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u
+* 4.5 uA from vbp at the iref diode density; the follower pole sets the margin with
+* Cadd in. About 0.3 V of headroom at 1.14 V with x near 0.8 V.
+xmsrc x vbp vdd vdd sg13_lv_pmos w=10u l=4u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 
 * min(out, vknee) followers, bodies on x
 * gate on out; no body effect, gm/ID 17 at 4.5 uA, small so x stays light

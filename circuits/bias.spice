@@ -3,8 +3,9 @@
 .subckt bias iref vbp vcasp vcasn vref vknee ib_csa ib_fol ib_krum ib_comp ib_tdac vdd vss
 
 * reference diode
-* the bench sinks 0.5 uA; W/L 2 at L 2u, 0.25 uA/sq
-xmref iref iref vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the bench sinks 0.5 uA; 2 uA/sq at L 4u, gm/ID 9, so the mirrors add little noise
+* and the PMOS current sources keep their noise low
+xmref iref iref vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * current-source gate filter
 * vbp feeds the amplifier load and the knee follower source, whose noise reaches the
@@ -18,23 +19,23 @@ xmvbpc2 vbp vdd vbp vbp sg13_lv_pmos w=5u l=6u as=1.7p ad=1.7p ps=10.68u pd=10.6
 
 * block references
 * 0.5 uA to the amplifier's fold sink
-xmcsa ib_csa iref vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcsa ib_csa iref vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.125 uA to the follower
-xmfol ib_fol iref vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 75 nA to the Krummenacher
-xmkrum ib_krum iref vdd vdd sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmfol ib_fol iref vdd vdd sg13_lv_pmos w=0.25u l=4u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* 0.1 uA to the Krummenacher
+xmkrum ib_krum iref vdd vdd sg13_lv_pmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 * 0.1 uA to the comparator
-xmcomp ib_comp iref vdd vdd sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmcomp ib_comp iref vdd vdd sg13_lv_pmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 * 0.1 uA to the threshold DAC
-xmtdac ib_tdac iref vdd vdd sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmtdac ib_tdac iref vdd vdd sg13_lv_pmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 * baseline and knee levels
 * Two diodes at 0.1 uA to vss, so VT drops out of the gap. vref - vknee is the difference
 * of two overdrives, which grows with temperature like nUT: 0.23 V at ss_cold, 0.26 V at
 * tt and 0.29 V at ff_hot, against 6 nUT of 0.19 to 0.22 V.
-xmrefsrc refdiode iref vdd vdd sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmrefsrc refdiode iref vdd vdd sg13_lv_pmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xmrefdio refdiode refdiode vss vss sg13_lv_nmos w=0.15u l=60u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmkneesrc kneediode iref vdd vdd sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmkneesrc kneediode iref vdd vdd sg13_lv_pmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xmkneedio kneediode kneediode vss vss sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * level filters
@@ -66,14 +67,14 @@ xmkneec2 vss vknee vss vss sg13_lv_pmos w=5u l=6u as=1.7p ad=1.7p ps=10.68u pd=1
 
 * cascode levels
 * 50 nA
-xmcn vcasn iref vdd vdd sg13_lv_pmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-* vcasn 0.48 V from two diodes, fold node near 0.2 V
-xmcnd vcasn vcasn casnmid vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmcnl casnmid casnmid vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmcn vcasn iref vdd vdd sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* vcasn 0.51 V from two diodes, fold node near 0.22 V
+xmcnd vcasn vcasn casnmid vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmcnl casnmid casnmid vss vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 50 nA copy of the lower diode
-xmcpn vcasp casnmid vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* vcasp about vdd - 0.6 V
-xmcpd vcasp vcasp vdd vdd sg13_lv_pmos w=0.15u l=7.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmcpn vcasp casnmid vss vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* vcasp about vdd - 0.7 V, which leaves the amplifier load 0.25 V
+xmcpd vcasp vcasp vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * cascode gate capacitor
 xmcasnc vss vcasn vss vss sg13_lv_nmos w=5u l=6u as=1.7p ad=1.7p ps=10.68u pd=10.68u

@@ -7,15 +7,15 @@
 xmin fold in vdd vdd sg13_lv_pmos w=10u l=0.4u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 
 * fold sink mirror
-* 0.5 uA reference from bias
-xmsd ibias ibias vss vss sg13_lv_nmos w=0.33u l=1u as=0.1122p ad=0.1122p ps=1.34u pd=1.34u
-* 10 uA (20x), gm/ID 15 so its noise stays below the input device's; two fingers
-* at L 1u keep the fold node light, because the folding pole sets the margin with Cadd in
-xmsk fold sinkgate vss vss sg13_lv_nmos w=6.6u l=1u ng=2 as=2.244p ad=1.254p ps=14.56u pd=7.36u
+* 0.5 uA reference from bias; same density as the sink, at L 4u for the 1:20 ratio
+xmsd ibias ibias vss vss sg13_lv_nmos w=0.37u l=4u as=0.1258p ad=0.1258p ps=1.42u pd=1.42u
+* 10 uA, gm/ID 10 so its noise stays below the input device's; VDSsat 0.2 V
+xmsk fold sinkgate vss vss sg13_lv_nmos w=4.8u l=2u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
 
 * sink gate filter
 * The mirror ratio of 20 multiplies the reference noise, so the gate is filtered at
-* tens of kHz: four PMOS in weak inversion (about 25 MOhm) and 1 pF of NMOS gate.
+* tens of kHz: four PMOS in weak inversion with their wells on the upper node
+* (about 25 MOhm) and 1 pF of NMOS gate at 0.3 V, where the oxide leaks pA.
 xmr1 ibias vss r1 ibias sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmr2 r1 vss r2 r1 sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmr3 r2 vss r3 r2 sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -26,10 +26,10 @@ xmcap2 vss sinkgate vss vss sg13_lv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd
 * cascode branch
 * 4 uA, gm/ID 22, short for a high folding pole
 xmcn out vcasn fold vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* 4 uA cascode, keeps 0.42 V with the load
+* 4 uA cascode, leaves the load 0.25 V
 xmcp out vcasp load vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* 4 uA from vbp (4x the iref diode density)
-xmld load vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* 4 uA from vbp at the iref diode density, gm/ID 10 for low noise
+xmld load vbp vdd vdd sg13_lv_pmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * feedback capacitor
 * 4 fF, 1/Cf = 40 uV/e; fb is tied to in in the channel and split only to open the loop.
@@ -38,7 +38,7 @@ xmld load vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u p
 xcf out fb cap_cmim w=1.58u l=1.58u
 
 * output compensation
-* 35 fF puts the crossover with Cadd in near 60 MHz, for 65 deg of margin
+* 35 fF puts the crossover with Cadd in near 60 MHz, for 60 deg of margin at every corner
 xcc out vss cap_cmim w=4.78u l=4.78u
 
 .ends csa

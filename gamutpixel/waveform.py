@@ -123,6 +123,15 @@ def read_wrdata(path, names=None, scale_name="time"):
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: a value overflows to infinity")
 
+    # Drop repeated points, keeping the later one, because ngspice writes the
+    # last time point of a transient twice
+    repeated = np.concatenate((data[1:, 0] == data[:-1, 0], [False]))
+    if repeated.any():
+        data = data[~repeated]
+        rows = [row for row, drop in zip(rows, repeated) if not drop]
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: {len(rows)} distinct points, at least 2 are needed")
+
     # Check the scale
     scale = data[:, 0]
     if paired:

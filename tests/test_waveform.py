@@ -144,3 +144,9 @@ def test_ngspice_layouts(tmp_path):
     # Check the source pulse
     assert leading_edge(reference["time"], reference["v(in)"], 0.6, after=0.0) == pytest.approx(1.05 * NS, rel=1e-3)
     assert tot(reference["time"], reference["v(in)"], 0.6, after=0.0) == pytest.approx(3.1 * NS, rel=1e-3)
+
+
+def test_repeated_last_point_keeps_the_later_one():
+    wave = read_wrdata(CASES / "wrdata_repeated_end.txt")
+    assert list(wave["time"]) == [0.0, 1e-9, 2e-9, 3e-9]
+    assert wave["v(hit)"][-1] == 1.2
