@@ -1,0 +1,32 @@
+# gamutpixel
+
+export PYTHONPATH := $(CURDIR)
+export TMPDIR ?= /tmp
+
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: run test pytest signoff gmid clean
+
+# channel at the typical corner: one 10 ke hit, its time and ToT
+run:
+	signoff sim signoff/channel.toml function --corner tt --at ileak=0
+
+# the test command of the project
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q
+
+signoff:
+	@for config in $(SIGNED); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# gm/ID tables
+gmid:
+	python3 gmid/tables.py
+
+clean:
+	rm -rf build

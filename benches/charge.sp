@@ -1,0 +1,71 @@
+gamutpixel charge transfer of the amplifier and the adaptive feedback
+
+.param vdd=1.2 ileak=0
+.param cinj={cap_carea*3.6*3.6 + 40e-18*4*3.6}
+.param unit={1.602e-19/cinj}
+
+.include sg13g2_stdcell.spice
+
+vdd vdd 0 {vdd}
+
+* channel blocks with the Krummenacher switched off; a servo far below 1 Hz holds
+* the baseline at vref instead, so nothing discharges the steps
+xbias iref vbp vcasp vcasn vref vknee ib_csa ib_fol ib_krum_unused ib_comp ib_tdac vdd 0 bias
+xcsa in in out vbp vcasp vcasn ib_csa vdd 0 csa
+xagfb in out vknee vbp vdd 0 agfb
+xkrum in sfo bl ib_krum range vdd 0 krum
+xfollower out sfo ib_fol vdd 0 follower
+xtdac vref bl thr ib_tdac range trim0 trim1 trim2 trim3 vdd 0 tdac
+xcomp sfo thr hit ib_comp vdd 0 comp
+xcinj inj in cap_cmim w=3.6u l=3.6u
+cw_in in 0 10f
+cw_out out 0 5f
+cw_sfo sfo 0 5f
+cw_bl bl 0 3f
+cw_thr thr 0 3f
+xload hit_b hit vdd 0 sg13g2_inv_1
+
+* detector, references and digital levels
+cdet in 0 150f
+ileak 0 in {ileak}
+iref iref 0 0.5u
+rkrum ib_krum 0 1g
+rdummy ib_krum_unused 0 1meg
+
+* DC servo on the baseline
+rservo out servo 1g
+cservo servo 0 1
+gservo 0 in servo vref 1u
+vrange range 0 0
+vtrim0 trim0 0 {vdd}
+vtrim1 trim1 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim3 trim3 0 0
+
+* staircase to 0.5, 1, 2, 5, 10, 25, 50 and 100 ke, one step a microsecond
+rinj inj_source inj 1k
+vinj inj_source 0 dc 0 ac 1 pwl(0 0
++ 1u 0 1.005u {500*unit}
++ 2u {500*unit} 2.005u {1000*unit}
++ 3u {1000*unit} 3.005u {2000*unit}
++ 4u {2000*unit} 4.005u {5000*unit}
++ 5u {5000*unit} 5.005u {10000*unit}
++ 6u {10000*unit} 6.005u {25000*unit}
++ 7u {25000*unit} 7.005u {50000*unit}
++ 8u {50000*unit} 8.005u {100000*unit})
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* measure the injection capacitor at 1 MHz
+ac lin 1 1meg 1meg
+let cinj_measured = imag(-i(vinj)/(v(inj) - v(in)))/(2*pi*1e6)
+echo "$&cinj_measured" > cinj.txt
+setplot const
+
+save v(out) v(inj) v(in)
+tran 2n 8.3u
+wrdata charge.txt v(out) v(inj) v(in)
+.endc
+.end

@@ -1,0 +1,49 @@
+"""Charge transfer: gain below the knee and out at 100 ke."""
+
+import os
+import sys
+
+import numpy as np
+
+from gamutpixel.charge import ELECTRON, read_capacitance, step_electrons
+from gamutpixel.waveform import read_wrdata
+
+STEPS_AT = np.arange(1, 9) * 1e-6
+SETTLE = 0.3e-6
+FEEDBACK_UM = 1.58
+CJSW = 40e-18
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    wave = read_wrdata(os.path.join(run, "charge.txt"))
+    t = wave["time"]
+    out = wave["v(out)"]
+    cinj = read_capacitance(os.path.join(run, "cinj.txt"))
+
+    # feedback capacitor of the corner, scaled from the injection capacitor
+    carea = (cinj - CJSW * 4 * 3.6e-6 / 1e-6 * 1e-6) / (3.6 * 3.6)
+    feedback = carea * FEEDBACK_UM ** 2 + CJSW * 4 * FEEDBACK_UM
+    ideal = ELECTRON / feedback
+
+    # out against the charge after each step
+    before = STEPS_AT[0] - 1e-8
+    baseline = np.interp(before, t, out)
+    print(f"Cf {1e15 * feedback:.3f} fF, 1/Cf {1e6 * ideal:.2f} uV/e")
+    curve = []
+    for start in STEPS_AT:
+        charge = step_electrons(cinj, t, wave["v(inj)"], wave["v(in)"], before, start + SETTLE)
+        drop = baseline - np.interp(start + SETTLE, t, out)
+        curve.append((charge, drop))
+        print(f"{charge:9.0f} e: out {1e3 * drop:8.2f} mV below the baseline, {1e6 * drop / charge:6.2f} uV/e")
+
+    # gain below the knee and the swing at 100 ke
+    charge_2ke, drop_2ke = curve[2]
+    print(f"gain_2ke_uv_per_e = {1e6 * drop_2ke / charge_2ke:.3f}")
+    print(f"gain_error_pct = {100 * (drop_2ke / charge_2ke / ideal - 1):.2f}")
+    print(f"out_100ke_v = {baseline - curve[-1][1]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
