@@ -36,7 +36,8 @@ setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 noise v(xdut.xchannel.sfo) vinj dec 20 1k 1g 1000
 setplot noise4
-wrdata noise_total.txt all
+set filetype=ascii
+write noise_total.txt
 setplot const
 
 * measure the pulse height per electron at sfo

@@ -6,21 +6,12 @@ import sys
 import numpy as np
 
 from gamutpixel.charge import read_capacitance, step_electrons
-from gamutpixel.errors import MeasurementError
 from gamutpixel.noise import device_totals, enc_electrons, grouped_electrons
+from gamutpixel.rawfile import read_ascii_raw
 from gamutpixel.waveform import read_wrdata
 
 STEP_AT = 1e-6
 GROUPS = {"input": ".xcsa.xmin.", "krummenacher": ".xkrum."}
-
-
-def read_summary(path):
-    """Names and values of the one-row table that wrdata writes for noise2."""
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
-        raise MeasurementError(f"{path}: expected a header and one row of equal length")
-    return lines[0], [float(value) for value in lines[1]]
 
 
 def main():
@@ -41,8 +32,9 @@ def main():
     enc = enc_electrons(spectrum["frequency"], spectrum["onoise_spectrum"], gain)
 
     # parts from the summary
-    names, values = read_summary(os.path.join(run, "noise_total.txt"))
-    parts = grouped_electrons(device_totals(names, values), GROUPS, gain)
+    summary = read_ascii_raw(os.path.join(run, "noise_total.txt"))
+    names = list(summary)
+    parts = grouped_electrons(device_totals(names, [summary[name][0] for name in names]), GROUPS, gain)
 
     print(f"enc_e = {enc:.2f}")
     print(f"gain_uv_per_e = {1e6 * gain:.4f}")

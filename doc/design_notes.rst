@@ -1,0 +1,120 @@
+Design notes
+============
+
+Each entry is a failure met while designing the channel, with its cause and the
+fix that is now in the circuit or the bench.
+
+Wide single-finger devices
+--------------------------
+
+A PMOS current source drawn as one 24 um finger carried 1.45 uA where six 4 um
+fingers at the same gate voltage carried 3.0 uA. The kit's model loses current
+density on very wide fingers. Every device wider than about 5 um is now split into
+fingers of 4 um or less.
+
+Unconnected bias port
+---------------------
+
+The first netlist left the bias block's ``vbp`` port floating, so the knee
+follower source carried almost nothing and x sat at 0.63 V instead of 0.85 V.
+The operating-point check caught it. The ``levels`` bench now prints x, the fold
+node and the knee gap at every corner.
+
+Baseline and knee from a diode stack
+------------------------------------
+
+Three stacked NMOS diodes set vref and vknee. At ss_cold each diode rose by about
+70 mV, which put the amplifier baseline at 0.95 V and left the load no headroom at
+1.14 V. Two separate diodes to vss now set the two levels. The gap between them is
+a difference of overdrives, which grows with temperature and stays above 6 nUT.
+
+Krummenacher tail and range switch
+----------------------------------
+
+A 0.2 um wide copy of a 2 um diode ran the tail at 4.9 nA instead of 2.5 nA, and
+the series range switch leaked 24 pA at 27 C, about 1 % of the fine-range tail and
+several times that at 70 C. The range now switches diode units on the reference
+side, where the leakage is pA against 100 nA, and the tail is one 0.4 um finger of
+the same unit.
+
+Hold capacitor leakage
+----------------------
+
+An NMOS gate capacitor at 0.93 V leaks about 9 nA per 100 um2 through the thin
+oxide, several times the Krummenacher current. The hold capacitor is an
+accumulation PMOS (gate on the hold node, well at vss), which leaks about 10 pA per
+100 um2. Its 2.5 pF keeps the compensation current within a few percent over a
+full-scale pulse.
+
+Bias noise through the mirrors
+------------------------------
+
+The first noise run gave 624 e, of which 612 e came from the bias. The 1:20 mirror
+of the fold sink multiplied the noise of its reference, and the baseline and knee
+diodes reached the input through the replica and through Cadd. The sink gate, vbp,
+vref and vknee are now filtered below about 10 kHz, and the PMOS mirrors run at
+2 uA/sq (gm/ID near 9). The estimate fell to 160 to 200 e over the corners.
+
+Filter resistors that leak
+--------------------------
+
+NMOS resistors with their gates at vdd leaked oxide current into the high-impedance
+divider nodes and moved vref by 19 mV. PMOS resistors with their gates at vss and
+their wells at vdd were cut off by the body effect. The resistors are now PMOS with
+the gate at vss and the well on the upper node.
+
+Phase margin with Cadd in
+-------------------------
+
+With 2 uA in the cascode branch and 3 uA in the knee follower, the margin with out
+below the knee was 43 deg. The folding pole and the knee follower pole were both
+too close to the 90 MHz crossover. The cascode branch now runs at 4 uA, the knee
+follower at 4.5 uA with smaller devices on x, and 35 fF on out puts the crossover
+near 60 MHz. An earlier margin of 68 deg had relied on the cascode gate and the sink
+gate moving with the signal; once those nodes were decoupled it fell to 51 deg,
+and the compensation was sized again.
+
+Injected charge from the source current
+---------------------------------------
+
+Integrating the injection source current over a 5 ns edge, sampled by gear
+integration, was up to 1.5 % off, differently for each charge, which alone moved the
+fine INL by 0.2 %. The benches now measure the injection capacitor by a 1 MHz AC
+run and take the charge as that capacitance times the change of the voltage across
+it.
+
+Fine-range linearity
+--------------------
+
+With Cf at 5 fF the fine INL was 2.06 % at tt. The 2 ke pulse peaked inside the
+tanh region of the Krummenacher pair, so its ToT fell below the line by about 2.7 %
+of full scale. With Cf at 4 fF the pulse clears the region better and the INL is
+1.1 to 1.4 % at the three corners. Cf at 3 fF was better still but cut the margin
+of the coarse range above the knee to 52 deg.
+
+Noise summary of the compiled models
+------------------------------------
+
+ngspice's integrated noise summary gives each device a total that does not match
+the sum of its noise sources for the compiled PSP models (the follower showed
+10 mV against 0.27 mV from its sources). The noise bench adds up the sources
+instead, and its parts agree with the spectrum's total.
+
+Charge transfer with the Krummenacher cut
+-----------------------------------------
+
+With the Krummenacher reference cut to 0.1 nA, junction leakage at the input was
+larger than the discharge and the amplifier saturated. The charge-transfer bench
+switches the Krummenacher off and holds the baseline with a servo below 1 mHz.
+
+Open-loop gain
+--------------
+
+The charge-transfer bench shows 30 uV/e below 2 ke against 1/Cf of 39 uV/e at tt.
+The amplifier's open-loop gain is about 410, so 18 % of the charge stays on the
+300 fF input, and the knee follower takes another 4 %. The kit's NMOS reach a gm/gds
+of only 20 to 35, which limits the NMOS cascode. A regulated cascode tried on the
+fold node raised the gain but gave the channel a second operating point with the
+input device off and cut the coarse-range margin to 33 deg at ff_hot, so it was not
+kept. The gain shortfall costs signal but no charge, because ToT integrates the
+whole charge. It stays open.

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the
+requirements and working concrete cases by hand. The table keeps each fault that
+held, its severity, the fix carried into the design, and the bench that covers it.
+A later review of the plan added the cases S1 to S3. Where a figure is quoted, it
+comes from the schematic run named in the results table of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the knee only 3 nUT below the baseline, several percent of the knee
+       follower current flows in the out device at rest, so small charges see a
+       larger feedback capacitor and the threshold span misses 900 e.
+     - design-breaking
+     - Knee set by two diodes to vss, 0.23 to 0.29 V below the baseline (more
+       than 6 nUT at each corner); follower bodies on x.
+     - ``levels`` (row ``knee_leak``, under 1 % at every corner); ``charge``
+       prints the gain below 2 ke and out at 100 ke (open, see the notes).
+   * - R2
+     - With Cadd in the feedback, the loop gain rises by Cadd/Cf and the knee
+       follower and folding poles leave too little phase margin.
+     - design-breaking
+     - Cascode branch at 4 uA, knee follower at 4.5 uA, 35 fF on out, bias
+       nodes decoupled.
+     - ``stability`` with out held above and below the knee in both ranges
+       (row ``csa_phase_margin``).
+   * - R3
+     - Near the baseline the Krummenacher pair is a resistor, so small pulses
+       lose height by range, and a constant-current model misses ToT.
+     - row missed
+     - The range pin scales I0 in the DAC; the model will integrate the tanh
+       current.
+     - ``function`` and ``tot_*`` on transistors; the model and the
+       mixed-signal trim are not built yet.
+   * - R4
+     - Leakage moves the baseline towards the threshold and lowers the
+       discharge current.
+     - margin lost
+     - Classic Krummenacher kept; the shift is measured and the trim and
+       model must take it.
+     - ``function`` and ``tot_*`` at 0 and 200 pA print the baseline and
+       ToT at 10 ke.
+   * - R5
+     - Matched gates on out slow the rise.
+     - margin lost
+     - The Krummenacher senses ``sfo`` against the replica; only the
+       follower and the knee follower load out.
+     - ``levels`` prints the device capacitance on out.
+   * - R6
+     - The trim ran only at the typical corner with a span too narrow for
+       the corners.
+     - row missed
+     - Trim rows at three corners, span 500 to 1625 e at tt.
+     - Not built yet (trim bench).
+   * - R7
+     - A fixed injection step gives the wrong charge at the capacitor corners.
+     - margin lost
+     - Step scaled by the corner's MIM density; the charge is measured from
+       the injection capacitor and used as the abscissa.
+     - Every bench with injection prints the measured charge.
+   * - R8
+     - The noise budget left out the Krummenacher and the shaping time.
+     - margin lost
+     - Noise bench with the parts of the input device, the Krummenacher
+       and the rest.
+     - ``noise`` at 0 and 70 C (row ``enc_fine``, open).
+   * - R9
+     - Nothing gated the layout.
+     - row missed
+     - A second configuration of kind analog once the channel is drawn.
+     - Not built yet (layout).
+   * - S1
+     - At ff_hot with 200 pA, the top code cannot reach 900 e once mismatch is
+       added, and the trim rows ran without leakage.
+     - row missed
+     - DAC step raised to 75 e (500 to 1625 e at tt); the trim must also run
+       at 200 pA.
+     - ``tdac`` sizes; the trim bench is not built yet.
+   * - S2
+     - Without hysteresis, noise on the slow trailing edge splits one hit
+       into several pulses.
+     - row missed
+     - Comparator hysteresis of about 6 mV on the release side.
+     - ``function_noise`` injects noise of the measured size through ``inj``.
+   * - S3
+     - A 40 ns rise and 60 deg of margin cannot both be met with the
+       budgeted currents.
+     - design-breaking
+     - Extra current in the cascode branch and the knee follower, rise
+       relaxed by the compensation capacitor.
+     - ``stability`` at every corner.

@@ -1,0 +1,12 @@
+noise summary of a divider, written by ngspice from noise_summary.sp
+v1 a 0 dc 1 ac 1
+r1 a b 1k
+r2 b 0 2k
+c1 b 0 1p
+.control
+noise v(b) v1 dec 5 1k 1meg 100
+setplot noise2
+set filetype=ascii
+write noise_summary.txt
+.endc
+.end
