@@ -30,4 +30,9 @@ xtrim3_b trim3 trim3_b vdd 0 sg13g2_inv_1
 * hit load, one standard-cell input
 xload hit_buffered hit vdd 0 sg13g2_inv_1
 
+* operating-point start
+* Start the search near the baseline, because at ss_cold in the coarse range it
+* otherwise fails and ngspice carries on from a state with the input at vdd.
+.nodeset v(in)=0.7 v(xchannel.out)=0.7 v(xchannel.bl)=0.4 v(xchannel.sfo)=0.4
+
 .ends dut

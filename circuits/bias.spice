@@ -22,8 +22,9 @@ xmvbpc2 vbp vdd vbp vbp sg13_lv_pmos w=5u l=6u as=1.7p ad=1.7p ps=10.68u pd=10.6
 xmcsa ib_csa iref vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.125 uA to the follower
 xmfol ib_fol iref vdd vdd sg13_lv_pmos w=0.25u l=4u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-* 0.1 uA to the Krummenacher
-xmkrum ib_krum iref vdd vdd sg13_lv_pmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* 90 nA to the Krummenacher; 0.4u wide and 10u long, because a 0.15u copy
+* of the 1u diode moved by 20 % over the corners
+xmkrum ib_krum iref vdd vdd sg13_lv_pmos w=0.4u l=10u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * 0.1 uA to the comparator
 xmcomp ib_comp iref vdd vdd sg13_lv_pmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 * 0.1 uA to the threshold DAC
@@ -68,11 +69,12 @@ xmkneec2 vss vknee vss vss sg13_lv_pmos w=5u l=6u as=1.7p ad=1.7p ps=10.68u pd=1
 * cascode levels
 * 50 nA
 xmcn vcasn iref vdd vdd sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* vcasn 0.51 V from two diodes, fold node near 0.22 V
-xmcnd vcasn vcasn casnmid vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmcnl casnmid casnmid vss vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 50 nA copy of the lower diode
-xmcpn vcasp casnmid vss vss sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* vcasn 0.52 V from one diode in strong inversion, which moves only 0.50 to 0.56 V over
+* the corners; the fold node stays at 0.20 to 0.28 V. A stack of two weak-inversion
+* diodes fell to 0.35 V at ff_hot and pushed the fold sink into triode.
+xmcnd vcasn vcasn vss vss sg13_lv_nmos w=0.15u l=60u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 50 nA copy
+xmcpn vcasp vcasn vss vss sg13_lv_nmos w=0.15u l=60u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * vcasp about vdd - 0.7 V, which leaves the amplifier load 0.25 V
 xmcpd vcasp vcasp vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

@@ -38,7 +38,8 @@ xmld load vbp vdd vdd sg13_lv_pmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=
 xcf out fb cap_cmim w=1.58u l=1.58u
 
 * output compensation
-* 35 fF puts the crossover with Cadd in near 60 MHz, for 60 deg of margin at every corner
-xcc out vss cap_cmim w=4.78u l=4.78u
+* 32 fF balances the margin with Cadd in at ss_cold against the Krummenacher zero of
+* the coarse range at ff_hot; both sit just above 60 deg
+xcc out vss cap_cmim w=4.57u l=4.57u
 
 .ends csa

@@ -3,13 +3,13 @@
 .subckt krum in sfo bl ibias range vdd vss
 
 * tail reference, range switch
-* 0.1 uA from bias into four units in the fine range and one in the coarse range, so the
-* tail follows at 1/10 of a unit: 2.8 nA fine, 11 nA coarse. Switching the reference side
+* 90 nA from bias into four units in the fine range and one in the coarse range, so the
+* tail follows at 1/10 of a unit: 2.5 nA fine, 10 nA coarse. Switching the reference side
 * keeps off-state leakage to pA against 100 nA.
-xmunit1 ibias ibias vss vss sg13_lv_nmos w=4u l=5u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
-xmunit2 drain2 ibias vss vss sg13_lv_nmos w=4u l=5u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
-xmunit3 drain3 ibias vss vss sg13_lv_nmos w=4u l=5u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
-xmunit4 drain4 ibias vss vss sg13_lv_nmos w=4u l=5u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
+xmunit1 ibias ibias vss vss sg13_lv_nmos w=4u l=10u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
+xmunit2 drain2 ibias vss vss sg13_lv_nmos w=4u l=10u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
+xmunit3 drain3 ibias vss vss sg13_lv_nmos w=4u l=10u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
+xmunit4 drain4 ibias vss vss sg13_lv_nmos w=4u l=10u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
 * switches in the drains; the unit stays saturated, so the drop does not move the ratio
 xmsw2 ibias rangeb drain2 vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xmsw3 ibias rangeb drain3 vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -19,7 +19,7 @@ xminvn rangeb range vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=
 
 * tail
 * one 0.4 um finger of a unit
-xmtail tail ibias vss vss sg13_lv_nmos w=0.4u l=5u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmtail tail ibias vss vss sg13_lv_nmos w=0.4u l=10u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * steering pair
 * 16 um2 each for matching; weak inversion at 1.25 to 5 nA

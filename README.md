@@ -1,0 +1,110 @@
+# gamutpixel
+
+gamutpixel is the analog readout channel of one 50 um pixel of a monolithic
+particle-tracking sensor, designed on IHP SG13G2 with the low-voltage MOS devices.
+A charge-sensitive amplifier with adaptive-gain feedback integrates the detector
+charge, a Krummenacher feedback discharges it at constant current, and a
+continuous-time comparator turns the amplifier output into a digital pulse. The
+leading edge of the pulse is the hit time, and its width, the time over threshold
+(ToT), measures the charge from 1 ke to 100 ke in two ranges. A 4-bit
+current-steering DAC trims each pixel's threshold to 900 e.
+
+The channel is built at transistor level from the kit's devices (sg13_lv_nmos,
+sg13_lv_pmos, cap_cmim and rppd) and simulated with ngspice. It is not drawn yet.
+
+## Block diagram
+
+```
+                iref (bench sinks 0.5 uA)        range           trim[3:0]
+                      |                            |                 |
+   +------------------+----------------------------+-----------------+--------+
+   | bias: filtered mirrors, vbp, vcasn, vcasp, vref, vknee                   |
+   +----+--------------+-------------+-----------------+-------------+--------+
+        |              |             |                 |             |
+  inj --||-- Cinj      |             |                 |             |
+  in ---+----[csa]---- out ---[follower]--- sfo ---+--------->[comp]---> hit
+  (Cdet |   (Cf 4 fF)   |                          |             ^ thr
+  150 fF|               |                          |             |
+  leak) +--Cadd--[agfb: x = min(out, vknee) + VSG] |          [tdac] replica of the
+        |                                          |             |   follower on vref,
+        +------------[krum]<------ sfo, bl --------+--- bl ------+   thr = bl - I x Rth
+```
+
+## Results
+
+Figures from `signoff run signoff/channel.toml` on the schematic (no layout is
+extracted yet), at the corners tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and
+ff_hot (ff, 1.26 V, 70 C), with 0 and 200 pA of detector leakage where the row
+asks for it. Each figure is the worst over the corners and leakages.
+
+RESULTS_TABLE
+
+Rows not met yet, and every part of the specification that is not built yet,
+are listed in `signoff/pending`, which CI prints.
+
+## Using it
+
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11
+with NumPy, and the sign-off command `signoff`, which this project needs and does
+not provide. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that everything that failed is on the pending list.
+
+| command | what it does |
+|---|---|
+| `make run` | simulates the channel at tt with a 0.3 ke and a 10 ke hit, and prints the hit time and the ToT of the 10 ke hit |
+| `make test` | installs pytest, runs the measurement tests, then `signoff run` on each configuration in `signoff/` |
+| `make gmid` | rebuilds the gm/ID tables in `gmid/tables/` |
+
+`make test` is the command that CI runs, through `.ci/run`, which also installs
+what the tests use.
+
+## Ports of `channel`
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V |
+| in | analog | detector node; the bench puts 150 fF and 0 to 200 pA on it |
+| inj | analog | injection step through Cinj (20 fF, 1 ke per 8 mV) |
+| iref | analog | bias reference; the bench sinks 0.5 uA |
+| range | digital | 0 fine (25 ke full scale), 1 coarse (100 ke full scale) |
+| trim0 to trim3 | digital | threshold code, trim3 the MSB, 0 the lowest threshold |
+| hit | digital | high while the signal is above threshold |
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `circuits/`, with the reason
+for each size next to the device. `circuits/channel.spice` holds only their
+instances, Cinj and the estimated wire loads.
+
+| block | function | supply current at tt |
+|---|---|---|
+| `bias` | iref diode, filtered PMOS mirror line, block references, vref and vknee, cascode levels | 1.3 uA with iref |
+| `csa` | PMOS-input folded cascode, Cf 4 fF, 35 fF compensation, filtered fold sink | 10 uA |
+| `agfb` | knee follower pair with bodies on x, Cadd 80 fF | 4.5 uA |
+| `krum` | Krummenacher pair, 2.5 pF hold capacitor, range switch on the reference side | 3 nA fine, 13 nA coarse |
+| `follower` | NMOS source follower, out to sfo | 0.5 uA |
+| `tdac` | replica follower, 90 kOhm rppd, binary unit DAC with a dump to bl | 0.5 uA |
+| `comp` | two-stage continuous-time comparator with hysteresis | COMP_CURRENT |
+
+## Benches
+
+The benches are plain ngspice decks in `benches/`; those with a `_post.py`
+script hand their waveforms to the measurement code in `gamutpixel/`.
+
+| bench | what it shows |
+|---|---|
+| `function` | 0.3 ke gives no hit, 10 ke gives one pulse that returns to the baseline; prints the hit time and ToT |
+| `function_noise` | eight 10 ke hits with seeded noise of 180 e rms on `inj` each give exactly one pulse |
+| `tot_fine`, `tot_coarse` | eight charges from 2 ke to full scale; INL against the measured charge, reversals, ToT at 100 ke |
+| `noise` | ENC at sfo over the pulse height per electron, an estimate from `.noise`, with the input device, Krummenacher and other parts |
+| `stability` | loop gain by double injection at the input gate, out above and below the knee, both ranges |
+| `startup` | 10 us supply ramp with 200 pA leakage; time until sfo is within 1 mV of its operating point |
+| `power` | idle supply power from a transient |
+| `levels` | operating levels, the knee gap and the share of the knee current in the out device |
+| `charge` | amplifier and adaptive feedback charge transfer with the Krummenacher off |
+
+## Documents
+
+- `doc/design_review.rst`: the faults found in the plan, their fixes and the benches that cover them.
+- `doc/design_notes.rst`: each design failure met on the way, with its cause and fix.
+- `gmid/`: the gm/ID tables that the devices were sized from, with their generator.
