@@ -6,16 +6,20 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run test pytest signoff gmid clean
+.PHONY: setup run test pytest signoff gmid clean
+
+# Python packages of the measurement code and tests
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check "pytest>=8" "numpy>=1.26"
 
 # channel at the typical corner: one 10 ke hit, its time and ToT
-run:
+run: setup
 	signoff sim signoff/channel.toml function --corner tt --at ileak=0
 
 # the test command of the project
 test: pytest signoff
 
-pytest:
+pytest: setup
 	python3 -m pytest -q
 
 signoff:

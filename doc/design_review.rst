@@ -23,8 +23,9 @@ comes from the schematic run named in the results table of the README.
      - design-breaking
      - Knee set by two diodes to vss, 0.23 to 0.29 V below the baseline (more
        than 6 nUT at each corner); follower bodies on x.
-     - ``levels`` (row ``knee_leak``, under 1 % at every corner); ``charge``
-       prints the gain below 2 ke and out at 100 ke (open, see the notes).
+     - ``levels`` (row ``knee_leak``, under 0.1 % at every corner); ``charge``
+       (rows ``charge_gain`` and ``out_100ke``, both open: the open-loop gain
+       and the lower baseline, see the design notes).
    * - R2
      - With Cadd in the feedback, the loop gain rises by Cadd/Cf and the knee
        follower and folding poles leave too little phase margin.
@@ -54,7 +55,8 @@ comes from the schematic run named in the results table of the README.
      - margin lost
      - The Krummenacher senses ``sfo`` against the replica; only the
        follower and the knee follower load out.
-     - ``levels`` prints the device capacitance on out.
+     - ``levels`` prints the device capacitance on out; ``function`` prints
+       the hit time.
    * - R6
      - The trim ran only at the typical corner with a span too narrow for
        the corners.
@@ -72,7 +74,7 @@ comes from the schematic run named in the results table of the README.
      - margin lost
      - Noise bench with the parts of the input device, the Krummenacher
        and the rest.
-     - ``noise`` at 0 and 70 C (row ``enc_fine``, open).
+     - ``noise`` at 0 and 70 C at every corner (row ``enc_fine``).
    * - R9
      - Nothing gated the layout.
      - row missed
@@ -90,7 +92,9 @@ comes from the schematic run named in the results table of the README.
        into several pulses.
      - row missed
      - Comparator hysteresis of about 6 mV on the release side.
-     - ``function_noise`` injects noise of the measured size through ``inj``.
+     - ``function_noise`` (row of the same name) puts 180 e rms of noise on
+       eight hits; one hit still splits at ss_cold, where the hysteresis is
+       5.6 mV (open).
    * - S3
      - A 40 ns rise and 60 deg of margin cannot both be met with the
        budgeted currents.

@@ -32,12 +32,36 @@ sg13_lv_pmos, cap_cmim and rppd) and simulated with ngspice. It is not drawn yet
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` on the schematic (no layout is
-extracted yet), at the corners tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and
+Figures from the run of `signoff run signoff/channel.toml` that `make test` made on
+2026-12-20, on the schematic (no layout is extracted yet), at the corners tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and
 ff_hot (ff, 1.26 V, 70 C), with 0 and 200 pA of detector leakage where the row
 asks for it. Each figure is the worst over the corners and leakages.
 
-RESULTS_TABLE
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| function_typical | 0 errors | 0 | tt | met |
+| function_corners | 0 errors | 0 | every corner, 0 and 200 pA | met |
+| tot_100ke_coarse | at most 4 us | 3.66 us | ss_cold, 200 pA | met |
+| inl_fine (2 ke to 25 ke) | at most 2 % | 1.50 % | ss_cold, 0 pA | met |
+| inl_coarse (2 ke to 100 ke) | at most 2 % | 1.25 % | ss_cold, 0 pA | met |
+| monotonic_fine, monotonic_coarse | 0 reversals | 0 | every corner | met |
+| enc_fine (an estimate from .noise) | at most 180 e rms | 173 e | ff_hot, 70 C | met |
+| enc_fine_stretch | at most 120 e rms | 173 e | ff_hot, 70 C | missed (stretch, gates nothing) |
+| power | at most 24 uW | 23.0 uW | tt | met |
+| csa_phase_margin | at least 60 deg | 60.4 deg | ff_hot, coarse range above the knee | met |
+| startup | at most 1000 us | 322 us | ss_cold | met |
+| trim_spread, walk_residual, model_agreement, trim_cosim, logic rows | see the specification | | | not built yet |
+| knee_leak (design review) | at most 1 % | 0.095 % | ff_hot | met |
+| charge_gain (design review) | within 5 % of 1/Cf | -20.7 % at tt | | missed |
+| out_100ke (design review) | at least 0.28 V | 0.21 V | ff_hot | missed |
+| function_noise (design review) | 0 errors | 1 | ss_cold | missed |
+| comp_hysteresis | 4 to 10 mV | 5.6 to 7.9 mV | | met |
+| comp_recovery | one pulse after saturation | met | | met |
+| tdac_monotonic | step at least 0.8 mV | 1.19 mV | ff_hot | met |
+
+At tt, `make run` gives the 10 ke hit 18.3 ns after the injection edge (the
+leading edge includes the comparator delay) and a ToT of 1.59 us; 0.3 ke gives
+no hit.
 
 Rows not met yet, and every part of the specification that is not built yet,
 are listed in `signoff/pending`, which CI prints.
@@ -78,13 +102,13 @@ instances, Cinj and the estimated wire loads.
 
 | block | function | supply current at tt |
 |---|---|---|
-| `bias` | iref diode, filtered PMOS mirror line, block references, vref and vknee, cascode levels | 1.3 uA with iref |
+| `bias` | iref diode, filtered PMOS mirror line, block references, vref and vknee, cascode levels | 1.8 uA, iref and the block references included |
 | `csa` | PMOS-input folded cascode, Cf 4 fF, 35 fF compensation, filtered fold sink | 10 uA |
 | `agfb` | knee follower pair with bodies on x, Cadd 80 fF | 4.5 uA |
-| `krum` | Krummenacher pair, 2.5 pF hold capacitor, range switch on the reference side | 3 nA fine, 13 nA coarse |
+| `krum` | Krummenacher pair, 2.5 pF hold capacitor, range switch on the reference side | 2.5 nA fine, 10 nA coarse |
 | `follower` | NMOS source follower, out to sfo | 0.5 uA |
-| `tdac` | replica follower, 90 kOhm rppd, binary unit DAC with a dump to bl | 0.5 uA |
-| `comp` | two-stage continuous-time comparator with hysteresis | COMP_CURRENT |
+| `tdac` | replica follower, 69 kOhm rppd with a range tap, cascoded unit DAC with a dump to bl, 500 e plus 75 e a code at tt | 0.5 uA |
+| `comp` | PMOS pair into cross-coupled diode loads, mirrors, inverters; 6.5 mV of hysteresis | 1.1 uA |
 
 ## Benches
 
@@ -94,7 +118,7 @@ script hand their waveforms to the measurement code in `gamutpixel/`.
 | bench | what it shows |
 |---|---|
 | `function` | 0.3 ke gives no hit, 10 ke gives one pulse that returns to the baseline; prints the hit time and ToT |
-| `function_noise` | eight 10 ke hits with seeded noise of 180 e rms on `inj` each give exactly one pulse |
+| `function_noise` | eight 10 ke hits on seeded noise of 180 e rms at sfo, injected on `inj`, each give exactly one pulse |
 | `tot_fine`, `tot_coarse` | eight charges from 2 ke to full scale; INL against the measured charge, reversals, ToT at 100 ke |
 | `noise` | ENC at sfo over the pulse height per electron, an estimate from `.noise`, with the input device, Krummenacher and other parts |
 | `stability` | loop gain by double injection at the input gate, out above and below the knee, both ranges |
@@ -102,6 +126,8 @@ script hand their waveforms to the measurement code in `gamutpixel/`.
 | `power` | idle supply power from a transient |
 | `levels` | operating levels, the knee gap and the share of the knee current in the out device |
 | `charge` | amplifier and adaptive feedback charge transfer with the Krummenacher off |
+| `comp_block` | comparator trip points, hysteresis, delay against overdrive, recovery from saturation |
+| `tdac_block` | DAC steps over all codes in both ranges, supply and replica current against the code |
 
 ## Documents
 
