@@ -105,12 +105,14 @@ Charge transfer with the Krummenacher cut
 
 With the Krummenacher reference cut to 0.1 nA, junction leakage at the input was
 larger than the discharge and the amplifier saturated. The charge-transfer bench
-switches the Krummenacher off and holds the baseline with a servo below 1 mHz.
+switches the Krummenacher off and holds the baseline with a servo below 1 mHz. At
+ff_hot the input still drifts by tens of pA, so the bench takes the drift of the
+0.2 us before each step off the step that follows.
 
 Open-loop gain
 --------------
 
-The charge-transfer bench shows 30 uV/e below 2 ke against 1/Cf of 39 uV/e at tt.
+The charge-transfer bench shows 31 uV/e below 2 ke against 1/Cf of 40 uV/e at tt.
 The amplifier's open-loop gain is about 410, so 18 % of the charge stays on the
 300 fF input, and the knee follower takes another 4 %. The kit's NMOS reach a gm/gds
 of only 20 to 35, which limits the NMOS cascode. A regulated cascode tried on the

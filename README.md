@@ -52,7 +52,7 @@ asks for it. Each figure is the worst over the corners and leakages.
 | startup | at most 1000 us | 322 us | ss_cold | met |
 | trim_spread, walk_residual, model_agreement, trim_cosim, logic rows | see the specification | | | not built yet |
 | knee_leak (design review) | at most 1 % | 0.095 % | ff_hot | met |
-| charge_gain (design review) | within 5 % of 1/Cf | -20.7 % at tt | | missed |
+| charge_gain (design review) | within 5 % of 1/Cf | -31.5 % | ff_hot | missed |
 | out_100ke (design review) | at least 0.28 V | 0.21 V | ff_hot | missed |
 | function_noise (design review) | 0 errors | 1 | ss_cold | missed |
 | comp_hysteresis | 4 to 10 mV | 5.6 to 7.9 mV | | met |
