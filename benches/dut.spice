@@ -32,7 +32,9 @@ xload hit_buffered hit vdd 0 sg13g2_inv_1
 
 * operating-point start
 * Start the search near the baseline, because at ss_cold in the coarse range it
-* otherwise fails and ngspice carries on from a state with the input at vdd.
+* otherwise fails and ngspice carries on from a state with the input at vdd; the
+* filtered levels need a start too, behind their tens of MOhm.
 .nodeset v(in)=0.7 v(xchannel.out)=0.7 v(xchannel.bl)=0.4 v(xchannel.sfo)=0.4
+.nodeset v(xchannel.vref)=0.7 v(xchannel.vknee)=0.45
 
 .ends dut

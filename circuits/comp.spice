@@ -41,10 +41,11 @@ xp4 out pmir vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68
 xn4 out right vss vss sg13_lv_nmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * Hysteresis current
-* While hit is high about 60 nA is added to the sfo side, so the release
-* point sits about 6.5 mV above thr and the hit trip point stays at thr.
-* 0.5u/2.5u takes about 60 nA, less than half a unit
-xphyst hystsrc pbias vdd vdd sg13_lv_pmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* While hit is high about 75 nA is added to the sfo side, so the release
+* point sits 7 to 10 mV above thr and the hit trip point stays at thr. Below
+* 7 mV at ss_cold, noise of 180 e on the slow trailing edge split a hit.
+* 0.5u/2u takes about 75 nA, half a unit
+xphyst hystsrc pbias vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * L=1u keeps its off current at ff_hot under 0.1 nA
 xphsw left hitb hystsrc vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -120,3 +120,20 @@ fold node raised the gain but gave the channel a second operating point with the
 input device off and cut the coarse-range margin to 33 deg at ff_hot, so it was not
 kept. The gain shortfall costs signal but no charge, because ToT integrates the
 whole charge. It stays open.
+
+Hysteresis at ss_cold
+---------------------
+
+With 6.5 mV of hysteresis at tt, the comparator had 5.6 mV at ss_cold, and one of
+eight noisy 10 ke hits in ``function_noise`` split into two pulses there. The
+hysteresis current was raised to half a unit, which gives 6.9 to 9.8 mV over the
+corners. The release point then still sits more than 10 mV below the resting sfo at
+the codes that the trim picks for 900 e.
+
+Operating point behind the level filters
+----------------------------------------
+
+At ss_cold the operating-point search failed in some benches, and ngspice went on
+from a state with the input at vdd and bl at 0 V, which no pulse could leave in a
+few microseconds. The test fixture now gives nodesets for the input, out, sfo, bl
+and the filtered vref and vknee.

@@ -91,10 +91,11 @@ comes from the schematic run named in the results table of the README.
      - Without hysteresis, noise on the slow trailing edge splits one hit
        into several pulses.
      - row missed
-     - Comparator hysteresis of about 6 mV on the release side.
+     - Comparator hysteresis of 7 to 10 mV on the release side; 5.6 mV at
+       ss_cold still let one hit in eight split.
      - ``function_noise`` (row of the same name) puts 180 e rms of noise on
-       eight hits; one hit still splits at ss_cold, where the hysteresis is
-       5.6 mV (open).
+       eight hits at every corner; ``comp_block`` holds the hysteresis between
+       4 and 10 mV.
    * - S3
      - A 40 ns rise and 60 deg of margin cannot both be met with the
        budgeted currents.

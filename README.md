@@ -54,8 +54,8 @@ asks for it. Each figure is the worst over the corners and leakages.
 | knee_leak (design review) | at most 1 % | 0.095 % | ff_hot | met |
 | charge_gain (design review) | within 5 % of 1/Cf | -31.5 % | ff_hot | missed |
 | out_100ke (design review) | at least 0.28 V | 0.21 V | ff_hot | missed |
-| function_noise (design review) | 0 errors | 1 | ss_cold | missed |
-| comp_hysteresis | 4 to 10 mV | 5.6 to 7.9 mV | | met |
+| function_noise (design review) | 0 errors | 0 | every corner | met |
+| comp_hysteresis | 4 to 10 mV | 6.9 to 9.8 mV | | met |
 | comp_recovery | one pulse after saturation | met | | met |
 | tdac_monotonic | step at least 0.8 mV | 1.19 mV | ff_hot | met |
 
@@ -108,7 +108,7 @@ instances, Cinj and the estimated wire loads.
 | `krum` | Krummenacher pair, 2.5 pF hold capacitor, range switch on the reference side | 2.5 nA fine, 10 nA coarse |
 | `follower` | NMOS source follower, out to sfo | 0.5 uA |
 | `tdac` | replica follower, 69 kOhm rppd with a range tap, cascoded unit DAC with a dump to bl, 500 e plus 75 e a code at tt | 0.5 uA |
-| `comp` | PMOS pair into cross-coupled diode loads, mirrors, inverters; 6.5 mV of hysteresis | 1.1 uA |
+| `comp` | PMOS pair into cross-coupled diode loads, mirrors, inverters; 8 mV of hysteresis | 1.1 uA |
 
 ## Benches
 
