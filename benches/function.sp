@@ -31,8 +31,8 @@ let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
 echo "$&cinj_measured" > cinj.txt
 setplot const
 
-save v(xdut.hit) v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
+save v(xdut.hit) v(xdut.xchannel.sfo) v(xdut.xchannel.out) v(xdut.inj) v(xdut.in)
 tran 2n 14u
-wrdata function.txt v(xdut.hit) v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
+wrdata function.txt v(xdut.hit) v(xdut.xchannel.sfo) v(xdut.xchannel.out) v(xdut.inj) v(xdut.in)
 .endc
 .end

@@ -4,7 +4,7 @@ import os
 import sys
 
 from gamutpixel.charge import read_capacitance, step_electrons
-from gamutpixel.tot import pulses
+from gamutpixel.tot import crossing, pulses
 from gamutpixel.waveform import read_wrdata
 
 SMALL_AT = 2e-6
@@ -39,6 +39,14 @@ def main():
         print(f"10 ke gave {len(large)} pulses, not one")
         errors += 1
 
+    # 10 to 90 % rise of out for 0.3 ke, below the knee
+    out = wave["v(xdut.xchannel.out)"]
+    window = (t > SMALL_AT) & (t < SMALL_AT + 1e-6)
+    rest = out[t < SMALL_AT][-1]
+    depth = rest - out[window].min()
+    low = crossing(t, out, rest - 0.1 * depth, "fall", after=SMALL_AT)
+    high = crossing(t, out, rest - 0.9 * depth, "fall", after=SMALL_AT)
+
     # compare the baseline before and after the hit
     before = sfo[t < SMALL_AT][-1]
     after = sfo[-1]
@@ -49,8 +57,9 @@ def main():
     print(f"errors = {errors}")
     print(f"q_small_e = {step_electrons(cinj, t, top, bottom, SMALL_AT - 1e-8, LARGE_AT - 1e-8):.1f}")
     print(f"q_large_e = {step_electrons(cinj, t, top, bottom, LARGE_AT - 1e-8, end):.1f}")
-    print(f"baseline_shift_mv = {1e3 * (after - before):.3f}")
+    print(f"baseline_return_mv = {1e3 * (after - before):.3f}")
     print(f"sfo_baseline_v = {before:.4f}")
+    print(f"rise_ns = {1e9 * (high - low):.1f}")
     if len(large) == 1:
         rise, fall = large[0]
         print(f"hit_time_ns = {1e9 * (rise - LARGE_AT):.2f}")

@@ -47,5 +47,14 @@ let drains = @n.xdut.xchannel.xcsa.xmcn.nsg13_lv_nmos[cdd] + @n.xdut.xchannel.xc
 let drains = drains + @n.xdut.xchannel.xcsa.xmcp.nsg13_lv_pmos[cdd] + @n.xdut.xchannel.xcsa.xmcp.nsg13_lv_pmos[cgdol] + @n.xdut.xchannel.xcsa.xmcp.nsg13_lv_pmos[cjd]
 let out_devices_ff = 1e15*(gates + drains)
 echo "out_devices_ff = $&out_devices_ff"
+
+* baseline shift from 200 pA of detector leakage
+let sfo_dark = v(xdut.xchannel.sfo)
+set dark = "$&sfo_dark"
+alterparam ileak=200p
+reset
+op
+let leak_shift_mv = 1000*(v(xdut.xchannel.sfo) - $dark)
+echo "leak_shift_mv = $&leak_shift_mv"
 .endc
 .end

@@ -48,15 +48,17 @@ comes from the schematic run named in the results table of the README.
      - margin lost
      - Classic Krummenacher kept; the shift is measured and the trim and
        model must take it.
-     - ``function`` and ``tot_*`` at 0 and 200 pA print the baseline and
-       ToT at 10 ke.
+     - ``levels`` prints the shift of sfo at 200 pA (-4.4 to -5.2 mV over
+       the corners); ``function`` and ``tot_*`` at 0 and 200 pA print the ToT
+       at 10 ke.
    * - R5
      - Matched gates on out slow the rise.
      - margin lost
      - The Krummenacher senses ``sfo`` against the replica; only the
        follower and the knee follower load out.
-     - ``levels`` prints the device capacitance on out; ``function`` prints
-       the hit time.
+     - ``levels`` prints the device capacitance on out (22 fF besides Cf and
+       the 32 fF compensation); ``function`` prints the 10 to 90 % rise of out
+       for 0.3 ke (50 ns at tt) and the hit time.
    * - R6
      - The trim ran only at the typical corner with a span too narrow for
        the corners.

@@ -60,7 +60,7 @@ asks for it. Each figure is the worst over the corners and leakages.
 | tdac_monotonic | step at least 0.8 mV | 1.19 mV | ff_hot | met |
 
 At tt, `make run` gives the 10 ke hit 18.3 ns after the injection edge (the
-leading edge includes the comparator delay) and a ToT of 1.59 us; 0.3 ke gives
+leading edge includes the comparator delay) and a ToT of 1.62 us; 0.3 ke gives
 no hit.
 
 Rows not met yet, and every part of the specification that is not built yet,
@@ -117,14 +117,14 @@ script hand their waveforms to the measurement code in `gamutpixel/`.
 
 | bench | what it shows |
 |---|---|
-| `function` | 0.3 ke gives no hit, 10 ke gives one pulse that returns to the baseline; prints the hit time and ToT |
+| `function` | 0.3 ke gives no hit, 10 ke gives one pulse that returns to the baseline; prints the rise of out, the hit time and ToT |
 | `function_noise` | eight 10 ke hits on seeded noise of 180 e rms at sfo, injected on `inj`, each give exactly one pulse |
 | `tot_fine`, `tot_coarse` | eight charges from 2 ke to full scale; INL against the measured charge, reversals, ToT at 100 ke |
 | `noise` | ENC at sfo over the pulse height per electron, an estimate from `.noise`, with the input device, Krummenacher and other parts |
 | `stability` | loop gain by double injection at the input gate, out above and below the knee, both ranges |
 | `startup` | 10 us supply ramp with 200 pA leakage; time until sfo is within 1 mV of its operating point |
 | `power` | idle supply power from a transient |
-| `levels` | operating levels, the knee gap and the share of the knee current in the out device |
+| `levels` | operating levels, the knee gap, the share of the knee current in the out device, the capacitance on out and the baseline shift at 200 pA |
 | `charge` | amplifier and adaptive feedback charge transfer with the Krummenacher off |
 | `comp_block` | comparator trip points, hysteresis, delay against overdrive, recovery from saturation |
 | `tdac_block` | DAC steps over all codes in both ranges, supply and replica current against the code |
