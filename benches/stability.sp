@@ -81,18 +81,17 @@ foreach r 0 1
     let case = case + 1
   end
 end
-let least = vecmin(margins)
+* hand the four cases to the post script, which picks the least margin
 let m0 = margins[0]
 let m1 = margins[1]
 let m2 = margins[2]
 let m3 = margins[3]
+echo "fine_above $&m0" > margins.txt
+echo "fine_below $&m1" >> margins.txt
+echo "coarse_above $&m2" >> margins.txt
+echo "coarse_below $&m3" >> margins.txt
 let f0 = crossovers[0]/1e6
 let f1 = crossovers[1]/1e6
-echo "phase_margin_deg = $&least"
-echo "pm_fine_above_deg = $&m0"
-echo "pm_fine_below_deg = $&m1"
-echo "pm_coarse_above_deg = $&m2"
-echo "pm_coarse_below_deg = $&m3"
 echo "crossover_fine_above_mhz = $&f0"
 echo "crossover_fine_below_mhz = $&f1"
 .endc

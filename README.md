@@ -42,8 +42,8 @@ asks for it. Each figure is the worst over the corners and leakages.
 | function_typical | 0 errors | 0 | tt | met |
 | function_corners | 0 errors | 0 | every corner, 0 and 200 pA | met |
 | tot_100ke_coarse | at most 4 us | 3.66 us | ss_cold, 200 pA | met |
-| inl_fine (2 ke to 25 ke) | at most 2 % | 1.50 % | ss_cold, 0 pA | met |
-| inl_coarse (2 ke to 100 ke) | at most 2 % | 1.25 % | ss_cold, 0 pA | met |
+| inl_fine (2 ke to 25 ke) | at most 2 % | 1.48 % | ss_cold, 0 pA | met |
+| inl_coarse (2 ke to 100 ke) | at most 2 % | 1.24 % | ss_cold, 0 pA | met |
 | monotonic_fine, monotonic_coarse | 0 reversals | 0 | every corner | met |
 | enc_fine (an estimate from .noise) | at most 180 e rms | 173 e | ff_hot, 70 C | met |
 | enc_fine_stretch | at most 120 e rms | 173 e | ff_hot, 70 C | missed (stretch, gates nothing) |
