@@ -32,8 +32,8 @@ xmtdac ib_tdac iref vdd vdd sg13_lv_pmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08
 
 * baseline and knee levels
 * Two diodes at 0.1 uA to vss, so VT drops out of the gap. vref - vknee is the difference
-* of two overdrives, which grows with temperature like nUT: 0.23 V at ss_cold, 0.26 V at
-* tt and 0.29 V at ff_hot, against 6 nUT of 0.19 to 0.22 V.
+* of two overdrives, which grows with temperature like nUT: out sits 0.24 V above vknee at
+* ss_cold, 0.27 V at tt and 0.30 V at ff_hot, against 6 nUT of 0.19 to 0.22 V.
 xmrefsrc refdiode iref vdd vdd sg13_lv_pmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xmrefdio refdiode refdiode vss vss sg13_lv_nmos w=0.15u l=60u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmkneesrc kneediode iref vdd vdd sg13_lv_pmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
@@ -79,6 +79,7 @@ xmcpn vcasp vcasn vss vss sg13_lv_nmos w=0.15u l=60u as=0.051p ad=0.051p ps=0.98
 xmcpd vcasp vcasp vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * cascode gate capacitor
+* holds vcasn against the fold node, which otherwise moves it through the cascode gate
 xmcasnc vss vcasn vss vss sg13_lv_nmos w=5u l=6u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 .ends bias

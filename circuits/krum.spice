@@ -5,7 +5,7 @@
 * tail reference, range switch
 * 90 nA from bias into four units in the fine range and one in the coarse range, so the
 * tail follows at 1/10 of a unit: 2.5 nA fine, 10 nA coarse. Switching the reference side
-* keeps off-state leakage to pA against 100 nA.
+* keeps off-state leakage to pA against 90 nA.
 xmunit1 ibias ibias vss vss sg13_lv_nmos w=4u l=10u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
 xmunit2 drain2 ibias vss vss sg13_lv_nmos w=4u l=10u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
 xmunit3 drain3 ibias vss vss sg13_lv_nmos w=4u l=10u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
