@@ -4,7 +4,8 @@
 
 * follower current
 * 4.5 uA from vbp at the iref diode density; the follower pole sets the margin with
-* Cadd in. About 0.3 V of headroom at 1.14 V with x near 0.8 V.
+* Cadd in. x sits at 0.71 to 0.97 V over the corners, so at ss_cold this source
+* keeps only 0.17 V and works at the edge of saturation.
 xmsrc x vbp vdd vdd sg13_lv_pmos w=10u l=4u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 
 * min(out, vknee) followers, bodies on x

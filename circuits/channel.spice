@@ -2,6 +2,9 @@
 
 .subckt channel vdd vss in inj iref range trim0 trim1 trim2 trim3 hit
 
+* The stability and charge benches repeat this wiring with the loop or the
+* Krummenacher opened, so change them with it.
+
 xbias iref vbp vcasp vcasn vref vknee ib_csa ib_fol ib_krum ib_comp ib_tdac vdd vss bias
 xcsa in in out vbp vcasp vcasn ib_csa vdd vss csa
 xagfb in out vknee vbp vdd vss agfb

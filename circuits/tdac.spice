@@ -47,30 +47,20 @@ xlsb3f bit3u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.4
 xlsb3g bit3u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
 xlsb3h bit3u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
 
-* cascode, one finger per unit
+* cascodes, one finger per unit
 xcas0 bit0c ibias bit0u vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-* cascode, one finger per unit
 xcas1 bit1c ibias bit1u vss sg13_lv_nmos w=3u l=2u ng=6 as=0.72p ad=0.57p ps=6.88u pd=5.28u
-* cascode, one finger per unit
 xcas2 bit2c ibias bit2u vss sg13_lv_nmos w=6u l=2u ng=12 as=1.29p ad=1.14p ps=12.16u pd=10.56u
-* cascode, one finger per unit
 xcas3 bit3c ibias bit3u vss sg13_lv_nmos w=12u l=2u ng=24 as=2.43p ad=2.28p ps=22.72u pd=21.12u
 
-* switch, full gate drive, the off side sits at negative VGS
+* steering switches, full gate drive; the off side sits at negative VGS
 xon0 thr trim0p bit0c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* switch to the dump
 xoff0 bl trim0n bit0c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* switch
 xon1 thr trim1p bit1c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* switch to the dump
 xoff1 bl trim1n bit1c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* switch
 xon2 thr trim2p bit2c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* switch to the dump
 xoff2 bl trim2n bit2c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* switch
 xon3 thr trim3p bit3c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* switch to the dump
 xoff3 bl trim3n bit3c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Threshold resistor

@@ -137,3 +137,14 @@ At ss_cold the operating-point search failed in some benches, and ngspice went o
 from a state with the input at vdd and bl at 0 V, which no pulse could leave in a
 few microseconds. The test fixture now gives nodesets for the input, out, sfo, bl
 and the filtered vref and vknee.
+
+Supply current against the budget
+---------------------------------
+
+The plan budgeted 14.9 uA (17.9 uW). The channel draws 19.2 uA (23.0 uW at tt, from
+the ``power`` bench). The cascode branch went from 2 to 4 uA and the knee follower
+from 3 to 4.5 uA for the phase margin with Cadd in, and the bias block takes 1.8 uA
+instead of 1.0 uA, because each block has its own reference branch and the baseline,
+knee and cascode levels have theirs. The comparator stays within its 1.5 uA, and the
+DAC draws its currents from the replica's 0.5 uA. About 1 uA is left below the 24 uW
+limit.
