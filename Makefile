@@ -1,6 +1,5 @@
 # gamutpixel
 
-export PYTHONPATH := $(CURDIR)
 export TMPDIR ?= /tmp
 
 CONFIGS := $(wildcard signoff/*.toml)
@@ -10,7 +9,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
 # Python packages of the measurement code and tests
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check "pytest>=8" "numpy>=1.26"
+	python3 -m pip install --quiet --disable-pip-version-check "pytest>=8" "numpy>=1.26" "gdstk>=0.9"
 
 # channel at the typical corner: one 10 ke hit, its time and ToT
 run: setup
