@@ -9,6 +9,14 @@ xchannel vdd 0 in inj iref range trim0 trim1 trim2 trim3 hit channel
 cdet in 0 150f
 ileak 0 in {ileak}
 
+* leakage shot noise
+* An ideal current source is silent in .noise. The noise current of rshot, 4kT/R
+* at its own 27 C, equals 2qI of the leakage; it circulates through vshot, which
+* carries no DC, and fshot copies it into in.
+rshot shot 0 {2*1.380649e-23*300.15/(1.602176634e-19*max(ileak, 1e-18))} temp=27
+vshot shot 0 0
+fshot 0 in vshot 1
+
 * bias reference
 iref iref 0 0.5u
 

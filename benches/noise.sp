@@ -1,4 +1,4 @@
-gamutpixel noise at sfo over the charge gain, fine range
+gamutpixel noise at the comparator input over the charge gain, fine range
 
 .param vdd=1.2 ileak=0
 .param cinj={cap_carea*3.6*3.6 + 40e-18*4*3.6}
@@ -19,7 +19,17 @@ vtrim1 trim1_level 0 {vdd}
 vtrim2 trim2_level 0 {vdd}
 vtrim3 trim3_level 0 0
 
+* comparator copy held at its trip point, for its own input-referred noise; both
+* inputs follow the replica baseline, the sfo side through the AC source
+ecref_thr cref_thr 0 xdut.xchannel.bl 0 1
+ecref_mid cref_mid 0 xdut.xchannel.bl 0 1
+vcref cref_sfo cref_mid dc 0 ac 1
+icref vdd cref_ib 100n
+xcref cref_sfo cref_thr cref_hit cref_ib vdd 0 comp
+xcref_load cref_load cref_hit vdd 0 sg13g2_inv_1
+
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
@@ -27,20 +37,24 @@ set wr_vecnames
 ac lin 1 1meg 1meg
 let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
 echo "$&cinj_measured" > cinj.txt
+
 setplot const
 
-
-* output noise at sfo, 1 kHz to 1 GHz, with each device's integrated part
-noise v(xdut.xchannel.sfo) vinj dec 20 1k 1g
+* noise of sfo minus thr, 1 Hz to 1 GHz, with each device's density
+noise v(xdut.xchannel.sfo, xdut.xchannel.thr) vinj dec 20 1 1g 1
 setplot noise1
-wrdata noise_spectrum.txt onoise_spectrum
-noise v(xdut.xchannel.sfo) vinj dec 20 1k 1g 1000
-setplot noise4
 set filetype=ascii
-write noise_total.txt
+write noise_channel.txt
 setplot const
 
-* measure the pulse height per electron at sfo
+* comparator copy at its trip point, noise at its first stage output
+noise v(xcref.left, xcref.right) vcref dec 20 1 1g 1
+setplot noise3
+write noise_comparator.txt
+set filetype=binary
+setplot const
+
+* pulse height per electron at sfo
 save v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
 tran 1n 2u
 wrdata noise_gain.txt v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)

@@ -1,17 +1,29 @@
-"""Noise bench: ENC at sfo and its parts, an estimate from .noise."""
+"""Noise bench: ENC at the comparator input and its parts, an estimate from .noise."""
 
+import math
 import os
 import sys
 
 import numpy as np
 
 from gamutpixel.charge import read_capacitance, step_electrons
-from gamutpixel.noise import device_totals, enc_electrons, grouped_electrons
+from gamutpixel.errors import NoiseError
+from gamutpixel.noise import contributions, device_spectra, enc_electrons, grouped_spectra
 from gamutpixel.rawfile import read_ascii_raw
 from gamutpixel.waveform import read_wrdata
 
 STEP_AT = 1e-6
-GROUPS = {"input": ".xcsa.xmin.", "krummenacher": ".xkrum."}
+FLAT_AT = 1e4
+GROUPS = {
+    "input": ".xcsa.xmin.",
+    "krummenacher": ".xkrum.",
+    "bias": ".xbias.",
+    "sink_reference": ".xcsa.xmsd.",
+    "sink_filter": ".xcsa.xmr",
+    "threshold": ".xtdac.",
+    "comparator": ".xcomp.",
+    "leakage": "rshot",
+}
 
 
 def main():
@@ -27,16 +39,30 @@ def main():
     gain = height / charge
     print(f"charge {charge:.1f} e, pulse height {1e3 * height:.3f} mV, {1e6 * gain:.3f} uV/e")
 
-    # total from the spectrum
-    spectrum = read_wrdata(os.path.join(run, "noise_spectrum.txt"), scale_name="frequency")
-    enc = enc_electrons(spectrum["frequency"], spectrum["onoise_spectrum"], gain)
+    # sfo minus thr, in parts
+    channel = read_ascii_raw(os.path.join(run, "noise_channel.txt"))
+    freq = channel["frequency"]
+    line = enc_electrons(freq, channel["onoise_spectrum"], gain)
+    parts, summed = contributions(freq, grouped_spectra(device_spectra(channel), GROUPS), gain)
+    if not math.isclose(summed, line, rel_tol=1e-3):
+        raise NoiseError(f"device parts add up to {summed:.2f} e, the total is {line:.2f} e")
 
-    # parts from the summary
-    summary = read_ascii_raw(os.path.join(run, "noise_total.txt"))
-    names = list(summary)
-    parts = grouped_electrons(device_totals(names, [summary[name][0] for name in names]), GROUPS, gain)
+    # comparator's own devices at its first stage, over its flat gain
+    copy = read_ascii_raw(os.path.join(run, "noise_comparator.txt"))
+    cfreq = copy["frequency"]
+    stage_gain = float(np.interp(FLAT_AT, cfreq, copy["onoise_spectrum"] / copy["inoise_spectrum"]))
+    own = {name: density for name, density in device_spectra(copy).items() if ".xcref." in name}
+    if not own:
+        raise NoiseError("no device of the comparator copy in its noise spectrum")
+    power = sum(density * density for density in own.values())
+    comparator = enc_electrons(cfreq, np.sqrt(power), gain * stage_gain)
 
+    # add the comparator in quadrature
+    enc = math.sqrt(line ** 2 + comparator ** 2)
+    parts["comparator"] = math.sqrt(parts["comparator"] ** 2 + comparator ** 2)
+    print(f"comparator first-stage gain {stage_gain:.2f} at {FLAT_AT:.0f} Hz")
     print(f"enc_e = {enc:.2f}")
+    print(f"enc_line_e = {line:.2f}")
     print(f"gain_uv_per_e = {1e6 * gain:.4f}")
     for name, electrons in parts.items():
         print(f"enc_{name}_e = {electrons:.2f}")

@@ -44,49 +44,50 @@ def contributions(freq, spectra, gain_v_per_e):
     return each, total
 
 
-def device_totals(names, values, prefix="onoise_total_"):
-    """Integrated output noise of each noise source from an ngspice noise summary.
+def device_spectra(spectra, prefix="onoise_", total="onoise_spectrum"):
+    """Noise density of each device from an ngspice noise spectrum plot.
 
-    ngspice lists a device under `onoise_total_<kind>.<path>` and its noise
-    sources under the same name with a suffix such as `_idid`. With the
-    kit's compiled MOS models the device line does not match its sources, so
-    a name that others extend with '_' is dropped and the sources are kept.
-    A name seen twice is kept once.
+    ngspice writes a device under `onoise_<kind>.<path>` and each of its
+    noise sources under the same name with a suffix such as `_idid`. Source
+    names can repeat within a device (the kit's MOS model has two
+    `_flicker` sources), so only the device lines are kept: the names that
+    extend no other name. Their squares add up to the total density.
     """
-    if len(names) != len(values):
-        raise NoiseError(f"{len(names)} names for {len(values)} values")
-    totals = {}
-    for name, value in zip(names, values):
-        if not name.startswith(prefix) or name in totals:
+    names = [name for name in spectra if name.startswith(prefix) and name != total]
+    if not names:
+        raise NoiseError(f"no noise density starts with {prefix}")
+    devices = {}
+    for name in names:
+        if any(name.startswith(other + "_") for other in names if other != name):
             continue
-        value = float(value)
-        if not math.isfinite(value) or value < 0:
-            raise NoiseError(f"{name} is {value!r}")
-        totals[name[len(prefix):]] = value
-    if not totals:
-        raise NoiseError(f"no name starts with {prefix}")
-    devices = [key for key in totals if any(other.startswith(key + "_") for other in totals)]
-    for key in devices:
-        del totals[key]
-    return totals
+        density = np.asarray(spectra[name], dtype=float)
+        if not np.all(np.isfinite(density)) or np.any(density < 0):
+            raise NoiseError(f"{name} holds a negative or non-finite density")
+        devices[name[len(prefix):]] = density
+    return devices
 
 
-def grouped_electrons(totals, groups, gain_v_per_e):
-    """ENC in electrons of groups of devices, with the rest in 'rest'.
+def grouped_spectra(devices, groups):
+    """Noise density of groups of devices, with the others in 'rest'.
 
-    `totals` maps a device to its integrated output noise in V rms, and
-    `groups` maps a group name to a text that the device names contain.
-    A device matching two groups is an error, because it would count twice.
+    `devices` maps a device to its density in V/sqrt(Hz) and `groups` maps
+    a group name to a text that the device names contain. A device matching
+    two groups is an error, because it would count twice.
     """
-    gain = _gain(gain_v_per_e)
-    power = {name: 0.0 for name in groups}
-    power["rest"] = 0.0
-    for device, volts in totals.items():
+    if not devices:
+        raise NoiseError("no device spectra to group")
+    shape = np.asarray(next(iter(devices.values()))).shape
+    power = {name: np.zeros(shape) for name in groups}
+    power["rest"] = np.zeros(shape)
+    for device, density in devices.items():
+        density = np.asarray(density, dtype=float)
+        if density.shape != shape:
+            raise NoiseError(f"{device} has shape {density.shape}, expected {shape}")
         matches = [name for name, text in groups.items() if text in device]
         if len(matches) > 1:
             raise NoiseError(f"{device} matches groups {matches}")
-        power[matches[0] if matches else "rest"] += volts * volts
-    return {name: math.sqrt(value) / gain for name, value in power.items()}
+        power[matches[0] if matches else "rest"] += density * density
+    return {name: np.sqrt(value) for name, value in power.items()}
 
 
 def _rms(freq, density):

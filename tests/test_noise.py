@@ -102,39 +102,47 @@ def test_bad_partial_spectrum_is_named():
         contributions([1.0, 2.0, 3.0], spectra, GAIN)
 
 
-def test_device_totals_keep_sources_and_drop_repeats():
-    names = [
-        "onoise_total",
-        "onoise_total_n.x1.m1",
-        "onoise_total_n.x1.m1_flicker",
-        "onoise_total_n.x1.m1_flicker",
-        "onoise_total_n.x1.m1_idid",
-        "onoise_total_r.x2_thermal",
-        "inoise_total_n.x1.m1",
-    ]
-    values = [5.0, 30.0, 2.0, 2.0, 3.0, 4.0, 9.0]
-    totals = noise.device_totals(names, values)
-    assert totals == {"n.x1.m1_flicker": 2.0, "n.x1.m1_idid": 3.0, "r.x2_thermal": 4.0}
+def test_device_spectra_keep_device_lines():
+    # the two flicker sources share a name; the device line holds both
+    spectra = {
+        "frequency": [1.0, 2.0],
+        "onoise_spectrum": [5.0, 5.0],
+        "onoise_n.x1.m1": [5.0, 4.0],
+        "onoise_n.x1.m1_flicker": [3.0, 0.0],
+        "onoise_n.x1.m1_idid": [4.0, 4.0],
+        "onoise_r.x2": [1.0, 1.0],
+        "inoise_spectrum": [9.0, 9.0],
+    }
+    devices = noise.device_spectra(spectra)
+    assert sorted(devices) == ["n.x1.m1", "r.x2"]
+    assert list(devices["n.x1.m1"]) == [5.0, 4.0]
 
 
-def test_device_totals_reject_negative_and_missing():
+def test_device_spectra_reject_negative_and_missing():
     with pytest.raises(NoiseError):
-        noise.device_totals(["onoise_total_n.a"], [-1.0])
+        noise.device_spectra({"onoise_n.a": [-1.0, 1.0]})
     with pytest.raises(NoiseError):
-        noise.device_totals(["inoise_total_n.a"], [1.0])
+        noise.device_spectra({"onoise_n.a": [float("nan"), 1.0]})
     with pytest.raises(NoiseError):
-        noise.device_totals(["onoise_total_n.a"], [1.0, 2.0])
+        noise.device_spectra({"inoise_n.a": [1.0, 1.0], "onoise_spectrum": [1.0, 1.0]})
 
 
-def test_grouped_electrons_in_quadrature():
-    # 3 and 4 uV in one group give 5 uV; at 2 uV/e that is 2.5 e
-    totals = {"n.xcsa.xmin.m": 3e-6, "n.xcsa.xmin.dup": 4e-6, "n.xkrum.xma": 2e-6, "n.xbias.xmref": 6e-6}
-    result = noise.grouped_electrons(totals, {"input": ".xmin.", "krum": ".xkrum."}, 2e-6)
-    assert result["input"] == pytest.approx(2.5)
-    assert result["krum"] == pytest.approx(1.0)
-    assert result["rest"] == pytest.approx(3.0)
+def test_grouped_spectra_in_quadrature():
+    # 3 and 4 nV/sqrt(Hz) in one group give 5; the unmatched device is the rest
+    devices = {
+        "n.xcsa.xmin.m": np.array([3e-9, 3e-9]),
+        "n.xcsa.xmin.dup": np.array([4e-9, 4e-9]),
+        "n.xkrum.xma": np.array([2e-9, 1e-9]),
+        "n.xbias.xmref": np.array([6e-9, 6e-9]),
+    }
+    result = noise.grouped_spectra(devices, {"input": ".xmin.", "krum": ".xkrum."})
+    assert list(result["input"]) == pytest.approx([5e-9, 5e-9])
+    assert list(result["krum"]) == pytest.approx([2e-9, 1e-9])
+    assert list(result["rest"]) == pytest.approx([6e-9, 6e-9])
 
 
-def test_grouped_electrons_reject_double_match():
+def test_grouped_spectra_reject_double_match_and_shape():
     with pytest.raises(NoiseError):
-        noise.grouped_electrons({"n.xkrum.xmin": 1e-6}, {"input": ".xmin", "krum": ".xkrum."}, 1e-6)
+        noise.grouped_spectra({"n.xkrum.xmin": np.ones(2)}, {"input": ".xmin", "krum": ".xkrum."})
+    with pytest.raises(NoiseError):
+        noise.grouped_spectra({"n.a": np.ones(2), "n.b": np.ones(3)}, {"a": "n.a"})
