@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup run test pytest signoff gmid clean
+.PHONY: setup run test pytest signoff gmid layout clean
 
 # Python packages of the measurement code and tests
 setup:
@@ -30,6 +30,16 @@ signoff:
 # gm/ID tables
 gmid:
 	python3 gmid/tables.py
+
+# drawn blocks, one GDS each in build/gds
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+DRAWN := $(filter-out layout/kit.py,$(wildcard layout/*.py))
+
+layout: setup
+	@for script in $(DRAWN); do \
+	  echo "== $$script"; \
+	  $(LAYOUT_PYTHON) $$script || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,113 @@
+# Kit devices and drawing helpers
+
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+TECH = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+ROOT = Path(__file__).resolve().parent.parent
+
+LAYER = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+}
+
+# Metal1 minimum area, and the side of a square pad that meets it
+M1_AREA = 0.09
+M1_PAD = 0.30
+
+
+def kit_cells(devices):
+    """Make each device from the kit's SG13_dev PCells and return them as gdstk cells.
+
+    devices maps a cell name of our own to (pcell, parameters). The variants are
+    copied into static cells under a holder, so that the GDS keeps every one of them.
+    """
+    os.environ.setdefault("KLAYOUT_PATH", str(TECH))
+    python = TECH / "python"
+    for path in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    library = db.Library.library_by_name("SG13_dev")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    holder = layout.create_cell("kit_holder")
+
+    # Make the variants one at a time
+    for name, (pcell, parameters) in devices.items():
+        variant = layout.add_pcell_variant(library, library.layout().pcell_id(pcell), parameters)
+        static = layout.create_cell(name)
+        static.copy_tree(layout.cell(variant))
+        holder.insert(db.CellInstArray(static.cell_index(), db.Trans()))
+
+    # Hand the holder to gdstk through a scratch GDS
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "kit.gds"
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        options.select_cell(holder.cell_index())
+        layout.write(str(path), options)
+        cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
+
+    missing = [name for name in devices if name not in cells]
+    if missing:
+        raise RuntimeError(f"PCells not written: {', '.join(missing)}")
+    return {name: cells[name] for name in devices}
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    """A rectangle on a named layer, corners in any order."""
+    number, datatype = LAYER[layer]
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=number, datatype=datatype))
+
+
+def pad(cell, layer, x, y, width, height=None):
+    """A rectangle centred on (x, y)."""
+    height = width if height is None else height
+    box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def place(cell, device, x, y, rotation=0, mirror=False):
+    """Place a device cell with its origin at (x, y)."""
+    cell.add(gdstk.Reference(device, (x, y), rotation=rotation, x_reflection=mirror))
+
+
+def port(cell, name, layer, x, y):
+    """A port label on the text purpose of a metal, over drawn metal of that layer."""
+    number, _ = LAYER[layer]
+    cell.add(gdstk.Label(name, (x, y), layer=number, texttype=25))
+
+
+def write(cell, devices, name):
+    """Write the block with its device cells to build/gds/NAME.gds and say so."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    target = ROOT / "build" / "gds" / f"{name}.gds"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(target))
+    width, height = (cell.bounding_box()[1][0] - cell.bounding_box()[0][0],
+                     cell.bounding_box()[1][1] - cell.bounding_box()[0][1])
+    print(f"wrote {target.relative_to(ROOT)}: {name}, {width:.2f} x {height:.2f} um, "
+          f"{width * height:.1f} um2, {len(devices)} kit cells")
+    return target
