@@ -29,9 +29,9 @@ LAYER = {
     "TopMetal1": (126, 0),
 }
 
-# Metal1 minimum area, and the side of a square pad that meets it
-M1_AREA = 0.09
+# sides of square pads that meet the minimum areas of Metal1 (0.09 um2) and Metal2 to Metal5 (0.144 um2)
 M1_PAD = 0.30
+MN_PAD = 0.40
 
 
 def kit_cells(devices):
@@ -86,6 +86,12 @@ def pad(cell, layer, x, y, width, height=None):
     """A rectangle centred on (x, y)."""
     height = width if height is None else height
     box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def pads(cell, x, y, layers, side=MN_PAD):
+    """Square pads on each named layer, so that a via stack's small inner plates meet the minimum area."""
+    for layer in layers:
+        pad(cell, layer, x, y, side)
 
 
 def place(cell, device, x, y, rotation=0, mirror=False):

@@ -1,0 +1,161 @@
+# Adaptive-gain feedback layout
+
+import gdstk
+
+from kit import box, kit_cells, pad, pads, place, port, write, M1_PAD
+
+DEVICES = {
+    "agfb_src": ("pmos", {"w": "5u", "l": "4u", "ng": 2}),
+    "agfb_pair": ("pmos", {"w": "8u", "l": "0.3u", "ng": 4}),
+    "agfb_cadd": ("cmim", {"w": "7.25u", "l": "7.25u"}),
+    "agfb_sub": ("ptap1", {"w": "11.1u", "l": "0.78u"}),
+    "agfb_xtap": ("ntap1", {"w": "1u", "l": "2u"}),
+    "agfb_vddtap": ("ntap1", {"w": "1u", "l": "5.3u"}),
+    "agfb_gate": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}),
+    "agfb_via1": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}),
+    "agfb_xstack": ("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1}),
+    "agfb_instack": ("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 1, "vn_rows": 1}),
+}
+
+WIDTH = 11.1
+
+# follower pair in the x well, current source rows in the vdd well above it
+PAIR_X = 1.2
+PAIR_Y = 2.65
+SOURCE_X = 0.4
+SOURCE_Y = 7.4
+ROW_PITCH = 2.8
+
+# Cadd plate corner and the stack that takes x up to its top plate
+CAP_X = 0.8
+CAP_Y = 5.16
+XSTACK = (9.3, 5.0)
+INSTACK = (0.6, 10.0)
+
+
+def rails(cell, kit):
+    """Substrate tap under the vss rail, vdd rail above it."""
+    place(cell, kit["agfb_sub"], 0, 0)
+    box(cell, "Metal1", 0.21, 0.09, WIDTH - 0.21, 0.69)
+    box(cell, "Metal2", 0, 0, WIDTH, 0.6)
+    for x in (1.5, 5.5, 9.5):
+        place(cell, kit["agfb_via1"], x, 0.39)
+    box(cell, "Metal2", 0, 0.85, WIDTH, 1.35)
+    port(cell, "vss", "Metal2", 0.2, 0.3)
+    port(cell, "vdd", "Metal2", 0.2, 1.1)
+
+
+def pair(cell, kit):
+    """Knee followers as one ABBA row: out on the outer fingers, vknee on the inner two."""
+    x, y = PAIR_X, PAIR_Y
+    via1 = kit["agfb_via1"]
+    place(cell, kit["agfb_pair"], x, y)
+    middle = x + 1.51
+
+    # join the inner (vknee) gates just below the row
+    box(cell, "GatPoly", x + 1.02, y - 0.55, x + 2.00, y - 0.18)
+    knee_y = y - 0.375
+    place(cell, kit["agfb_gate"], middle, knee_y)
+    pad(cell, "Metal1", middle, knee_y, M1_PAD)
+    place(cell, via1, middle, knee_y)
+    box(cell, "Metal2", 0, knee_y - 0.1, middle + 0.145, knee_y + 0.1)
+    port(cell, "vknee", "Metal2", 0.1, knee_y)
+
+    # join the outer (out) gates below the vknee strap
+    for finger in (0.34, 2.38):
+        box(cell, "GatPoly", x + finger, y - 1.1, x + finger + 0.3, y - 0.18)
+    box(cell, "GatPoly", x + 0.34, y - 1.1, x + 2.68, y - 0.75)
+    out_y = y - 0.925
+    place(cell, kit["agfb_gate"], middle, out_y)
+    pad(cell, "Metal1", middle, out_y, M1_PAD)
+    place(cell, via1, middle, out_y)
+    box(cell, "Metal2", 0, out_y - 0.1, middle + 0.145, out_y + 0.1)
+    port(cell, "out", "Metal2", 0.1, out_y)
+
+    # drains to vss: Metal2 across, down in Metal1 under the vdd rail
+    drain_y = y + 0.75
+    for strip in (0.83, 2.19):
+        place(cell, via1, x + strip, drain_y)
+    box(cell, "Metal2", x - 0.65, drain_y - 0.15, x + 2.335, drain_y + 0.15)
+    place(cell, via1, x - 0.5, drain_y)
+    box(cell, "Metal1", x - 0.645, 0.4, x - 0.355, drain_y + 0.105)
+
+    # sources and the x well tap on one Metal1 bus above the row
+    for strip in (0.07, 1.43, 2.79):
+        box(cell, "Metal1", x + strip, y + 2.0, x + strip + 0.16, y + 2.5)
+    place(cell, kit["agfb_xtap"], x + 3.6, y)
+    box(cell, "Metal1", x + 3.68, y + 1.9, x + 4.52, y + 2.5)
+    box(cell, "NWell", x - 0.31, y - 0.31, x + 4.84, y + 2.31)
+    box(cell, "Metal1", x + 0.07, y + 2.2, XSTACK[0] + 0.145, y + 2.5)
+
+
+def source(cell, kit):
+    """Current source as two rows of two 2.5 um fingers with merged gates."""
+    x, y = SOURCE_X, SOURCE_Y
+    via1 = kit["agfb_via1"]
+    top = y + ROW_PITCH + 2.5
+    place(cell, kit["agfb_src"], x, y)
+    place(cell, kit["agfb_src"], x, y + ROW_PITCH)
+
+    # source and drain columns through both rows, drain down to the x bus
+    box(cell, "Metal1", x + 0.07, y, x + 0.23, top)
+    box(cell, "Metal1", x + 8.83, y, x + 8.99, top)
+    box(cell, "Metal1", x + 4.45, PAIR_Y + 2.5, x + 4.61, top)
+
+    # gate strap and vbp contacts below the lower row, vbp out on the left edge
+    box(cell, "GatPoly", x + 0.34, y - 0.6, x + 8.72, y - 0.18)
+    gate_y = y - 0.39
+    for finger in (1.5, 3.2, 5.9, 7.6):
+        place(cell, kit["agfb_gate"], x + finger, gate_y)
+    box(cell, "Metal1", 0, gate_y - 0.13, x + 3.6, gate_y + 0.13)
+    box(cell, "Metal1", x + 5.45, gate_y - 0.13, x + 8.0, gate_y + 0.13)
+    place(cell, via1, 0.25, gate_y)
+    box(cell, "Metal2", 0, gate_y - 0.15, 0.6, gate_y + 0.15)
+    port(cell, "vbp", "Metal2", 0.1, gate_y)
+
+    # vdd well tap on the right, tied to both source columns
+    tap_x = x + 9.5
+    place(cell, kit["agfb_vddtap"], tap_x, y)
+    for bridge in (y + 1.0, y + ROW_PITCH + 1.0):
+        box(cell, "Metal1", x + 8.83, bridge, tap_x + 0.3, bridge + 0.5)
+    box(cell, "NWell", x - 0.31, y - 0.31, tap_x + 1.24, top + 0.31)
+    strap_y = top - 0.4
+    for column in (0.15, 8.91):
+        place(cell, via1, x + column, strap_y)
+    place(cell, via1, tap_x + 0.5, strap_y)
+    box(cell, "Metal2", x, strap_y - 0.15, tap_x + 0.7, strap_y + 0.15)
+
+    # vdd down the right edge to the rail
+    place(cell, via1, tap_x + 0.5, y + 0.5)
+    box(cell, "Metal2", tap_x + 0.3, 0.85, tap_x + 0.7, strap_y + 0.15)
+
+
+def capacitor(cell, kit):
+    """Cadd above the devices: top plate to x through a stack, bottom plate to in."""
+    place(cell, kit["agfb_cadd"], CAP_X, CAP_Y)
+
+    # x up to TopMetal1 and across to the top plate
+    place(cell, kit["agfb_xstack"], *XSTACK)
+    pads(cell, *XSTACK, ("Metal2", "Metal3", "Metal4"))
+    box(cell, "TopMetal1", CAP_X + 5.0, XSTACK[1] - 0.82, XSTACK[0] + 0.82, CAP_Y + 2.5)
+
+    # bottom plate down to Metal3, in out on the left edge
+    place(cell, kit["agfb_instack"], *INSTACK)
+    pads(cell, *INSTACK, ("Metal4",))
+    box(cell, "Metal3", 0, INSTACK[1] - 0.2, INSTACK[0] + 0.2, INSTACK[1] + 0.2)
+    port(cell, "in", "Metal3", 0.1, INSTACK[1])
+
+
+def main():
+    print("agfb: making kit cells")
+    kit = kit_cells(DEVICES)
+    cell = gdstk.Cell("agfb")
+    rails(cell, kit)
+    pair(cell, kit)
+    source(cell, kit)
+    capacitor(cell, kit)
+    write(cell, DEVICES, "agfb")
+
+
+if __name__ == "__main__":
+    main()
