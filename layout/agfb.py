@@ -8,20 +8,23 @@ DEVICES = {
     "agfb_src": ("pmos", {"w": "5u", "l": "4u", "ng": 2}),
     "agfb_pair": ("pmos", {"w": "8u", "l": "0.3u", "ng": 4}),
     "agfb_cadd": ("cmim", {"w": "7.25u", "l": "7.25u"}),
-    "agfb_sub": ("ptap1", {"w": "11.1u", "l": "0.78u"}),
+    "agfb_sub": ("ptap1", {"w": "9.74u", "l": "0.78u"}),
     "agfb_xtap": ("ntap1", {"w": "1u", "l": "2u"}),
-    "agfb_vddtap": ("ntap1", {"w": "1u", "l": "5.3u"}),
+    "agfb_vddtap": ("ntap1", {"w": "1u", "l": "2u"}),
     "agfb_gate": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}),
     "agfb_via1": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}),
     "agfb_xstack": ("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1}),
     "agfb_instack": ("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 1, "vn_rows": 1}),
 }
 
-WIDTH = 11.1
+WIDTH = 9.8
 
-# follower pair in the x well, current source rows in the vdd well above it
-PAIR_X = 1.2
+# follower pair in the x well with its tap on the left, current source rows in the
+# vdd well above, whose tap sits lower right
+XTAP_X = 0.5
+PAIR_X = 2.08
 PAIR_Y = 2.65
+VDDTAP = (8.4, 4.35)
 SOURCE_X = 0.4
 SOURCE_Y = 7.4
 ROW_PITCH = 2.8
@@ -29,17 +32,17 @@ ROW_PITCH = 2.8
 # Cadd plate corner and the stack that takes x up to its top plate
 CAP_X = 0.8
 CAP_Y = 5.16
-XSTACK = (9.3, 5.0)
+XSTACK = (6.6, 3.9)
 INSTACK = (0.6, 10.0)
 
 
 def rails(cell, kit):
     """Substrate tap under the vss rail, vdd rail above it."""
-    place(cell, kit["agfb_sub"], 0, 0)
-    box(cell, "Metal1", 0.21, 0.09, WIDTH - 0.21, 0.69)
+    place(cell, kit["agfb_sub"], 0.03, 0.03)
+    box(cell, "Metal1", 0.24, 0.12, WIDTH - 0.24, 0.72)
     box(cell, "Metal2", 0, 0, WIDTH, 0.6)
     for x in (1.5, 5.5, 9.5):
-        place(cell, kit["agfb_via1"], x, 0.39)
+        place(cell, kit["agfb_via1"], x, 0.42)
     box(cell, "Metal2", 0, 0.85, WIDTH, 1.35)
     port(cell, "vss", "Metal2", 0.2, 0.3)
     port(cell, "vdd", "Metal2", 0.2, 1.1)
@@ -74,19 +77,21 @@ def pair(cell, kit):
 
     # drains to vss: Metal2 across, down in Metal1 under the vdd rail
     drain_y = y + 0.75
+    drop_x = x + 3.5
     for strip in (0.83, 2.19):
         place(cell, via1, x + strip, drain_y)
-    box(cell, "Metal2", x - 0.65, drain_y - 0.15, x + 2.335, drain_y + 0.15)
-    place(cell, via1, x - 0.5, drain_y)
-    box(cell, "Metal1", x - 0.645, 0.4, x - 0.355, drain_y + 0.105)
+    box(cell, "Metal2", x + 0.6, drain_y - 0.15, drop_x + 0.15, drain_y + 0.15)
+    place(cell, via1, drop_x, drain_y)
+    box(cell, "Metal1", drop_x - 0.145, 0.4, drop_x + 0.145, drain_y + 0.105)
 
-    # sources and the x well tap on one Metal1 bus above the row
+    # sources and the x well tap on one Metal1 bus above the row, on to the x stack
     for strip in (0.07, 1.43, 2.79):
         box(cell, "Metal1", x + strip, y + 2.0, x + strip + 0.16, y + 2.5)
-    place(cell, kit["agfb_xtap"], x + 3.6, y)
-    box(cell, "Metal1", x + 3.68, y + 1.9, x + 4.52, y + 2.5)
-    box(cell, "NWell", x - 0.31, y - 0.31, x + 4.84, y + 2.31)
-    box(cell, "Metal1", x + 0.07, y + 2.2, XSTACK[0] + 0.145, y + 2.5)
+    place(cell, kit["agfb_xtap"], XTAP_X, y)
+    box(cell, "Metal1", XTAP_X + 0.08, y + 1.9, XTAP_X + 0.92, y + 2.5)
+    box(cell, "NWell", XTAP_X - 0.24, y - 0.31, x + 3.33, y + 2.31)
+    box(cell, "Metal1", XTAP_X + 0.08, y + 2.2, XSTACK[0] + 0.15, y + 2.5)
+    box(cell, "Metal1", XSTACK[0] - 0.15, XSTACK[1] - 0.15, XSTACK[0] + 0.15, y + 2.5)
 
 
 def source(cell, kit):
@@ -113,21 +118,20 @@ def source(cell, kit):
     box(cell, "Metal2", 0, gate_y - 0.15, 0.6, gate_y + 0.15)
     port(cell, "vbp", "Metal2", 0.1, gate_y)
 
-    # vdd well tap on the right, tied to both source columns
-    tap_x = x + 9.5
-    place(cell, kit["agfb_vddtap"], tap_x, y)
-    for bridge in (y + 1.0, y + ROW_PITCH + 1.0):
-        box(cell, "Metal1", x + 8.83, bridge, tap_x + 0.3, bridge + 0.5)
-    box(cell, "NWell", x - 0.31, y - 0.31, tap_x + 1.24, top + 0.31)
+    # vdd well tap below the right source column, both columns joined on Metal2
+    tap_x, tap_y = VDDTAP
+    place(cell, kit["agfb_vddtap"], tap_x, tap_y)
+    box(cell, "Metal1", x + 8.83, tap_y + 1.5, x + 8.99, y)
+    box(cell, "NWell", x - 0.31, y - 0.31, x + 9.37, top + 0.31)
+    box(cell, "NWell", tap_x - 0.24, tap_y - 0.24, x + 9.37, y)
     strap_y = top - 0.4
     for column in (0.15, 8.91):
         place(cell, via1, x + column, strap_y)
-    place(cell, via1, tap_x + 0.5, strap_y)
-    box(cell, "Metal2", x, strap_y - 0.15, tap_x + 0.7, strap_y + 0.15)
+    box(cell, "Metal2", x, strap_y - 0.15, x + 9.06, strap_y + 0.15)
 
     # vdd down the right edge to the rail
-    place(cell, via1, tap_x + 0.5, y + 0.5)
-    box(cell, "Metal2", tap_x + 0.3, 0.85, tap_x + 0.7, strap_y + 0.15)
+    place(cell, via1, tap_x + 0.5, tap_y + 0.3)
+    box(cell, "Metal2", tap_x + 0.3, 0.85, tap_x + 0.7, tap_y + 0.5)
 
 
 def capacitor(cell, kit):
@@ -137,7 +141,7 @@ def capacitor(cell, kit):
     # x up to TopMetal1 and across to the top plate
     place(cell, kit["agfb_xstack"], *XSTACK)
     pads(cell, *XSTACK, ("Metal2", "Metal3", "Metal4"))
-    box(cell, "TopMetal1", CAP_X + 5.0, XSTACK[1] - 0.82, XSTACK[0] + 0.82, CAP_Y + 2.5)
+    box(cell, "TopMetal1", XSTACK[0] - 0.82, XSTACK[1] - 0.82, XSTACK[0] + 0.82, CAP_Y + 1.5)
 
     # bottom plate down to Metal3, in out on the left edge
     place(cell, kit["agfb_instack"], *INSTACK)

@@ -8,7 +8,7 @@ DEVICES = {
     "follower_msf": ("nmos", {"w": "2u", "l": "1u", "ng": 1}),
     "follower_mdi": ("nmos", {"w": "0.25u", "l": "2u", "ng": 1}),
     "follower_msk": ("nmos", {"w": "1u", "l": "2u", "ng": 1}),
-    "follower_tap": ("ptap1", {"w": "5u", "l": "0.78u"}),
+    "follower_tap": ("ptap1", {"w": "4.94u", "l": "0.78u"}),
     "follower_gate": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}),
     "follower_via1": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}),
 }
@@ -30,11 +30,11 @@ def main():
     via1 = kit["follower_via1"]
 
     # substrate tap and supply rails along the bottom edge
-    place(cell, kit["follower_tap"], 0, 0)
-    box(cell, "Metal1", 0.21, 0.09, WIDTH - 0.21, 0.69)
+    place(cell, kit["follower_tap"], 0.03, 0.03)
+    box(cell, "Metal1", 0.24, 0.12, WIDTH - 0.24, 0.72)
     box(cell, "Metal2", 0, 0, WIDTH, 0.6)
     for x in (0.8, 2.5, 4.2):
-        place(cell, via1, x, 0.39)
+        place(cell, via1, x, 0.42)
     box(cell, "Metal2", 0, 0.85, WIDTH, 1.35)
 
     # sink mirror, diode below, gates joined by poly
@@ -46,7 +46,7 @@ def main():
     place(cell, kit["follower_gate"], MIRROR_X + 1.34, gate_y)
 
     # mirror sources to the tap
-    box(cell, "Metal1", MIRROR_X + 0.04, 0.69, MIRROR_X + 0.23, sink_y + 1.0)
+    box(cell, "Metal1", MIRROR_X + 0.04, 0.7, MIRROR_X + 0.23, sink_y + 1.0)
 
     # diode drain to the gates, ibias out on the left edge
     box(cell, "Metal1", MIRROR_X + 1.21, gate_y - 0.1, MIRROR_X + 2.64, gate_y + 0.1)
