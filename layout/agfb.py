@@ -19,8 +19,7 @@ DEVICES = {
 
 WIDTH = 9.8
 
-# follower pair in the x well with its tap on the left, current source rows in the
-# vdd well above, whose tap sits lower right
+# origins of the follower pair and its well tap, the current source rows and their tap
 XTAP_X = 0.5
 PAIR_X = 2.08
 PAIR_Y = 2.65
@@ -29,7 +28,7 @@ SOURCE_X = 0.4
 SOURCE_Y = 7.4
 ROW_PITCH = 2.8
 
-# Cadd plate corner and the stack that takes x up to its top plate
+# Cadd corner and the two stacks to its plates
 CAP_X = 0.8
 CAP_Y = 5.16
 XSTACK = (6.6, 3.9)
@@ -37,7 +36,7 @@ INSTACK = (0.6, 10.0)
 
 
 def rails(cell, kit):
-    """Substrate tap under the vss rail, vdd rail above it."""
+    # lay the substrate tap and supply rails along the bottom edge
     place(cell, kit["agfb_sub"], 0.03, 0.03)
     box(cell, "Metal1", 0.24, 0.12, WIDTH - 0.24, 0.72)
     box(cell, "Metal2", 0, 0, WIDTH, 0.6)
@@ -49,11 +48,12 @@ def rails(cell, kit):
 
 
 def pair(cell, kit):
-    """Knee followers as one ABBA row: out on the outer fingers, vknee on the inner two."""
     x, y = PAIR_X, PAIR_Y
     via1 = kit["agfb_via1"]
-    place(cell, kit["agfb_pair"], x, y)
     middle = x + 1.51
+
+    # place the pair as one row of fingers out, vknee, vknee, out
+    place(cell, kit["agfb_pair"], x, y)
 
     # join the inner (vknee) gates just below the row
     box(cell, "GatPoly", x + 1.02, y - 0.55, x + 2.00, y - 0.18)
@@ -75,7 +75,7 @@ def pair(cell, kit):
     box(cell, "Metal2", 0, out_y - 0.1, middle + 0.145, out_y + 0.1)
     port(cell, "out", "Metal2", 0.1, out_y)
 
-    # drains to vss: Metal2 across, down in Metal1 under the vdd rail
+    # take the drains to vss, crossing under the vdd rail in Metal1
     drain_y = y + 0.75
     drop_x = x + 3.5
     for strip in (0.83, 2.19):
@@ -84,7 +84,7 @@ def pair(cell, kit):
     place(cell, via1, drop_x, drain_y)
     box(cell, "Metal1", drop_x - 0.145, 0.4, drop_x + 0.145, drain_y + 0.105)
 
-    # sources and the x well tap on one Metal1 bus above the row, on to the x stack
+    # join the sources and the x well tap on a bus above the row, on to the x stack
     for strip in (0.07, 1.43, 2.79):
         box(cell, "Metal1", x + strip, y + 2.0, x + strip + 0.16, y + 2.5)
     place(cell, kit["agfb_xtap"], XTAP_X, y)
@@ -95,19 +95,20 @@ def pair(cell, kit):
 
 
 def source(cell, kit):
-    """Current source as two rows of two 2.5 um fingers with merged gates."""
     x, y = SOURCE_X, SOURCE_Y
     via1 = kit["agfb_via1"]
     top = y + ROW_PITCH + 2.5
+
+    # place two rows of two fingers, gates merged between the rows
     place(cell, kit["agfb_src"], x, y)
     place(cell, kit["agfb_src"], x, y + ROW_PITCH)
 
-    # source and drain columns through both rows, drain down to the x bus
+    # run the source and drain columns through both rows, drain down to the x bus
     box(cell, "Metal1", x + 0.07, y, x + 0.23, top)
     box(cell, "Metal1", x + 8.83, y, x + 8.99, top)
     box(cell, "Metal1", x + 4.45, PAIR_Y + 2.5, x + 4.61, top)
 
-    # gate strap and vbp contacts below the lower row, vbp out on the left edge
+    # strap the gates below the lower row, bring vbp to the left edge
     box(cell, "GatPoly", x + 0.34, y - 0.6, x + 8.72, y - 0.18)
     gate_y = y - 0.39
     for finger in (1.5, 3.2, 5.9, 7.6):
@@ -118,7 +119,9 @@ def source(cell, kit):
     box(cell, "Metal2", 0, gate_y - 0.15, 0.6, gate_y + 0.15)
     port(cell, "vbp", "Metal2", 0.1, gate_y)
 
-    # vdd well tap below the right source column, both columns joined on Metal2
+    # tap the vdd well below the right source column and join both columns on Metal2
+    # The tap sits low because the DRC deck grows nBuLay 1 um inside a wide well and
+    # wants 1.5 um between that and the tap's own nBuLay (NBL.b).
     tap_x, tap_y = VDDTAP
     place(cell, kit["agfb_vddtap"], tap_x, tap_y)
     box(cell, "Metal1", x + 8.83, tap_y + 1.5, x + 8.99, y)
@@ -129,21 +132,21 @@ def source(cell, kit):
         place(cell, via1, x + column, strap_y)
     box(cell, "Metal2", x, strap_y - 0.15, x + 9.06, strap_y + 0.15)
 
-    # vdd down the right edge to the rail
+    # drop vdd to the rail
     place(cell, via1, tap_x + 0.5, tap_y + 0.3)
     box(cell, "Metal2", tap_x + 0.3, 0.85, tap_x + 0.7, tap_y + 0.5)
 
 
 def capacitor(cell, kit):
-    """Cadd above the devices: top plate to x through a stack, bottom plate to in."""
+    # place Cadd with x on the top plate
     place(cell, kit["agfb_cadd"], CAP_X, CAP_Y)
 
-    # x up to TopMetal1 and across to the top plate
+    # take x up to TopMetal1 and across to the top plate
     place(cell, kit["agfb_xstack"], *XSTACK)
     pads(cell, *XSTACK, ("Metal2", "Metal3", "Metal4"))
     box(cell, "TopMetal1", XSTACK[0] - 0.82, XSTACK[1] - 0.82, XSTACK[0] + 0.82, CAP_Y + 1.5)
 
-    # bottom plate down to Metal3, in out on the left edge
+    # take the bottom plate down to Metal3 and in to the left edge
     place(cell, kit["agfb_instack"], *INSTACK)
     pads(cell, *INSTACK, ("Metal4",))
     box(cell, "Metal3", 0, INSTACK[1] - 0.2, INSTACK[0] + 0.2, INSTACK[1] + 0.2)

@@ -15,7 +15,7 @@ DEVICES = {
 
 WIDTH = 5.0
 
-# mirror column origin, and the follower device to its right
+# origins of the mirror column and of the follower device to its right
 MIRROR_X = 0.3
 MIRROR_Y = 1.2
 GAP = 0.6
@@ -29,7 +29,7 @@ def main():
     cell = gdstk.Cell("follower")
     via1 = kit["follower_via1"]
 
-    # substrate tap and supply rails along the bottom edge
+    # lay the substrate tap and supply rails along the bottom edge
     place(cell, kit["follower_tap"], 0.03, 0.03)
     box(cell, "Metal1", 0.24, 0.12, WIDTH - 0.24, 0.72)
     box(cell, "Metal2", 0, 0, WIDTH, 0.6)
@@ -37,7 +37,7 @@ def main():
         place(cell, via1, x, 0.42)
     box(cell, "Metal2", 0, 0.85, WIDTH, 1.35)
 
-    # sink mirror, diode below, gates joined by poly
+    # place the sink mirror, diode below, gates joined in poly
     sink_y = MIRROR_Y + 0.3 + GAP
     place(cell, kit["follower_mdi"], MIRROR_X - 0.03, MIRROR_Y)
     place(cell, kit["follower_msk"], MIRROR_X, sink_y)
@@ -45,26 +45,26 @@ def main():
     gate_y = MIRROR_Y + 0.3 + GAP / 2
     place(cell, kit["follower_gate"], MIRROR_X + 1.34, gate_y)
 
-    # mirror sources to the tap
+    # tie the mirror sources to the tap
     box(cell, "Metal1", MIRROR_X + 0.04, 0.7, MIRROR_X + 0.23, sink_y + 1.0)
 
-    # diode drain to the gates, ibias out on the left edge
+    # tie the diode drain to the gates, bring ibias to the left edge
     box(cell, "Metal1", MIRROR_X + 1.21, gate_y - 0.1, MIRROR_X + 2.64, gate_y + 0.1)
     box(cell, "Metal1", MIRROR_X + 2.48, MIRROR_Y, MIRROR_X + 2.64, gate_y + 0.1)
     place(cell, via1, MIRROR_X + 1.5, gate_y)
     box(cell, "Metal2", 0, gate_y - 0.15, MIRROR_X + 1.645, gate_y + 0.15)
     port(cell, "ibias", "Metal2", 0.1, gate_y)
 
-    # follower device, source to the sink drain
+    # place the follower, source to the sink drain
     place(cell, kit["follower_msf"], FOLLOWER_X, FOLLOWER_Y)
     box(cell, "Metal1", MIRROR_X + 2.45, sink_y + 0.3, FOLLOWER_X + 0.23, sink_y + 0.7)
 
-    # follower drain down to the vdd rail
+    # drop the follower drain to the vdd rail
     drain_x = FOLLOWER_X + 1.53
     box(cell, "Metal1", FOLLOWER_X + 1.45, 0.95, FOLLOWER_X + 1.61, FOLLOWER_Y + 0.5)
     place(cell, via1, drain_x, 1.1)
 
-    # follower gate contact above the device
+    # contact the follower gate above the device
     top = FOLLOWER_Y + 2.0
     gate_x = FOLLOWER_X + 0.84
     contact_y = top + 0.30
@@ -72,7 +72,7 @@ def main():
     place(cell, kit["follower_gate"], gate_x, contact_y)
     pad(cell, "Metal1", gate_x, contact_y, M1_PAD)
 
-    # out and sfo on Metal2 at the top edge
+    # bring out and sfo to the top edge
     height = contact_y + 0.45
     place(cell, via1, gate_x, contact_y)
     box(cell, "Metal2", gate_x - 0.2, contact_y - 0.1, gate_x + 0.2, height)
@@ -82,7 +82,7 @@ def main():
     box(cell, "Metal2", sfo_x - 0.2, sink_y + 0.4, sfo_x + 0.2, height)
     port(cell, "sfo", "Metal2", sfo_x, height - 0.1)
 
-    # supply labels at the bottom edge
+    # label the supplies
     port(cell, "vss", "Metal2", 0.2, 0.3)
     port(cell, "vdd", "Metal2", 0.2, 1.1)
 

@@ -29,17 +29,13 @@ LAYER = {
     "TopMetal1": (126, 0),
 }
 
-# sides of square pads that meet the minimum areas of Metal1 (0.09 um2) and Metal2 to Metal5 (0.144 um2)
+# pad sides for the minimum areas of Metal1 (0.09 um2) and Metal2 to Metal5 (0.144 um2)
 M1_PAD = 0.30
 MN_PAD = 0.40
 
 
 def kit_cells(devices):
-    """Make each device from the kit's SG13_dev PCells and return them as gdstk cells.
-
-    devices maps a cell name of our own to (pcell, parameters). The variants are
-    copied into static cells under a holder, so that the GDS keeps every one of them.
-    """
+    """Make {cell name: (pcell, parameters)} from the kit's SG13_dev PCells as gdstk cells."""
     os.environ.setdefault("KLAYOUT_PATH", str(TECH))
     python = TECH / "python"
     for path in (python, python / "pycell4klayout-api" / "source" / "python"):
@@ -53,14 +49,16 @@ def kit_cells(devices):
     layout.dbu = 0.001
     holder = layout.create_cell("kit_holder")
 
-    # Make the variants one at a time
+    # make the variants one at a time
+    # Each is copied into a static cell under one holder, because a GDS written
+    # from the variants themselves kept only one of them.
     for name, (pcell, parameters) in devices.items():
         variant = layout.add_pcell_variant(library, library.layout().pcell_id(pcell), parameters)
         static = layout.create_cell(name)
         static.copy_tree(layout.cell(variant))
         holder.insert(db.CellInstArray(static.cell_index(), db.Trans()))
 
-    # Hand the holder to gdstk through a scratch GDS
+    # hand the holder to gdstk through a scratch GDS
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "kit.gds"
         options = db.SaveLayoutOptions()
