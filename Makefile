@@ -7,9 +7,12 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: setup run test pytest signoff gmid layout clean
 
-# Python packages of the measurement code and tests
+# Python packages of the measurement code, the tests and the layout scripts
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check "pytest>=8" "numpy>=1.26" "gdstk>=0.9"
+	python3 -m pip install --quiet --disable-pip-version-check "pytest>=8" "numpy>=1.26"
+	$(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check "gdstk>=0.9"
 
 # channel at the typical corner: one 10 ke hit, its time and ToT
 run: setup
@@ -21,7 +24,7 @@ test: pytest signoff
 pytest: setup
 	python3 -m pytest -q
 
-signoff:
+signoff: layout
 	@for config in $(SIGNED); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -32,7 +35,6 @@ gmid:
 	python3 gmid/tables.py
 
 # drawn blocks, one GDS each in build/gds
-LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 DRAWN := $(filter-out layout/kit.py,$(wildcard layout/*.py))
 
 layout: setup

@@ -1,0 +1,150 @@
+"""Trim bench: each mismatch sample's threshold at every code, then the binary search."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gamutpixel.charge import read_capacitance, step_electrons
+from gamutpixel.errors import MeasurementError
+from gamutpixel.trim import CODES, outside_span, search
+from gamutpixel.waveform import read_wrdata
+
+TARGET = 900.0
+MID_CODE = 7
+INJECT_AT = 1e-6
+STAIRCASE_AT = 4e-6
+CODE_TIME = 1e-6
+EDGE = 5e-9
+RAMP_START = STAIRCASE_AT + (CODES + 1) * CODE_TIME
+RAMP_TIME = 20e-6
+RAMP_TOP = 1.0e-6
+
+DECK = """gamutpixel trim thresholds
+.include {header}
+.include {netlist}
+.include {root}/circuits/channel.spice
+.include {root}/benches/dut.spice
+
+.param cinj={{cap_carea*3.6*3.6 + 40e-18*4*3.6}}
+.param step={{1000*1.602e-19/cinj}}
+
+vdd vdd 0 {{vdd}}
+xdut vdd inj_source range_level trim0_level trim1_level trim2_level trim3_level hit_buffered dut
+
+* fine range; the code follows the voltage of vcode: 15 while a 1 ke hit gives the
+* pulse height, then 0 to 15 in steps of one microsecond, then 15 again
+vrange range_level 0 0
+vcode code 0 pwl(0 15 {staircase} {end} 15)
+btrim0 trim0_level 0 v = {{vdd}}*(floor(v(code)+0.5) - 2*floor((floor(v(code)+0.5))/2))
+btrim1 trim1_level 0 v = {{vdd}}*(floor((floor(v(code)+0.5))/2) - 2*floor((floor(v(code)+0.5))/4))
+btrim2 trim2_level 0 v = {{vdd}}*(floor((floor(v(code)+0.5))/4) - 2*floor((floor(v(code)+0.5))/8))
+btrim3 trim3_level 0 v = {{vdd}}*(floor((floor(v(code)+0.5))/8) - 2*floor((floor(v(code)+0.5))/16))
+vinj inj_source 0 dc 0 ac 1 pwl(0 0 {inject} 0 {inject_end} {{step}})
+
+* after the staircase, a slow current into thr lifts it through sfo until hit rises
+iramp 0 xdut.xchannel.thr dc 0 pwl(0 0 {ramp_start} 0 {ramp_end} {ramp_top})
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* injection capacitor at 1 MHz
+ac lin 1 1meg 1meg
+let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
+echo "$&cinj_measured" > cinj.txt
+setplot const
+
+* one transient for the pulse height, the levels at every code and the trip
+save v(xdut.xchannel.sfo) v(xdut.xchannel.thr) v(xdut.hit) v(xdut.inj) v(xdut.in) v(code)
+tran 10n {ramp_end}
+wrdata trim.txt v(xdut.xchannel.sfo) v(xdut.xchannel.thr) v(xdut.hit) v(xdut.inj) v(xdut.in) v(code)
+quit 0
+.endc
+.end
+"""
+
+
+def staircase():
+    points = []
+    for code in range(CODES):
+        begin = STAIRCASE_AT + code * CODE_TIME
+        points.append(f"{begin:.9g} {15 if code == 0 else code - 1} {begin + EDGE:.9g} {code}")
+    return " ".join(points)
+
+
+def level(t, trace, at):
+    return float(np.interp(at, t, trace))
+
+
+def trip_offset(t, sfo, thr, hit, vdd):
+    ramp = t >= RAMP_START
+    if hit[ramp][0] > vdd / 2:
+        raise MeasurementError("hit is high at the top code before the ramp")
+    high = np.nonzero(ramp & (hit > vdd / 2))[0]
+    if high.size == 0:
+        raise MeasurementError(f"no trip with up to {RAMP_TOP * 1e6:.2f} uA into thr")
+    first = high[0]
+    return float(sfo[first] - thr[first])
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    root = Path.cwd()
+
+    # run the deck
+    print("trim: pulse height, levels at 16 codes and the trip point in one transient")
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+                       staircase=staircase(), end=RAMP_START - CODE_TIME, inject=INJECT_AT,
+                       inject_end=INJECT_AT + EDGE, ramp_start=RAMP_START, ramp_end=RAMP_START + RAMP_TIME,
+                       ramp_top=RAMP_TOP)
+    (run / "trim.sp").write_text(deck)
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (run / ".spiceinit").write_text(spiceinit.read_text())
+    with open(run / "trim.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, PDK="ihp-sg13g2"))
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode}, see {run / 'trim.log'}")
+    wave = read_wrdata(run / "trim.txt")
+    t = wave["time"]
+    sfo = wave["v(xdut.xchannel.sfo)"]
+    thr = wave["v(xdut.xchannel.thr)"]
+    hit = wave["v(xdut.hit)"]
+
+    # pulse height per electron
+    cinj = read_capacitance(run / "cinj.txt")
+    charge = step_electrons(cinj, t, wave["v(xdut.inj)"], wave["v(xdut.in)"], INJECT_AT - 1e-8, STAIRCASE_AT - 1e-8)
+    window = (t >= INJECT_AT) & (t < STAIRCASE_AT)
+    gain = (level(t, sfo, INJECT_AT - 1e-8) - np.min(sfo[window])) / charge
+
+    # thresholds in electrons from the levels at the end of each code
+    offset = trip_offset(t, sfo, thr, hit, vdd)
+    ends = [STAIRCASE_AT + (code + 0.95) * CODE_TIME for code in range(CODES)]
+    depth = np.array([level(t, sfo, at) - level(t, thr, at) for at in ends]) - offset
+    thresholds = depth / gain
+    firing = sum(level(t, hit, at) > vdd / 2 for at in ends)
+    for code, electrons in enumerate(thresholds):
+        print(f"code {code:2d}: {electrons:7.1f} e")
+
+    # search as the trim logic does
+    lsb = (thresholds[-1] - thresholds[0]) / (CODES - 1)
+    code = search(thresholds, TARGET, lsb)
+    print(f"trip offset {1e3 * offset:.2f} mV, {1e6 * gain:.3f} uV/e, LSB {lsb:.1f} e")
+    print(f"codes that fire at rest: {firing}")
+    print(f"charge {charge:.1f} e for the pulse height")
+    print(f"code = {code}")
+    print(f"threshold_before_e = {thresholds[MID_CODE]:.1f}")
+    print(f"threshold_after_e = {thresholds[code]:.1f}")
+    print(f"outside_span = {int(outside_span(thresholds, TARGET))}")
+    print(f"lsb_e = {lsb:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
