@@ -1,11 +1,13 @@
-"""ASCII raw file tests; the case file is written by ngspice from tests/cases/noise_summary.sp."""
+"""ASCII raw file tests; the case files are written by ngspice from tests/cases/noise_summary.sp and noise_spectrum.sp."""
 
 from pathlib import Path
 
 import pytest
 
 from gamutpixel.errors import WaveformError
-from gamutpixel.noise import device_totals
+import numpy as np
+
+from gamutpixel.noise import device_spectra
 from gamutpixel.rawfile import read_ascii_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -19,13 +21,12 @@ def test_noise_summary_of_a_divider():
     assert len(values) == 14
 
 
-def test_sources_of_the_summary_add_up_to_the_total():
-    values = read_ascii_raw(CASES / "noise_summary.txt")
-    names = list(values)
-    totals = device_totals(names, [values[name][0] for name in names])
-    assert sorted(totals) == ["r1_1overf", "r1_thermal", "r2_1overf", "r2_thermal"]
-    power = sum(volts ** 2 for volts in totals.values())
-    assert power ** 0.5 == pytest.approx(values["onoise_total"][0], rel=1e-9)
+def test_device_lines_of_the_spectrum_add_up_to_the_total():
+    values = read_ascii_raw(CASES / "noise_spectrum.txt")
+    devices = device_spectra(values)
+    assert sorted(devices) == ["r1", "r2"]
+    power = sum(density ** 2 for density in devices.values())
+    assert np.sqrt(power) == pytest.approx(values["onoise_spectrum"], rel=1e-9)
 
 
 def test_broken_files_raise(tmp_path):
