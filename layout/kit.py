@@ -115,3 +115,46 @@ def write(cell, devices, name):
     print(f"wrote {target.relative_to(ROOT)}: {name}, {width:.2f} x {height:.2f} um, "
           f"{width * height:.1f} um2, {len(devices)} kit cells")
     return target
+
+
+# contact pitch, wide enough for the spacing inside large contact arrays
+CONT_PITCH = 0.36
+
+
+def shapes(device, layer):
+    """The distinct boxes of a device cell on a named layer, sorted by x then y, as (x0, y0, x1, y1)."""
+    number, datatype = LAYER[layer]
+    found = set()
+    for polygon in device.get_polygons(depth=None, layer=number, datatype=datatype):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.add(tuple(round(value, 4) for value in (x0, y0, x1, y1)))
+    return sorted(found)
+
+
+def contacts(cell, x0, y0, x1, y1):
+    """Fill a box with contacts 0.07 um inside its edges, centred on it."""
+    size = 0.16
+    columns = max(1, int((x1 - x0 - 0.14 - size) / CONT_PITCH + 1e-6) + 1)
+    rows = max(1, int((y1 - y0 - 0.14 - size) / CONT_PITCH + 1e-6) + 1)
+    left = (x0 + x1) / 2 - ((columns - 1) * CONT_PITCH + size) / 2
+    bottom = (y0 + y1) / 2 - ((rows - 1) * CONT_PITCH + size) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * CONT_PITCH
+            y = bottom + row * CONT_PITCH
+            box(cell, "Cont", x, y, x + size, y + size)
+
+
+def tap(cell, kind, x0, y0, x1, y1, well=True):
+    """A tap drawn by hand: Activ, contacts and Metal1, in pSD for the substrate ("p")
+    or in an n-well for a well tap ("n"; well=False where a larger well is drawn around it)."""
+    box(cell, "Activ", x0, y0, x1, y1)
+    contacts(cell, x0, y0, x1, y1)
+    box(cell, "Metal1", x0 + 0.02, y0 + 0.02, x1 - 0.02, y1 - 0.02)
+    if kind == "p":
+        # grow pSD to its minimum width of 0.31 um and area of 0.25 um2
+        grow_x = max(0.03, (0.5 - (x1 - x0)) / 2)
+        grow_y = max(0.03, (0.5 - (y1 - y0)) / 2)
+        box(cell, "pSD", x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
+    elif well:
+        box(cell, "NWell", x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
