@@ -29,7 +29,7 @@ WIDTH = 49.1
 # mirror row: device, net of its drain, activ left edge, length and width
 MIRROR_Y = 2.1
 MIRRORS = [
-    ("bias_m02x4", "ib_tdac", 0.3, 4.74, 0.2),
+    ("bias_m02x4", "ib_tdac", 0.31, 4.74, 0.2),
     ("bias_m02x4", "ib_comp", 5.54, 4.74, 0.2),
     ("bias_m025x4", "ib_fol", 10.78, 4.74, 0.25),
     ("bias_m1x4", "ib_csa", 16.02, 4.68, 1.0),
@@ -45,7 +45,7 @@ PORT_TRACKS = {"ib_tdac": 3.6, "ib_comp": 4.05, "ib_fol": 4.5, "ib_csa": 4.95,
 # second mirror row, its gates below at SECOND_GATE_Y
 SECOND_Y = 5.9
 SECOND_GATE_Y = 5.55
-KRUM_X = 0.3
+KRUM_X = 0.31
 CASP_X = 26.38
 BAND_TAP = (11.6, 25.7)
 BAND_TOP = 6.5
@@ -65,7 +65,7 @@ TRACK_VCASN = 17.15
 TRACK_VKNEE = 17.65
 TRACK_VREF = 18.15
 
-# filter rows: two columns of ten wells, one device each
+# filter rows in two columns of ten wells, one device each
 COLUMN_X = (0.0, 26.44)
 WELL_LENGTH = 22.66
 ROW_Y = 18.8
@@ -151,7 +151,7 @@ def mirrors(layout):
         box(cell, "Metal1", source - 0.08, 1.0, source + 0.08, y + 0.1)
         layout.via1(source, 1.1)
 
-    # cover the row with one pSD region, the gaps between devices being narrower than pSD.b
+    # cover the row with one pSD region, because the gaps between devices are narrower than pSD.b
     box(cell, "pSD", MIRRORS[0][2] - 0.18, y - 0.3, MIRRORS[-1][2] + MIRRORS[-1][3] + 0.18, y + 1.3)
 
     # join the gates on Metal2 and tie the diode drain to them
@@ -411,7 +411,7 @@ def filters(layout, knee_strip):
     cell = layout.cell
     tracks = COLUMN_TRACKS
 
-    # column A: vbp filter rows, then the vref filter from the top down
+    # draw column A, the vbp rows below the vref filter
     down = [(index + 1, index) for index in range(3, 10)]
     a_points, a_tops = column(
         layout, 0,
@@ -421,7 +421,7 @@ def filters(layout, knee_strip):
         stacks=[("refdiode", "bias_dio20", (9, 8, 7), False),
                 ("vcasn", "bias_dio20", (3, 2, 1), False)])
 
-    # column B: vbp filter rows, then the vknee filter from the top down
+    # draw column B, the vbp rows below the vknee filter
     b_points, b_tops = column(
         layout, 1,
         chain=[False, True, False, True, False, True, False, True],
@@ -439,7 +439,7 @@ def filters(layout, knee_strip):
             box(cell, "Metal2", drain - 0.145, head, drain + 0.145, head + 0.4)
             layout.hline("Metal2", drain, diode_x, head + 0.3)
 
-    # refdiode: top A row, top of its stack, down the track
+    # join refdiode at the top A row and its stack, and run it down its track
     x = tracks["refdiode"]
     y = row_y(10) + 0.46
     box(cell, "Metal1", COLUMN_X[0] + 22.08, y - 0.1, x + 0.15, y + 0.1)
@@ -449,7 +449,7 @@ def filters(layout, knee_strip):
     layout.via2(x, head, lower="Metal2")
     layout.vline("Metal3", x, PORT_TRACKS["refdiode"], y)
 
-    # kneediode: top B row, its diode, down the track
+    # join kneediode at the top B row and its diode, and run it down its track
     x = tracks["kneediode"]
     box(cell, "Metal1", x - 0.15, y - 0.1, COLUMN_X[1] + 0.58, y + 0.1)
     layout.via2(x, y)
@@ -458,7 +458,7 @@ def filters(layout, knee_strip):
     layout.via2(x, head, lower="Metal2")
     layout.vline("Metal3", x, PORT_TRACKS["kneediode"], y)
 
-    # vcasn: both stack gates through the free gap above them
+    # join both vcasn stack gates in the free gap above them and run them down their track
     x = tracks["vcasn"]
     a_gate = COLUMN_X[0] + DIODE_GATE_X[0]
     b_gate = COLUMN_X[1] + DIODE_GATE_X[1]
@@ -470,27 +470,27 @@ def filters(layout, knee_strip):
     layout.via2(x, free, lower="Metal2")
     layout.vline("Metal3", x, PORT_TRACKS["vcasn"], free)
 
-    # vcasp: top of the B stack down its track
+    # run vcasp from the top of the B stack down its track
     x = tracks["vcasp"]
     drain, head = b_tops["vcasp"]
     layout.hline("Metal2", x, drain, head)
     layout.via2(x, head, lower="Metal2")
     layout.vline("Metal3", x, SECOND_GATE_Y, head)
 
-    # iref: up its track to the first A row
+    # run iref up its track to the first A row
     x = tracks["iref"]
     y = row_y(1) + 0.46
     box(cell, "Metal1", COLUMN_X[0] + 22.08, y - 0.1, x + 0.15, y + 0.1)
     layout.via2(x, y)
     layout.vline("Metal3", x, GATE_BAR_Y, y)
 
-    # vbp2: across the gap from the second A row to the second B row
+    # cross the gap with vbp2 from the second A row to the second B row
     y = row_y(2) + 0.44
     layout.via1(a_points[2][1], y, pad=True)
     layout.via1(b_points[2][0], y, pad=True)
     layout.hline("Metal2", a_points[2][1], b_points[2][0], y)
 
-    # vbp: from the first B row down the gap to its capacitor tap and the right edge
+    # take vbp from the first B row down the gap to its capacitor tap and the right edge
     y = row_y(1) + 0.44
     layout.via1(b_points[1][1], y, pad=True)
     layout.hline("Metal2", VBP_DROP_X, b_points[1][1], y)
@@ -501,7 +501,7 @@ def filters(layout, knee_strip):
         box(cell, "Metal1", x - 0.15, CAP_Y + 7.1, x + 0.15, TRACK_VREF + 0.1)
         layout.via1(x, TRACK_VREF)
 
-    # vref: from the third A row across to its track and down to the left edge
+    # take vref from the third A row across to its track and down to the left edge
     x = tracks["vref"]
     y = row_y(3) + 0.44
     layout.via1(a_points[3][1], y, pad=True)
@@ -512,7 +512,7 @@ def filters(layout, knee_strip):
     layout.hline("Metal2", 0, x, TRACK_VREF)
     port(cell, "vref", "Metal2", 0.1, TRACK_VREF)
 
-    # vknee: from the third B row to its track, down to its capacitor gate and the right edge
+    # take vknee from the third B row down its track to its capacitor gate and the right edge
     x = tracks["vknee"]
     y = row_y(3) + 0.44
     layout.via1(b_points[3][1], y, pad=True)

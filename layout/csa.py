@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from kit import box, contacts, kit_cells, pad, pads, place, port, shapes, tap, write, M1_PAD
+from kit import box, contacts, kit_cells, pad, pads, place, port, tap, write, LAYER, M1_PAD
 
 DEVICES = {
     "csa_min": ("pmos", {"w": "10u", "l": "0.4u", "ng": 4}),
@@ -34,7 +34,7 @@ CAP_Y = 1.3
 CAP_X = (0.3, 11.32)
 
 # input device and its rings, then the NMOS row and the cascode PMOS to its right
-INPUT = (1.75, 9.0)
+INPUT = (1.77, 9.0)
 ROW_Y = 7.9
 SINK_X = 7.3
 CASN_X = 12.96
@@ -82,7 +82,12 @@ class Layout:
 
     def strips(self, name):
         """Source and drain strips of a device as (x0, x1), left to right."""
-        return [(x0, x1) for x0, _, x1, _ in shapes(self.kit[name], "Metal1")]
+        number, datatype = LAYER["Metal1"]
+        found = set()
+        for polygon in self.kit[name].get_polygons(depth=None, layer=number, datatype=datatype):
+            (x0, _), (x1, _) = polygon.bounding_box()
+            found.add((round(x0, 4), round(x1, 4)))
+        return sorted(found)
 
     def gate_contact(self, x, y):
         self.place("csa_gate", x, y)

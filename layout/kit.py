@@ -121,16 +121,6 @@ def write(cell, devices, name):
 CONT_PITCH = 0.36
 
 
-def shapes(device, layer):
-    """The distinct boxes of a device cell on a named layer, sorted by x then y, as (x0, y0, x1, y1)."""
-    number, datatype = LAYER[layer]
-    found = set()
-    for polygon in device.get_polygons(depth=None, layer=number, datatype=datatype):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.add(tuple(round(value, 4) for value in (x0, y0, x1, y1)))
-    return sorted(found)
-
-
 def contacts(cell, x0, y0, x1, y1):
     """Fill a box with contacts 0.07 um inside its edges, centred on it."""
     size = 0.16

@@ -22,10 +22,11 @@ full width: vss from y = 0 to 0.6 um over a substrate tap row, and vdd from
 0.85 to 1.35 um. Neighbouring blocks placed at the same height have their rails
 on one line, and a vertical Metal3 path can drop onto either rail anywhere. A
 block keeps no margin at its sides, so the spacing rules between neighbours are
-the top cell's to meet. Signal ports end on Metal2 (Metal3 for `in`) at a block
-edge, so that a straight path from outside reaches them. Inside a block the
-wiring is on Metal1 and Metal2, and `agfb` also uses Metal3 to TopMetal1 for
-Cadd and its two via stacks.
+the top cell's to meet. Signal ports end on Metal2 (Metal3 for `in` and `fb`) at a
+block edge, so that a straight path from outside reaches them. Inside a block the
+wiring is on Metal1 and Metal2. `agfb` and `csa` also use Metal3 to TopMetal1 for
+their MIM capacitors and via stacks, and `csa` and `bias` run a few long nets on
+Metal3.
 
 ## Cells
 
@@ -33,6 +34,8 @@ Cadd and its two via stacks.
 |---|---|---|---|
 | `follower` | 5.00 x 3.95 um | 19.8 um2 | source follower 2u/1u, sink mirror 0.25u/2u and 1u/2u |
 | `agfb` | 9.80 x 13.01 um | 127.5 um2 | current source 10u/4u in four fingers, knee follower pair 4u/0.3u, Cadd 80 fF |
+| `csa` | 22.30 x 18.70 um | 417.0 um2 | input device 10u/0.4u in a vdd tap ring and a substrate ring, sink 4.8u/2u and its diode, cascodes 8u/0.5u, load 10u/4u, sink gate filter, Cf 4 fF and Cc 32 fF |
+| `bias` | 49.10 x 44.34 um | 2176.8 um2 | iref diode and eight copies, twenty filter devices 0.15u/20u, seven gate capacitors 5u/6u, level and cascode diodes |
 
 The sink mirror of `follower` is set by width with one finger each, so its two
 devices are placed one above the other with one poly gate between them. Its
@@ -45,6 +48,31 @@ tap on the left. The current source is drawn as two rows of two 2.5 um fingers
 whose gates merge between the rows, in an n-well on vdd with its tap below the
 right source column. Cadd lies above the devices on Metal5 (bottom plate, `in`)
 and TopMetal1 (top plate, x).
+
+In `csa` the input device is one row of four 2.5 um fingers, its gates joined below
+the row and its drains above it. An n+ tap ring on vdd closes its well, and a
+substrate tap ring surrounds that. The two 5u/10u gate capacitors of the sink filter
+lie side by side above the rails and are contacted along their top edge, just below
+the NMOS row. Each 0.15u/2u filter device stands upright in its own well with the tap
+at its upper end. Cf and Cc lie above the load, and out joins their
+top plates on TopMetal1. The out lead crosses the Metal5 margin of Cf, so the
+extraction shows about 0.18 fF from fb to out beside the 4 fF of Cf.
+
+In `bias` the iref diode and seven of its copies form one row on vdd with the diode
+near the middle and every source on the left, and their gates are joined on
+Metal2 below the row. The Krummenacher copy and the vcasp diode form a second row in
+the same well. The gate capacitors are turned so that each pair shares one column of
+gate contacts. Every filter device has a well of its own, because each well sits on
+the upper node of its device, so the twenty wells stand in two columns 1.8 um apart
+(NW.b1). A well is tapped at both ends, because a single tap leaves the far end of
+the 20.74 um diffusion more than 20 um from a tie (LU.a). The level diodes lie in the
+gaps between the wells, and the nets that leave the columns run on Metal3 in the gap
+between them.
+
+A gate of 60 um is longer than the pixel and the DRC deck refuses bent gates (Gat.f),
+so each of the three 0.15u/60u diodes of `bias` is drawn as three 0.15u/20u segments
+in series with one gate net. The schematic still holds them as single devices, so the
+lvs of `bias` fails until the schematic is split in the same way.
 
 ## Ports
 
@@ -63,3 +91,25 @@ Positions are the label points in the cell's own coordinates.
 | `agfb` | vknee | Metal2 | left | (0.1, 2.275) |
 | `agfb` | vbp | Metal2 | left | (0.1, 7.01) |
 | `agfb` | in | Metal3 | left | (0.1, 10.0) |
+| `csa` | vss | Metal2 | bottom rail | y 0 to 0.6 |
+| `csa` | vdd | Metal2 | bottom rail | y 0.85 to 1.35 |
+| `csa` | in | Metal3 | left | (0.1, 8.635) |
+| `csa` | fb | Metal3 | left | (0.1, 15.6) |
+| `csa` | vcasn | Metal2 | right | (22.2, 7.1) |
+| `csa` | vcasp | Metal2 | right | (22.2, 7.535) |
+| `csa` | out | Metal2 | right | (22.2, 8.9) |
+| `csa` | vbp | Metal2 | right | (22.2, 17.565) |
+| `csa` | ibias | Metal2 | top | (0.75, 18.6) |
+| `bias` | vss | Metal2 | bottom rail | y 0 to 0.6 |
+| `bias` | vdd | Metal2 | bottom rail | y 0.85 to 1.35 |
+| `bias` | iref | Metal2 | left | (0.1, 1.75) |
+| `bias` | ib_tdac | Metal2 | left | (0.1, 3.6) |
+| `bias` | ib_comp | Metal2 | left | (0.1, 4.05) |
+| `bias` | ib_fol | Metal2 | left | (0.1, 4.5) |
+| `bias` | ib_csa | Metal2 | left | (0.1, 4.95) |
+| `bias` | ib_krum | Metal2 | left | (0.1, 6.1) |
+| `bias` | vref | Metal2 | left | (0.1, 18.15) |
+| `bias` | vcasn | Metal2 | right | (49.0, 4.5) |
+| `bias` | vcasp | Metal2 | right | (49.0, 5.55) |
+| `bias` | vknee | Metal2 | right | (49.0, 17.65) |
+| `bias` | vbp | Metal2 | right | (49.0, 18.15) |
