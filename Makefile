@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup run test pytest signoff gmid layout clean
+.PHONY: setup run test pytest signoff gmid layout crossings mismatch clean
 
 # Python packages of the measurement code, the tests and the layout scripts
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
@@ -42,6 +42,18 @@ layout: setup
 	  echo "== $$script"; \
 	  $(LAYOUT_PYTHON) $$script || exit 1; \
 	done
+
+# sweeps outside CI; each keeps its table and values under records/, failures too
+RECORD = signoff run records/$(1).toml > records/$(1).log 2>&1; status=$$?; \
+	cp build/signoff/$(1)/spec/table.md records/$(1).md; \
+	cp build/signoff/$(1)/spec/values.csv records/$(1).csv; \
+	tail -n 1 records/$(1).log; exit $$status
+
+crossings: setup
+	@$(call RECORD,crossings)
+
+mismatch: setup
+	@$(call RECORD,mismatch)
 
 clean:
 	rm -rf build

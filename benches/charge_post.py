@@ -2,18 +2,31 @@
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from gamutpixel.charge import ELECTRON, read_capacitance, step_electrons
+from gamutpixel.errors import MeasurementError
 from gamutpixel.waveform import read_wrdata
 
 STEPS_AT = np.arange(1, 9) * 1e-6
 SETTLE = 0.3e-6
 DRIFT = 0.2e-6
 INJECTION_UM = 3.6
-FEEDBACK_UM = 1.58
 CJSW = 40e-18
+
+
+def feedback_side_um(path="circuits/csa.spice"):
+    """Side of the square feedback capacitor, read from the amplifier's netlist."""
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == "xcf" and "cap_cmim" in fields:
+            sizes = dict(field.split("=") for field in fields if "=" in field)
+            if sizes.get("w") != sizes.get("l") or not sizes.get("w", "").endswith("u"):
+                raise MeasurementError(f"{path}: xcf is not a square given in um: {line}")
+            return float(sizes["w"][:-1])
+    raise MeasurementError(f"{path}: no cap_cmim named xcf")
 
 
 def main():
@@ -26,7 +39,8 @@ def main():
     # feedback capacitor of the corner, scaled from the injection capacitor; the kit
     # takes both in um, area in F/um2 and the edge in F/um
     carea = (cinj - CJSW * 4 * INJECTION_UM) / INJECTION_UM ** 2
-    feedback = carea * FEEDBACK_UM ** 2 + CJSW * 4 * FEEDBACK_UM
+    side = feedback_side_um()
+    feedback = carea * side ** 2 + CJSW * 4 * side
     ideal = ELECTRON / feedback
 
     # out against the charge after each step; the drift of the last 0.2 us before a

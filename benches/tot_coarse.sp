@@ -30,12 +30,13 @@ let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
 echo "$&cinj_measured" > cinj.txt
 setplot const
 
+* 16 charges evenly from 2 ke to full scale, and the knee near 6 ke
 save v(xdut.hit) v(xdut.inj) v(xdut.in)
 let index = 0
-foreach q 2000 5000 7500 10000 25000 50000 75000 100000
+foreach q 2000 6000 8533 15067 21600 28133 34667 41200 47733 54267 60800 67333 73867 80400 86933 93467 100000
   alterparam charge=$q
   reset
-  tran 2n 7u
+  tran 2n 6u
   wrdata tot_{$&index}.txt v(xdut.hit) v(xdut.inj) v(xdut.in)
   let index = index + 1
 end

@@ -30,12 +30,13 @@ let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
 echo "$&cinj_measured" > cinj.txt
 setplot const
 
+* 16 charges evenly from 2 ke to full scale, and the knee near 6 ke
 save v(xdut.hit) v(xdut.inj) v(xdut.in)
 let index = 0
-foreach q 2000 4000 6000 7500 10000 15000 20000 25000
+foreach q 2000 3533 5067 6000 6600 8133 9667 11200 12733 14267 15800 17333 18867 20400 21933 23467 25000
   alterparam charge=$q
   reset
-  tran 2n 7u
+  tran 2n 6u
   wrdata tot_{$&index}.txt v(xdut.hit) v(xdut.inj) v(xdut.in)
   let index = index + 1
 end

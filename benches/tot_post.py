@@ -4,12 +4,13 @@ import os
 import sys
 
 from gamutpixel.charge import read_capacitance, step_electrons
+from gamutpixel.errors import MeasurementError
 from gamutpixel.linearity import inl_percent, reversals
 from gamutpixel.tot import single_pulse
 from gamutpixel.waveform import read_wrdata
 
 STEP_AT = 1e-6
-POINTS = 8
+LEAST_POINTS = 17
 
 
 def main():
@@ -18,8 +19,13 @@ def main():
     charges, tots, leads = [], [], []
     cinj = read_capacitance(os.path.join(run, "cinj.txt"))
 
-    # measure every charge
-    for index in range(POINTS):
+    # measure every charge, as many as the deck wrote
+    points = 0
+    while os.path.exists(os.path.join(run, f"tot_{points}.txt")):
+        points += 1
+    if points < LEAST_POINTS:
+        raise MeasurementError(f"{points} ToT records, expected at least {LEAST_POINTS}")
+    for index in range(points):
         wave = read_wrdata(os.path.join(run, f"tot_{index}.txt"))
         t = wave["time"]
         charge = step_electrons(cinj, t, wave["v(xdut.inj)"], wave["v(xdut.in)"], STEP_AT - 1e-8, t[-1])

@@ -15,7 +15,9 @@ xmout vss out x x sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.
 xmknee vss vknee x x sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * added feedback capacitor
-* 80 fF, joins the feedback once out falls below vknee
-xcadd x in cap_cmim w=7.25u l=7.25u
+* 56 fF, joins the feedback once out falls below vknee. Smaller than the 80 fF planned,
+* so the crossover with Cadd in sits lower and the x pole higher: the margin at ss_cold
+* rose from 58.5 to 64 deg with the loads on x and fold.
+xcadd x in cap_cmim w=6.05u l=6.05u
 
 .ends agfb

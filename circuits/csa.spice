@@ -33,13 +33,15 @@ xmld load vbp vdd vdd sg13_lv_pmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=
 
 * feedback capacitor
 * 4 fF, 1/Cf = 40 uV/e; fb is tied to in in the channel and split only to open the loop.
-* Below 5 fF the pulse for 2 ke clears the tanh region of the Krummenacher pair
-* better, which keeps the fine range linear.
+* A small Cf lifts the 2 ke pulse clear of the tanh region of the Krummenacher pair,
+* which keeps the fine range linear: 5.5 fF gave 2.8 % INL at ss_cold against 1.7 %.
 xcf out fb cap_cmim w=1.58u l=1.58u
 
 * output compensation
-* 32 fF balances the margin with Cadd in at ss_cold against the Krummenacher zero of
-* the coarse range at ff_hot; both sit just above 60 deg
-xcc out vss cap_cmim w=4.57u l=4.57u
+* 22 fF balances the margin with Cadd in at ss_cold against the Krummenacher zero of
+* the coarse range at ff_hot (its transconductance over Cf, 2.5 MHz, just below the
+* crossover with out above the knee, which more Cc would lower); both sit near 65 deg
+* with the loads on x and fold
+xcc out vss cap_cmim w=3.8u l=3.8u
 
 .ends csa
