@@ -96,9 +96,13 @@ Noise summary of the compiled models
 ------------------------------------
 
 ngspice's integrated noise summary gives each device a total that does not match
-the sum of its noise sources for the compiled PSP models (the follower showed
-10 mV against 0.27 mV from its sources). The noise bench adds up the sources
-instead, and its parts agree with the spectrum's total.
+the sum of its noise sources for the compiled PSP models, and integrated from 1 Hz
+it returned device totals of tens of millivolts, larger than the whole output
+noise. The names of the sources also repeat within a device (two ``_flicker``
+sources), so a table keyed by name loses one of them. The noise bench now writes
+the spectrum plot with one density for each device and integrates each one itself;
+the device densities add up to the total density at every frequency, and the
+bench fails if the integrated parts do not add up to the total.
 
 Charge transfer with the Krummenacher cut
 -----------------------------------------
@@ -112,14 +116,18 @@ ff_hot the input still drifts by tens of pA, so the bench takes the drift of the
 Open-loop gain
 --------------
 
-The charge-transfer bench shows 31 uV/e below 2 ke against 1/Cf of 40 uV/e at tt.
-The amplifier's open-loop gain is about 410, so 18 % of the charge stays on the
-300 fF input, and the knee follower takes another 4 %. The kit's NMOS reach a gm/gds
-of only 20 to 35, which limits the NMOS cascode. A regulated cascode tried on the
-fold node raised the gain but gave the channel a second operating point with the
-input device off and cut the coarse-range margin to 33 deg at ff_hot, so it was not
-kept. The gain shortfall costs signal but no charge, because ToT integrates the
-whole charge. It stays open.
+The charge-transfer bench shows 31 uV/e below 2 ke against 1/Cf of 40 uV/e at tt:
+out moves about 400 times as far as the input, so a fifth of the charge stays on
+the input capacitance. The fold node sets the output resistance: the 10 uA sink sits
+at 0.26 V, near its saturation edge, with a gds of 4.4 uS, and the NMOS cascode adds
+a gm/gds of only about 26. Three changes were tried. A regulated cascode on the fold
+node raised the gain but gave the channel a second operating point with the input
+device off and cut the coarse-range margin to 33 deg at ff_hot. Cascodes twice as
+long (1 um, widths doubled) left the gain error at -22.9 % against -22.6 %. A
+feedback capacitor of 5.5 fF lowered the error to -16.8 % but raised the fine INL
+at ss_cold from 1.7 to 2.8 %. The gain shortfall costs signal but no charge,
+because ToT integrates the whole charge, so it stays open with the figure of the
+4 fF design.
 
 Hysteresis at ss_cold
 ---------------------
@@ -148,3 +156,62 @@ instead of 1.0 uA, because each block has its own reference branch and the basel
 knee and cascode levels have theirs. The comparator stays within its 1.5 uA, and the
 DAC draws its currents from the replica's 0.5 uA. About 1 uA is left below the 24 uW
 limit.
+
+Comparator offset
+-----------------
+
+The first comparator used a 1 um2 pair with small loads in weak inversion and a
+cross-coupled share. Over 20 mismatch samples its trip points spread from -17 to
++19 mV (sigma 8.5 mV), against a DAC span of about 24 mV, and one sample never
+released. The pair is now 12 um2 a device. Long NMOS sinks carry two thirds of the
+first-stage current, so most of the matching area sits off the signal nodes, and
+small PMOS diodes, each in its own n-well on its node, carry the rest. The stage has
+no positive feedback, and the hysteresis comes from a switched current alone, so no
+mismatch can latch it. The offset sigma is 1.28 mV over the 20 samples.
+
+Comparator loads and speed
+--------------------------
+
+Diode and cross-coupled loads at gm/ID 13, sized for matching, put about 60 fF on
+each first-stage node, and the delay at 5 mV of overdrive was 326 ns. A
+cross-coupled pair at a ratio of 0.5 doubled the delay again, because it raises the
+gain only by lengthening the node time constant. With the long sinks, PMOS diodes, a
+short second-stage mirror and a first inverter with a PMOS current-source pull-up,
+the delay is 72, 38 and 18 ns at 5, 20 and 200 mV of overdrive, against 29, 15 and
+8 ns for the first comparator. The slower edge enters the hit time and the walk,
+which the model corrects.
+
+Comparator input filter
+-----------------------
+
+With the 12 um2 pair the comparator puts 54 to 84 fF on sfo, inside the
+Krummenacher loop, and a 200 mV step on sfo kicked thr by 33 mV. The noise at the
+comparator input also reached up to 1 GHz, limited only by the amplifier loop, and
+the series noise above 1 MHz made most of the ENC. A 300 fF capacitor on sfo itself
+lowered the ENC from 177 to 160 e but cut the coarse-range margin above the knee
+from 60 to 48 deg, because the Krummenacher pair senses sfo. The filter now sits
+inside the comparator, 150 kOhm of rhigh and 300 fF on the sfo side, so the pair's
+capacitance and its kickback stay off sfo and the Krummenacher loop. The ENC at
+ff_hot, 70 C and 200 pA fell from 177 to 145 e.
+
+Phase margin with the estimated loads
+-------------------------------------
+
+With 8 fF on x and 3 fF on the fold node, the least margin fell to 58.5 deg (ss_cold,
+Cadd in) and 60.3 deg (ff_hot, coarse range above the knee). The two cases pull the
+compensation apart. Above the knee in the coarse range the Krummenacher pair's
+transconductance over Cf puts a zero near 2.5 MHz, close to the crossover, so more
+Cc lowers that margin (64 fF gave 49 deg). With Cadd in, the knee follower pole at
+x limits the margin, so more Cc raises it. A larger Cf moves the zero down and the
+crossover up (5.5 fF with 50 fF of Cc gave 65 and 68 deg) but costs fine INL. Cadd is now 56 fF and
+Cc 22 fF: the crossover with Cadd in sits lower and the x pole higher, and the least
+margins are 64.1 deg at ss_cold and 65.9 deg at ff_hot.
+
+Filter resistors of the sink gate
+---------------------------------
+
+Ten times longer resistors in the fold sink's gate filter lowered its part of the
+ENC from 38 to 29 e, but the oxide leakage of the gate capacitors into 1 GOhm moved
+the sink gate, and the amplifier's gain per electron fell by 6 %, so the total rose
+from 177 to 190 e. The filter was left as it was; the comparator input filter
+brought the ENC below 150 e instead.
