@@ -19,8 +19,8 @@ STAIRCASE_AT = 4e-6
 CODE_TIME = 1e-6
 EDGE = 5e-9
 RAMP_START = STAIRCASE_AT + (CODES + 1) * CODE_TIME
-RAMP_TIME = 20e-6
-RAMP_TOP = 1.0e-6
+RAMP_TIME = 40e-6
+RAMP_TOP = 2.2e-9
 
 DECK = """gamutpixel trim thresholds
 .include {header}
@@ -44,8 +44,9 @@ btrim2 trim2_level 0 v = {{vdd}}*(floor((floor(v(code)+0.5))/4) - 2*floor((floor
 btrim3 trim3_level 0 v = {{vdd}}*(floor((floor(v(code)+0.5))/8) - 2*floor((floor(v(code)+0.5))/16))
 vinj inj_source 0 dc 0 ac 1 pwl(0 0 {inject} 0 {inject_end} {{step}})
 
-* after the staircase, a slow current into thr lifts it through sfo until hit rises
-iramp 0 xdut.xchannel.thr dc 0 pwl(0 0 {ramp_start} 0 {ramp_end} {ramp_top})
+* after the staircase, a slow current into in, taken up by the Krummenacher pair like
+* leakage, lowers sfo through thr until hit rises
+iramp 0 xdut.in dc 0 pwl(0 0 {ramp_start} 0 {ramp_end} {ramp_top})
 
 .option method=gear reltol=1e-4
 .control
@@ -87,7 +88,7 @@ def trip_offset(t, sfo, thr, hit, vdd):
         raise MeasurementError("hit is high at the top code before the ramp")
     high = np.nonzero(ramp & (hit > vdd / 2))[0]
     if high.size == 0:
-        raise MeasurementError(f"no trip with up to {RAMP_TOP * 1e6:.2f} uA into thr")
+        raise MeasurementError(f"no trip with up to {RAMP_TOP * 1e9:.2f} nA into in")
     first = high[0]
     return float(sfo[first] - thr[first])
 
