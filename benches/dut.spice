@@ -39,10 +39,18 @@ xtrim3_b trim3 trim3_b vdd 0 sg13g2_inv_1
 xload hit_buffered hit vdd 0 sg13g2_inv_1
 
 * operating-point start
-* Start the search near the baseline, because at ss_cold in the coarse range it
-* otherwise fails and ngspice carries on from a state with the input at vdd; the
-* filtered levels need a start too, behind their tens of MOhm.
+* Start the search near the operating point, because from zero the first Newton step
+* runs off at iref, gmin stepping can fail at ss_cold, and ngspice then carries on from
+* a state with the input at vdd; the filtered levels and the hold node sit behind tens
+* of MOhm and need a start too. Levels near vdd are given against it.
 .nodeset v(in)=0.7 v(xchannel.out)=0.7 v(xchannel.bl)=0.4 v(xchannel.sfo)=0.4
-.nodeset v(xchannel.vref)=0.7 v(xchannel.vknee)=0.45
+.nodeset v(xchannel.thr)=0.38 v(xchannel.vref)=0.7 v(xchannel.vknee)=0.46
+.nodeset v(iref)={vdd-0.62} v(xchannel.vbp)={vdd-0.62} v(xchannel.vcasp)={vdd-0.72}
+.nodeset v(xchannel.vcasn)=0.55 v(xchannel.ib_csa)=0.45 v(xchannel.ib_fol)=0.36
+.nodeset v(xchannel.ib_krum)=0.2 v(xchannel.ib_comp)=0.38 v(xchannel.ib_tdac)=0.49
+.nodeset v(xchannel.xcsa.sinkgate)=0.45 v(xchannel.xcsa.fold)=0.2 v(xchannel.xcsa.load)={vdd-0.22}
+.nodeset v(xchannel.xkrum.hold)={vdd-0.34} v(xchannel.xkrum.tail)=0.22 v(xchannel.xagfb.x)={vdd-0.19}
+.nodeset v(xchannel.hit)=0 v(xchannel.xcomp.hitb)={vdd} v(xchannel.xcomp.out)=0 v(xchannel.xcomp.sfof)=0.4
+.nodeset v(xchannel.xcomp.left)=0.4 v(xchannel.xcomp.right)=0.58 v(xchannel.xcomp.tail)={vdd-0.41}
 
 .ends dut

@@ -112,6 +112,8 @@ def main():
                                 env=dict(os.environ, PDK="ihp-sg13g2"))
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited with {result.returncode}, see {run / 'trim.log'}")
+    if "Transient op started" in (run / "trim.log").read_text():
+        raise MeasurementError(f"an operating point converged only by the transient fallback, see {run / 'trim.log'}")
     wave = read_wrdata(run / "trim.txt")
     t = wave["time"]
     sfo = wave["v(xdut.xchannel.sfo)"]
