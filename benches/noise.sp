@@ -40,9 +40,8 @@ echo "$&cinj_measured" > cinj.txt
 
 setplot const
 
-* noise at the comparator's pair, filtered sfo minus thr, 1 Hz to 1 GHz, with each
-* device's density
-noise v(xdut.xchannel.xcomp.sfof, xdut.xchannel.thr) vinj dec 20 1 1g 1
+* noise of sfo minus thr, 1 Hz to 1 GHz, with each device's density
+noise v(xdut.xchannel.sfo, xdut.xchannel.thr) vinj dec 20 1 1g 1
 setplot noise1
 set filetype=ascii
 write noise_channel.txt
@@ -55,10 +54,10 @@ write noise_comparator.txt
 set filetype=binary
 setplot const
 
-* pulse height per electron at the comparator's pair
-save v(xdut.xchannel.xcomp.sfof) v(xdut.inj) v(xdut.in)
+* pulse height per electron at sfo
+save v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
 tran 1n 2u
-wrdata noise_gain.txt v(xdut.xchannel.xcomp.sfof) v(xdut.inj) v(xdut.in)
+wrdata noise_gain.txt v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
 
 .endc
 .end

@@ -29,17 +29,17 @@ GROUPS = {
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
 
-    # pulse height per electron at the comparator's pair
+    # pulse height per electron at sfo
     wave = read_wrdata(os.path.join(run, "noise_gain.txt"))
     t = wave["time"]
-    sfo = wave["v(xdut.xchannel.xcomp.sfof)"]
+    sfo = wave["v(xdut.xchannel.sfo)"]
     cinj = read_capacitance(os.path.join(run, "cinj.txt"))
     charge = step_electrons(cinj, t, wave["v(xdut.inj)"], wave["v(xdut.in)"], STEP_AT - 1e-8, t[-1])
     height = sfo[t < STEP_AT][-1] - np.min(sfo[t >= STEP_AT])
     gain = height / charge
     print(f"charge {charge:.1f} e, pulse height {1e3 * height:.3f} mV, {1e6 * gain:.3f} uV/e")
 
-    # filtered sfo minus thr, in parts
+    # sfo minus thr, in parts
     channel = read_ascii_raw(os.path.join(run, "noise_channel.txt"))
     freq = channel["frequency"]
     line = enc_electrons(freq, channel["onoise_spectrum"], gain)

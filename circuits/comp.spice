@@ -14,20 +14,11 @@ xpdiode pbias pbias vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u 
 * 12 units, 0.65 uA for the pair
 xptail tail pbias vdd vdd sg13_lv_pmos w=6u l=2u ng=12 as=1.29p ad=1.14p ps=12.16u pd=10.56u
 
-* Input filter
-* A 3 MHz pole on the sfo side limits the noise bandwidth that the comparator
-* sees to about the pulse rise, and keeps the pair's gate capacitance and
-* kickback off sfo, which the Krummenacher pair senses inside the amplifier loop.
-* 150 kOhm of rhigh
-xrfilt sfo sfof vss rhigh w=0.5u l=50u
-* 300 fF, with about 70 fF of pair gate, gives 2.9 MHz and 6 e of kT/C
-xcfilt sfof vss cap_cmim w=14u l=14u
-
 * Input pair
 * The pair sits in its own n-well tied to tail, which removes the body effect
 * and keeps the tail device saturated at ss_cold.
 * 12 um2, gm/ID 29 at 0.32 uA, 0.64 mV of offset (one sigma)
-xpin left sfof tail tail sg13_lv_pmos w=12u l=1u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xpin left sfo tail tail sg13_lv_pmos w=12u l=1u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 * copy of xpin
 xpref right thr tail tail sg13_lv_pmos w=12u l=1u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 

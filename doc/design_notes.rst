@@ -185,14 +185,15 @@ Comparator input filter
 -----------------------
 
 With the 12 um2 pair the comparator puts 54 to 84 fF on sfo, inside the
-Krummenacher loop, and a 200 mV step on sfo kicked thr by 33 mV. The noise at the
-comparator input also reached up to 1 GHz, limited only by the amplifier loop, and
-the series noise above 1 MHz made most of the ENC. A 300 fF capacitor on sfo itself
-lowered the ENC from 177 to 160 e but cut the coarse-range margin above the knee
-from 60 to 48 deg, because the Krummenacher pair senses sfo. The filter now sits
-inside the comparator, 150 kOhm of rhigh and 300 fF on the sfo side, so the pair's
-capacitance and its kickback stay off sfo and the Krummenacher loop. The ENC at
-ff_hot, 70 C and 200 pA fell from 177 to 145 e.
+Krummenacher loop, and the noise at the comparator input reaches up to 1 GHz,
+limited only by the amplifier loop. A 300 fF capacitor on sfo itself lowered the
+ENC from 177 to 160 e but cut the coarse-range margin above the knee from 60 to
+48 deg, because the Krummenacher pair senses sfo. A filter inside the comparator,
+150 kOhm of rhigh and 300 fF on the sfo side, kept the loop clear and gave 145 e at
+ff_hot, 70 C and 200 pA. It also took 16 % off the pulse height and shortened the
+short coarse-range pulses at 2 ke, which raised the coarse INL at ss_cold from 2.0 to
+3.2 %. It was taken out again. Without it the ENC there is 153 e, most of the gain
+over the first cut coming from the smaller Cadd and the quieter comparator.
 
 Phase margin with the estimated loads
 -------------------------------------
