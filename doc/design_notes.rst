@@ -216,3 +216,42 @@ ENC from 38 to 29 e, but the oxide leakage of the gate capacitors into 1 GOhm mo
 the sink gate, and the amplifier's gain per electron fell by 6 %, so the total rose
 from 177 to 190 e. The filter was left as it was; the comparator input filter
 brought the ENC below 150 e instead.
+
+Baseline after a full-scale hit
+-------------------------------
+
+The ``recovery`` bench shows the fault at every corner. A 10 ke hit 10 us after a
+full-scale pulse is 4.7 to 6.6 % short in the fine range and 6.4 to 7.2 % short in
+the coarse range, and sfo sits 1.7 to 3.5 mV above its rest when that hit arrives.
+The mirror diode keeps charging the hold capacitor while the pair is steered off.
+With an ideal hold (2 nF more on the node) the fine range peaks at 0.25 mV, but the
+coarse range still peaks at 4.7 mV 0.1 us after a 100 ke pulse, so the coarse
+overshoot also depends on the amplifier's own return.
+
+Four repairs were tried in plain decks with the corner headers of the sign-off
+runs. A strong-inversion mirror (0.15u/40u) cut the coarse peak from 15.8 to 12.4 mV
+and left 3.4 mV after 10 us, because any linear change trades the size of the error
+for its recovery time. A keeper that isolates the hold behind a PMOS diode, with a
+115 pA pull-up and 0.9 pF to vdd, brought the coarse overshoot to 1.7 mV, but the
+pair's drain then swings to the supply during every pulse and changes the pair's
+current through drain-induced barrier lowering, which left sfo up to 8 mV low for
+4 us and moved the rest level by 5 mV. A self-timed pass with a release for long
+stops reached 1.8 mV and -1.7 % in the coarse range and 0.8 mV and -1.8 % in the
+fine range, still outside the +-1 % row. Fixed-threshold current substitution gave
+7.9 mV. Every design that isolates the hold lost its operating point at tt and
+ss_cold: the gmin of ngspice's stepping pulls the held gate down, the compensation
+then exceeds the tail, the amplifier saturates and the one-way element lifts the
+gate back too slowly, so the continuation folds. The same state can follow a large
+negative charge in silicon, so a keeper needs a defined release. The recovery rows
+stay open.
+
+Operating point of the channel
+------------------------------
+
+From zero, the first Newton step runs off at iref, and with mismatch samples at
+ss_cold gmin and source stepping could both fail, after which ngspice carried on
+from its transient fallback with the input at vdd (one trim sample in twenty gave
+thresholds near 10^6 e). The fixture now gives nodesets for the bias lines, the
+sink gate, the fold and load nodes, the hold node, x and the comparator, the levels
+near vdd relative to it, and the DC iteration limit is 1000. The trim bench fails
+when its log shows the transient fallback.

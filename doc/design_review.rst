@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reading it against the
 requirements and working concrete cases by hand. The table keeps each fault that
 held, its severity, the fix carried into the design, and the bench that covers it.
-A later review of the plan added the cases S1 to S3. Where a figure is quoted, it
-comes from the schematic run named in the results table of the README.
+A later review of the plan added the cases S1 to S3, and a review of the first cut
+added F1 to F7. Where a figure is quoted, it comes from the schematic run named in
+the results table of the README.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +106,60 @@ comes from the schematic run named in the results table of the README.
      - Extra current in the cascode branch and the knee follower, rise
        relaxed by the compensation capacitor.
      - ``stability`` at every corner.
+   * - F1
+     - The comparator's 1 um2 pair and weak-inversion loads give an offset far
+       above the trim range; over 20 samples some trip outside +-15 mV or never
+       release.
+     - design-breaking
+     - 12 um2 pair, long NMOS sinks carrying most of the current, small PMOS
+       diode loads, no positive feedback; hysteresis from a switched current.
+     - ``comp_block`` over 20 samples (rows ``comp_offset``,
+       ``comp_hysteresis_mismatch``, ``comp_recovery_mismatch``: sigma
+       1.28 mV); ``trim`` (row ``trim_in_span``, every sample at every corner
+       and leakage finds 900 e inside the span).
+   * - F2
+     - The DAC currents are fixed while Rth follows the resistor corner, so the
+       span moves with the corners and the leakage.
+     - row missed
+     - See the DAC entry in the design notes.
+     - ``trim`` at three corners and 0 and 200 pA (rows ``trim_spread``,
+       ``trim_in_span``); ``make crossings`` with the trim samples.
+   * - F3
+     - The bias-line filters pass their kT/C noise above the Krummenacher
+       loop corner.
+     - margin lost
+     - Not changed: ten times the sink-filter resistance moved the sink
+       operating point through gate leakage and raised the ENC. The ENC fell
+       below 150 e by the smaller Cadd and the quieter comparator instead.
+     - ``noise`` prints the bias and sink-filter parts at every corner.
+   * - F4
+     - The noise bench left out the band below 1 kHz, the threshold, the
+       leakage shot noise and the comparator.
+     - accounting
+     - Noise of sfo minus thr from 1 Hz with each device's density, the
+       leakage shot noise in the fixture, the comparator's own noise referred
+       to its input at its trip point.
+     - ``noise`` (row ``enc_fine`` at 0 and 70 C, 0 and 200 pA), with the
+       parts input, krummenacher, bias, sink, threshold, comparator,
+       leakage and rest.
+   * - F5
+     - The phase margin has no room for the load of x and the fold node.
+     - row missed
+     - 8 fF on x and 3 fF on the fold node in the schematic; Cadd 56 fF and
+       Cc 22 fF.
+     - ``stability`` (row ``csa_phase_margin``, 64.1 deg at ss_cold and
+       65.9 deg at ff_hot with the loads).
+   * - F6
+     - Eight charges miss the INL peak near the low end.
+     - margin lost
+     - 16 charges evenly from 2 ke to full scale and one at the knee.
+     - ``tot_fine`` and ``tot_coarse`` (rows ``inl_fine``, ``inl_coarse``).
+   * - F7
+     - The hold node of the leakage compensation drifts during a large pulse,
+       so the baseline overshoots and the next ToT is short.
+     - margin lost
+     - Not repaired. Linear changes trade the error for its recovery time,
+       and every one-way keeper tried lost its operating point (see the
+       design notes).
+     - ``recovery`` (rows ``recovery_overshoot``, ``recovery_tot_change``,
+       both open).
