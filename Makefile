@@ -15,7 +15,7 @@ setup:
 	$(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check "gdstk>=0.9"
 
 # channel at the typical corner: one 10 ke hit, its time and ToT
-run: setup
+run: layout
 	signoff sim signoff/channel.toml function --corner tt --at ileak=0
 
 # the test command of the project

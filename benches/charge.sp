@@ -23,10 +23,6 @@ cw_out out 0 5f
 cw_sfo sfo 0 5f
 cw_bl bl 0 3f
 cw_thr thr 0 3f
-* inside agfb and csa, reached by their hierarchical names: the knee
-* followers' n-well and wiring on x, the fold node's wiring
-cw_x xagfb.x 0 8f
-cw_fold xcsa.fold 0 3f
 xload hit_b hit vdd 0 sg13g2_inv_1
 
 * detector, references and digital levels

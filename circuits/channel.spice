@@ -23,9 +23,5 @@ cw_out out vss 5f
 cw_sfo sfo vss 5f
 cw_bl bl vss 3f
 cw_thr thr vss 3f
-* inside agfb and csa, reached by their hierarchical names: the knee
-* followers' n-well and wiring on x, the fold node's wiring
-cw_x xagfb.x vss 8f
-cw_fold xcsa.fold vss 3f
 
 .ends channel
