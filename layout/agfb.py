@@ -2,12 +2,12 @@
 
 import gdstk
 
-from kit import box, kit_cells, pad, pads, place, port, write, M1_PAD
+from kit import box, extent, kit_cells, pad, pads, place, port, write, M1_PAD
 
 DEVICES = {
     "agfb_src": ("pmos", {"w": "5u", "l": "4u", "ng": 2}),
     "agfb_pair": ("pmos", {"w": "8u", "l": "0.3u", "ng": 4}),
-    "agfb_cadd": ("cmim", {"w": "7.25u", "l": "7.25u"}),
+    "agfb_cadd": ("cmim", {"w": "6.05u", "l": "6.05u"}),
     "agfb_sub": ("ptap1", {"w": "9.74u", "l": "0.78u"}),
     "agfb_xtap": ("ntap1", {"w": "1u", "l": "2u"}),
     "agfb_vddtap": ("ntap1", {"w": "1u", "l": "2u"}),
@@ -141,10 +141,13 @@ def capacitor(cell, kit):
     # place Cadd with x on the top plate
     place(cell, kit["agfb_cadd"], CAP_X, CAP_Y)
 
-    # take x up to TopMetal1 and across to the top plate
+    # take x up to TopMetal1 and into the top plate
+    # The strip runs 1.64 um into the plate, because the inner corner where it meets the
+    # plate's lower edge fails TM1.a when the plate's corner beside it is any closer.
     place(cell, kit["agfb_xstack"], *XSTACK)
     pads(cell, *XSTACK, ("Metal2", "Metal3", "Metal4"))
-    box(cell, "TopMetal1", XSTACK[0] - 0.82, XSTACK[1] - 0.82, XSTACK[0] + 0.82, CAP_Y + 1.5)
+    plate_bottom = CAP_Y + extent(kit["agfb_cadd"], "TopMetal1")[1]
+    box(cell, "TopMetal1", XSTACK[0] - 0.82, XSTACK[1] - 0.82, XSTACK[0] + 0.82, plate_bottom + 1.64)
 
     # take the bottom plate down to Metal3 and in to the left edge
     place(cell, kit["agfb_instack"], *INSTACK)

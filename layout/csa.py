@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from kit import box, contacts, kit_cells, pad, pads, place, port, tap, write, LAYER, M1_PAD
+from kit import box, contacts, extent, kit_cells, pad, pads, place, port, tap, write, LAYER, M1_PAD
 
 DEVICES = {
     "csa_min": ("pmos", {"w": "10u", "l": "0.4u", "ng": 4}),
@@ -16,7 +16,7 @@ DEVICES = {
     "csa_mcp": ("pmos", {"w": "8u", "l": "0.5u", "ng": 4}),
     "csa_mld": ("pmos", {"w": "10u", "l": "4u", "ng": 2}),
     "csa_cf": ("cmim", {"w": "1.58u", "l": "1.58u"}),
-    "csa_cc": ("cmim", {"w": "4.57u", "l": "4.57u"}),
+    "csa_cc": ("cmim", {"w": "3.8u", "l": "3.8u"}),
     "csa_sub": ("ptap1", {"w": "22.24u", "l": "0.78u"}),
     "csa_gate": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}),
     "csa_via1": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}),
@@ -47,12 +47,11 @@ FILTER_PITCH = 2.72
 FILTER_Y = 14.9
 LOAD = (12.6, 12.2)
 
-# capacitor corners and the stacks to their plates
-CF = (13.0, 15.0)
+# Cc corner, the stacks to the plates, the Cc bottom plate tie
 CC = (16.0, 12.5)
-OUT_STACK = (19.355, 8.9)
+CF_X = 13.0
 FB_STACK = (12.7, 15.6)
-CC_VSS = (20.87, 13.0)
+CC_VSS = (20.0, 13.0)
 
 # tracks
 FOLD_Y = 11.8
@@ -372,16 +371,24 @@ def diode(layout):
 
 def feedback(layout):
     cell = layout.cell
+    cf_plate = extent(layout.kit["csa_cf"], "TopMetal1")
+    cc_plate = extent(layout.kit["csa_cc"], "TopMetal1")
+    cc_left, cc_bottom = CC[0] + cc_plate[0], CC[1] + cc_plate[1]
+    cc_right, cc_top = CC[0] + cc_plate[2], CC[1] + cc_plate[3]
 
-    # place Cf and Cc above the devices, out on both top plates
-    layout.place("csa_cf", *CF)
+    # place Cc, and Cf with its top plate level with the Cc top plate
+    # Every TopMetal1 joint is drawn flush with a plate edge, because a step shorter than
+    # the 1.64 um minimum width next to a corner fails TM1.a.
     layout.place("csa_cc", *CC)
-    box(cell, "TopMetal1", CF[0] + 0.16, CF[1] - 0.03, CC[0] + 0.6, CF[1] + 1.61)
+    cf_y = cc_top - cf_plate[3]
+    layout.place("csa_cf", CF_X, cf_y)
+    box(cell, "TopMetal1", CF_X + cf_plate[0], cc_top - 1.64, cc_left + 0.6, cc_top)
 
-    # take out up from its track to TopMetal1
-    layout.place("csa_outstack", *OUT_STACK)
-    pads(cell, *OUT_STACK, ("Metal3", "Metal4"))
-    box(cell, "TopMetal1", OUT_STACK[0] - 0.82, OUT_STACK[1] - 0.82, OUT_STACK[0] + 0.82, CC[1] + 0.7)
+    # take out up from its track to TopMetal1, flush with the right edge of the Cc plate
+    stack_x = cc_right - 0.82
+    layout.place("csa_outstack", stack_x, OUT_Y)
+    pads(cell, stack_x, OUT_Y, ("Metal3", "Metal4"))
+    box(cell, "TopMetal1", cc_right - 1.64, OUT_Y - 0.82, cc_right, cc_bottom + 0.7)
 
     # take fb down to Metal3 and to the left edge
     layout.place("csa_fbstack", *FB_STACK)

@@ -148,3 +148,13 @@ def tap(cell, kind, x0, y0, x1, y1, well=True):
         box(cell, "pSD", x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
     elif well:
         box(cell, "NWell", x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
+
+
+def extent(device, layer):
+    """Bounding box (x0, y0, x1, y1) of a device cell's shapes on one named layer."""
+    number, datatype = LAYER[layer]
+    boxes = [polygon.bounding_box() for polygon in device.get_polygons(depth=None, layer=number, datatype=datatype)]
+    if not boxes:
+        raise RuntimeError(f"{device.name} has nothing on {layer}")
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))

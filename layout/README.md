@@ -33,8 +33,8 @@ Metal3.
 | cell | size | area | devices |
 |---|---|---|---|
 | `follower` | 5.00 x 3.95 um | 19.8 um2 | source follower 2u/1u, sink mirror 0.25u/2u and 1u/2u |
-| `agfb` | 9.80 x 13.01 um | 127.5 um2 | current source 10u/4u in four fingers, knee follower pair 4u/0.3u, Cadd 80 fF |
-| `csa` | 22.30 x 18.70 um | 417.0 um2 | input device 10u/0.4u in a vdd tap ring and a substrate ring, sink 4.8u/2u and its diode, cascodes 8u/0.5u, load 10u/4u, sink gate filter, Cf 4 fF and Cc 32 fF |
+| `agfb` | 9.80 x 13.01 um | 127.5 um2 | current source 10u/4u in four fingers, knee follower pair 4u/0.3u, Cadd 56 fF |
+| `csa` | 22.30 x 18.70 um | 417.0 um2 | input device 10u/0.4u in a vdd tap ring and a substrate ring, sink 4.8u/2u and its diode, cascodes 8u/0.5u, load 10u/4u, sink gate filter, Cf 4 fF and Cc 22 fF |
 | `bias` | 49.10 x 44.34 um | 2176.8 um2 | iref diode and eight copies, twenty filter devices 0.15u/20u, seven gate capacitors 5u/6u, level and cascode diodes |
 
 The sink mirror of `follower` is set by width with one finger each, so its two
@@ -47,16 +47,22 @@ finger in each current direction. The row sits in its own n-well on x, with its
 tap on the left. The current source is drawn as two rows of two 2.5 um fingers
 whose gates merge between the rows, in an n-well on vdd with its tap below the
 right source column. Cadd lies above the devices on Metal5 (bottom plate, `in`)
-and TopMetal1 (top plate, x).
+and TopMetal1 (top plate, x). The TopMetal1 strip from the x stack runs 1.64 um into the
+top plate, because a shorter overlap leaves the plate's corner too close to the inner
+corner of the joint (TM1.a).
 
 In `csa` the input device is one row of four 2.5 um fingers, its gates joined below
 the row and its drains above it. An n+ tap ring on vdd closes its well, and a
 substrate tap ring surrounds that. The two 5u/10u gate capacitors of the sink filter
 lie side by side above the rails and are contacted along their top edge, just below
 the NMOS row. Each 0.15u/2u filter device stands upright in its own well with the tap
-at its upper end. Cf and Cc lie above the load, and out joins their
-top plates on TopMetal1. The out lead crosses the Metal5 margin of Cf, so the
-extraction shows about 0.18 fF from fb to out beside the 4 fF of Cf.
+at its upper end. Cf and Cc lie above the load, with their top plates level, and out
+joins them on TopMetal1. Both TopMetal1 joints are flush with a plate edge (the strip
+from Cf along the top edge of Cc, the strip from the out stack along its right edge),
+and the script takes the plate edges from the PCells, so a new capacitor size keeps
+them flush. The via to the Cc bottom plate must lie inside its Metal5, or it leaves a
+Metal5 island that fails M5.d and lvs. The out lead crosses the Metal5 margin of Cf,
+so the extraction shows about 0.18 fF from fb to out beside the 4 fF of Cf.
 
 In `bias` the iref diode and seven of its copies form one row on vdd with the diode
 near the middle and every source on the left, and their gates are joined on
