@@ -1,83 +1,94 @@
 # Bias generator layout
 
-import math
-
 import gdstk
 
-from kit import box, contacts, kit_cells, pad, pads, place, port, tap, write, M1_PAD
+from kit import box, contacts, kit_cells, pad, place, port, tap, write, LAYER, M1_PAD, MN_PAD
 
 DEVICES = {
-    "bias_res": ("pmos", {"w": "0.15u", "l": "20u", "ng": 1}),
-    "bias_dio20": ("nmos", {"w": "0.15u", "l": "20u", "ng": 1}),
-    "bias_dio12": ("nmos", {"w": "0.15u", "l": "12u", "ng": 1}),
-    "bias_m1x4": ("pmos", {"w": "1u", "l": "4u", "ng": 1}),
-    "bias_m025x4": ("pmos", {"w": "0.25u", "l": "4u", "ng": 1}),
-    "bias_m02x4": ("pmos", {"w": "0.2u", "l": "4u", "ng": 1}),
-    "bias_m015x6": ("pmos", {"w": "0.15u", "l": "6u", "ng": 1}),
-    "bias_m04x10": ("pmos", {"w": "0.4u", "l": "10u", "ng": 1}),
-    "bias_m015x16": ("pmos", {"w": "0.15u", "l": "16u", "ng": 1}),
-    "bias_pcap": ("pmos", {"w": "5u", "l": "6u", "ng": 1}),
-    "bias_ncap": ("nmos", {"w": "5u", "l": "6u", "ng": 1}),
-    "bias_sub": ("ptap1", {"w": "49.04u", "l": "0.78u"}),
+    "bias_wide": ("pmos", {"w": "1u", "l": "4u", "ng": 1}),
+    "bias_fol": ("pmos", {"w": "0.25u", "l": "4u", "ng": 1}),
+    "bias_narrow": ("pmos", {"w": "0.2u", "l": "4u", "ng": 1}),
+    "bias_levelcaps": ("pmos", {"w": "20u", "l": "6u", "ng": 4}),
+    "bias_vbpcaps": ("pmos", {"w": "10u", "l": "6u", "ng": 2}),
+    "bias_casncap": ("nmos", {"w": "5u", "l": "6u", "ng": 4}),
+    "bias_casp": ("pmos", {"w": "0.15u", "l": "16u", "ng": 1}),
+    "bias_casn": ("pmos", {"w": "0.15u", "l": "6u", "ng": 1}),
+    "bias_krum": ("pmos", {"w": "0.4u", "l": "10u", "ng": 1}),
+    "bias_knee": ("nmos", {"w": "0.15u", "l": "12u", "ng": 1}),
+    "bias_subleft": ("ptap1", {"w": "7.33u", "l": "0.36u"}),
+    "bias_subright": ("ptap1", {"w": "15.69u", "l": "0.36u"}),
     "bias_gate": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}),
     "bias_via1": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}),
     "bias_via2": ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": 1}),
+    "bias_via3": ("via_stack", {"b_layer": "Metal3", "t_layer": "Metal4", "vn_columns": 1, "vn_rows": 1}),
 }
 
-WIDTH = 49.1
+WIDTH = 50.0
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
 
-# mirror row: device, net of its drain, activ left edge, length and width
-MIRROR_Y = 2.1
-MIRRORS = [
-    ("bias_m02x4", "ib_tdac", 0.31, 4.74, 0.2),
-    ("bias_m02x4", "ib_comp", 5.54, 4.74, 0.2),
-    ("bias_m025x4", "ib_fol", 10.78, 4.74, 0.25),
-    ("bias_m1x4", "ib_csa", 16.02, 4.68, 1.0),
-    ("bias_m1x4", "iref", 21.2, 4.68, 1.0),
-    ("bias_m02x4", "refdiode", 26.38, 4.74, 0.2),
-    ("bias_m02x4", "kneediode", 31.62, 4.74, 0.2),
-    ("bias_m015x6", "vcasn", 36.86, 6.74, 0.15),
+# serpentine strips: pitch, width, diffusion beyond the gate, offset of the end contacts
+PITCH = 0.36
+STRIP = 0.15
+END = 0.38
+CONTACT_OUT = 0.59
+
+# capacitor band: diffusion from CAP_Y, wells from WELL_Y to BAND_TOP
+CAP_Y = 0.94
+WELL_Y = 0.63
+BAND_TOP = 6.25
+COMB_WELL = (0.0, 5.80)
+LEVEL_WELL = (7.60, 34.04)
+VBP_WELL = (36.32, WIDTH)
+LEVEL_X = 7.91
+VBP_X = 36.63
+
+# comb of the L = 4 mirrors, bottom to top: device, drain net, width
+COMB = [
+    ("bias_wide", "ib_csa", 1.0),
+    ("bias_fol", "ib_fol", 0.25),
+    ("bias_narrow", "ib_comp", 0.2),
+    ("bias_narrow", "ib_tdac", 0.2),
+    ("bias_narrow", "refdiode", 0.2),
+    ("bias_narrow", "kneediode", 0.2),
+    ("bias_wide", "iref", 1.0),
 ]
-GATE_BAR_Y = 1.75
-PORT_TRACKS = {"ib_tdac": 3.6, "ib_comp": 4.05, "ib_fol": 4.5, "ib_csa": 4.95,
-               "refdiode": 3.6, "kneediode": 4.05, "vcasn": 4.5}
+COMB_GATE = (0.68, 4.68)
+COMB_TAP = (5.26, 5.56)
 
-# second mirror row, its gates below at SECOND_GATE_Y
-SECOND_Y = 5.9
-SECOND_GATE_Y = 5.55
-KRUM_X = 0.31
-CASP_X = 26.38
-BAND_TAP = (11.6, 25.7)
-BAND_TOP = 6.5
+# filter banks: left well edge of each column and bank size
+COLUMN_X = (0.0, 24.57)
+BANK_LENGTH = 22.77
+GATE_OFFSET = 1.64
 
-# capacitor row, rotated so that the gate runs along x
-CAP_Y = 9.26
-SUB_TAP_Y = 7.15
-VDD_JOG_Y = 7.3
-NCAP_X = 0.3
-REF_CAP_X = 6.1
-KNEE_CAP_X = 17.5
-VBP_CAP_X = 30.65
-PAIR_GAP = 0.7
+# lowest strips of the first diode lane, the second band, the second lane, the third band
+LANE1_Y = 6.71
+BANK_Y = 8.435
+LANE2_Y = 11.875
+CASNCAP = (23.40, 11.835)
+IREF_Y = 13.675
+ROW_A = 13.74
 
-# tracks between the capacitor row and the filter rows
-TRACK_VCASN = 17.15
-TRACK_VKNEE = 17.65
-TRACK_VREF = 18.15
+# vertical tracks on Metal3
+REFDIODE_X = 0.9
+CASN_X = 1.7
+IREF_X = 3.0
+VREF_X = 9.0
+VSS_A = 23.0
+KNEEDIODE_X = 23.9
+CASP_X = 25.03
+VKNEE_X = 25.47
+VDD_X = 41.98
+KRUM_GATE = 45.5
+VSS_B = 47.6
+VBP_X3 = 48.2
+CASN_R = 48.93
 
-# filter rows in two columns of ten wells, one device each
-COLUMN_X = (0.0, 26.44)
-WELL_LENGTH = 22.66
-ROW_Y = 18.8
-ROW_PITCH = 2.72
-RESISTOR_GATE_X = (8.0, 14.66)
-DIODE_GATE_X = (14.0, 8.66)
-DIODE_X = 1.41
-
-# vertical tracks on Metal3 in the gap between the columns, and Metal2 drops
-COLUMN_TRACKS = {"iref": 22.95, "refdiode": 23.42, "vref": 23.89, "vcasn": 24.36, "vcasp": 24.83,
-                 "kneediode": 25.3, "vknee": 25.77}
-VBP_DROP_X = 26.15
+# horizontal tracks on Metal2
+KNEEDIODE_Y = 4.34
+CASN_Y = 11.615
+CASP_Y = 12.25
+SINK_Y = 12.67
+IREF_R = 13.35
 
 
 class Layout:
@@ -89,449 +100,487 @@ class Layout:
     def place(self, name, x, y, rotation=0):
         place(self.cell, self.kit[name], x, y, rotation=rotation)
 
-    def via1(self, x, y, pad=False):
-        """Metal1 to Metal2; pad=True adds Metal1 for the minimum area on a short contact strip."""
-        self.place("bias_via1", x, y)
-        if pad:
-            pads(self.cell, x, y, ("Metal1",), side=M1_PAD)
-
-    def via2(self, x, y, lower="Metal1"):
-        """Metal1 to Metal3 with a Metal2 pad for its minimum area, or Metal2 to Metal3 on a wire."""
-        if lower == "Metal1":
-            self.place("bias_via1", x, y)
-            pads(self.cell, x, y, ("Metal2",))
-        self.place("bias_via2", x, y)
+    def stack(self, x, y, low, high, pads=None):
+        """Vias from one metal up to another at (x, y), with pads for the minimum area in between."""
+        first, last = METALS.index(low), METALS.index(high)
+        for index in range(first, last):
+            self.place(f"bias_via{index + 1}", x, y)
+        for layer in METALS[first + 1:last] if pads is None else pads:
+            pad(self.cell, layer, x, y, M1_PAD if layer == "Metal1" else MN_PAD)
 
     def gate_contact(self, x, y):
         self.place("bias_gate", x, y)
         pad(self.cell, "Metal1", x, y, M1_PAD)
 
     def hline(self, layer, x0, x1, y, width=0.2):
-        left = max(0, min(x0, x1) - width / 2)
+        left = max(0.0, min(x0, x1) - width / 2)
         right = min(WIDTH, max(x0, x1) + width / 2)
         box(self.cell, layer, left, y - width / 2, right, y + width / 2)
 
     def vline(self, layer, x, y0, y1, width=0.2):
         box(self.cell, layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
 
+    def edge_port(self, name, x, y, right):
+        """A Metal2 run from (x, y) to a side edge, labelled at the edge."""
+        edge = WIDTH if right else 0.0
+        self.hline("Metal2", x, edge, y)
+        port(self.cell, name, "Metal2", edge - 0.1 if right else 0.1, y)
+
+
+def strips_of(device):
+    """Source and drain Metal1 strips of a device as (x0, x1), left to right."""
+    return spans(device, "Metal1")
+
+
+def gates_of(device):
+    """Gate fingers of a device as (x0, x1), left to right."""
+    return spans(device, "GatPoly")
+
+
+def spans(device, layer):
+    number, datatype = LAYER[layer]
+    found = set()
+    for polygon in device.get_polygons(depth=None, layer=number, datatype=datatype):
+        (x0, _), (x1, _) = polygon.bounding_box()
+        found.add((round(x0, 4), round(x1, 4)))
+    return sorted(found)
+
+
+def serpentine(layout, x0, y0, count, pmos):
+    """Strips in series under one gate from x0 to x0 + 20 um, the lowest at y0.
+
+    The chain starts at a contact left of the lowest strip and ends at a contact left of
+    the top strip for an even count, right of it for an odd one. The contacts sit beyond
+    the turns of the neighbouring strips, so they widen the diffusion sideways only.
+    Returns both contact centres.
+    """
+    cell = layout.cell
+    x1 = x0 + 20.0
+    strips = [y0 + k * PITCH for k in range(count)]
+
+    # draw the strips and join neighbours at alternate ends
+    for y in strips:
+        box(cell, "Activ", x0 - END, y, x1 + END, y + STRIP)
+    for k, y in enumerate(strips[:-1]):
+        edge = x1 + END - STRIP if k % 2 == 0 else x0 - END
+        box(cell, "Activ", edge, y, edge + STRIP, y + PITCH + STRIP)
+
+    # run both end strips out to their contacts
+    ends = []
+    last_left = count % 2 == 0
+    for y, left in ((strips[0], True), (strips[-1], last_left)):
+        if left:
+            a, c = x0 - CONTACT_OUT - 0.3, x0 - CONTACT_OUT
+            box(cell, "Activ", c, y, x0 - END, y + STRIP)
+        else:
+            a, c = x1 + CONTACT_OUT, x1 + CONTACT_OUT + 0.3
+            box(cell, "Activ", x1 + END, y, a, y + STRIP)
+        b, d = y + STRIP / 2 - 0.15, y + STRIP / 2 + 0.15
+        box(cell, "Activ", a, b, c, d)
+        contacts(cell, a, b, c, d)
+        box(cell, "Metal1", a, b - 0.01, c, d + 0.01)
+        ends.append(((a + c) / 2, (b + d) / 2))
+
+    # cover the strips with one gate
+    top = strips[-1] + STRIP
+    box(cell, "GatPoly", x0, y0 - 0.18, x1, top + 0.18)
+    if pmos:
+        right = CONTACT_OUT + 0.3 if not last_left else END
+        box(cell, "pSD", x0 - CONTACT_OUT - 0.48, y0 - 0.33, x1 + right + 0.18, top + 0.33)
+    return ends
+
+
+def gate_tab(layout, x, edge, up):
+    """A gate contact 0.14 um beyond a strip edge, with the poly run out to it; returns its y."""
+    y = edge + 0.22 if up else edge - 0.22
+    box(layout.cell, "GatPoly", x - 0.2, edge, x + 0.2, y + (0.15 if up else -0.15))
+    layout.gate_contact(x, y)
+    return y
+
 
 def rails(layout):
     cell = layout.cell
 
-    # lay the substrate tap and supply rails along the bottom edge
-    layout.place("bias_sub", 0.03, 0.03)
-    box(cell, "Metal1", 0.24, 0.12, WIDTH - 0.24, 0.72)
+    # lay the substrate taps beside the level capacitor well, and that well's own tie row
+    layout.place("bias_subleft", 0.03, 0.03)
+    layout.place("bias_subright", 34.28, 0.03)
+    tap(cell, "n", LEVEL_WELL[0] + 0.24, 0.24, LEVEL_WELL[1] - 0.24, 0.54, well=False)
     box(cell, "Metal2", 0, 0, WIDTH, 0.6)
-    for x in (1.5, 12.0, 24.0, 36.0, 46.5):
-        layout.via1(x, 0.42)
+    for x in (1.5, 5.0, 10.0, 20.0, 30.0, 36.0, 44.0, 49.0):
+        layout.place("bias_via1", x, 0.39 if LEVEL_WELL[0] < x < LEVEL_WELL[1] else 0.21)
     box(cell, "Metal2", 0, 0.85, WIDTH, 1.35)
     port(cell, "vss", "Metal2", 0.2, 0.3)
     port(cell, "vdd", "Metal2", 0.2, 1.1)
 
 
-def mirrors(layout):
+def comb(layout):
+    """The L = 4 mirrors as strips under one gate, drains to the left edge, sources to vdd."""
     cell = layout.cell
-    y = MIRROR_Y
-
-    # place the mirror row with the diode in the middle, sources on the left
     drains = {}
-    for name, net, x, length, width in MIRRORS:
+    y = CAP_Y
+
+    # stack the strips, narrow ones 0.03 um further left, because their contact
+    # squares start their gate 0.03 um later and the gates must line up
+    for name, net, width in COMB:
+        x = 0.34 if width >= 0.3 else 0.31
         layout.place(name, x, y)
-        narrow = width < 0.3
-        source = x + 0.15
-        drain = x + length - 0.15
-        drains[net] = drain
+        drains[net] = (x + 0.15, y, width)
+        y += max(width, 0.3) + 0.21
+    top = y - 0.21
 
-        # contact the gate below the row, sources down to the vdd rail
-        middle = x + length / 2
-        poly_bottom = y + ((0.3 - width) / 2 - 0.18 if narrow else -0.18)
-        box(cell, "GatPoly", middle - 0.15, GATE_BAR_Y - 0.15, middle + 0.15, poly_bottom + 0.01)
-        layout.gate_contact(middle, GATE_BAR_Y)
-        layout.via1(middle, GATE_BAR_Y)
-        box(cell, "Metal1", source - 0.08, 1.0, source + 0.08, y + 0.1)
-        layout.via1(source, 1.1)
+    # join the gates, contact them above the top strip and tie the iref drain to them
+    box(cell, "GatPoly", COMB_GATE[0], CAP_Y - 0.18, COMB_GATE[1], top + 0.37)
+    contacts(cell, COMB_GATE[0] + 0.3, top + 0.14, COMB_GATE[1] - 0.3, top + 0.30)
+    box(cell, "Metal1", 0.41, top + 0.12, COMB_GATE[1] - 0.25, top + 0.32)
+    box(cell, "Metal1", 0.41, top - 0.2, 0.57, top + 0.32)
 
-    # cover the row with one pSD region, because the gaps between devices are narrower than pSD.b
-    box(cell, "pSD", MIRRORS[0][2] - 0.18, y - 0.3, MIRRORS[-1][2] + MIRRORS[-1][3] + 0.18, y + 1.3)
+    # tie every source and the well tap to vdd, drop them on the rail
+    tap(cell, "n", COMB_TAP[0], CAP_Y, COMB_TAP[1], top, well=False)
+    box(cell, "Metal1", 4.79, 0.9, COMB_TAP[1] - 0.02, top)
+    layout.place("bias_via1", 4.95, 1.1)
+    box(cell, "NWell", COMB_WELL[0], WELL_Y, COMB_WELL[1], top + 0.31)
 
-    # join the gates on Metal2 and tie the diode drain to them
-    layout.hline("Metal2", 0, MIRRORS[-1][2] + MIRRORS[-1][3] / 2, GATE_BAR_Y)
-    port(cell, "iref", "Metal2", 0.1, GATE_BAR_Y)
-    layout.via1(drains["iref"], y + 0.15)
-    layout.vline("Metal2", drains["iref"], GATE_BAR_Y, y + 0.15)
+    # fill the gap to the substrate tap's pSD, narrower than pSD.b
+    box(cell, "pSD", COMB_WELL[0], 0.4, COMB_WELL[1], CAP_Y)
 
-    # take the block references up and to the left edge
-    for net in ("ib_tdac", "ib_comp", "ib_fol", "ib_csa"):
-        track = PORT_TRACKS[net]
-        layout.via1(drains[net], y + 0.15, pad=True)
-        layout.vline("Metal2", drains[net], y + 0.15, track)
-        layout.hline("Metal2", 0, drains[net], track)
-        port(cell, net, "Metal2", 0.1, track)
+    # take each drain to the left edge, refdiode and kneediode to their tracks
+    for net, (x, bottom, width) in drains.items():
+        y = bottom + 0.8 if width >= 0.3 else bottom + 0.15
+        if net == "iref":
+            y = bottom + 0.5
+        layout.place("bias_via1", x, y)
+        pad(cell, "Metal1", x, y, M1_PAD)
+        if net == "refdiode":
+            layout.hline("Metal2", x, REFDIODE_X, y)
+            layout.stack(REFDIODE_X, y, "Metal2", "Metal3", pads=["Metal2"])
+            drains[net] = y
+        elif net == "kneediode":
+            layout.hline("Metal2", x, KNEEDIODE_X, y)
+            layout.stack(KNEEDIODE_X, y, "Metal2", "Metal3", pads=[])
+        else:
+            layout.edge_port(net, x + 0.4, y, right=False)
 
-    # take the level sources up to their column tracks, vcasn also to the right edge
-    for net in ("refdiode", "kneediode", "vcasn"):
-        track = PORT_TRACKS[net]
-        layout.via1(drains[net], y + 0.15, pad=True)
-        layout.vline("Metal2", drains[net], y + 0.15, track)
-        layout.hline("Metal2", COLUMN_TRACKS[net], drains[net], track)
-        layout.via2(COLUMN_TRACKS[net], track, lower="Metal2")
-    layout.hline("Metal2", drains["vcasn"], WIDTH, PORT_TRACKS["vcasn"])
-    port(cell, "vcasn", "Metal2", WIDTH - 0.1, PORT_TRACKS["vcasn"])
-
-    # bring iref up its column track
-    layout.via2(COLUMN_TRACKS["iref"], GATE_BAR_Y, lower="Metal2")
-    return drains
+    # lift iref from the gate strip to its track
+    layout.stack(IREF_X, top + 0.22, "Metal1", "Metal3")
+    return top + 0.22, drains["refdiode"]
 
 
-def second_row(layout):
+def level_caps(layout):
+    """vref and vknee capacitors in one well on vss, gates joined above, tied below."""
     cell = layout.cell
-    y = SECOND_Y
+    kit = layout.kit["bias_levelcaps"]
+    layout.place("bias_levelcaps", LEVEL_X, CAP_Y)
+    top = CAP_Y + 5.0
 
-    # place the Krummenacher reference, drain to the left edge
-    x = KRUM_X
-    layout.place("bias_m04x10", x, y)
-    layout.via1(x + 0.15, y + 0.2)
-    layout.hline("Metal2", 0, x + 0.6, y + 0.2)
-    port(cell, "ib_krum", "Metal2", 0.1, y + 0.2)
-    box(cell, "Metal1", x + 10.45, MIRROR_Y + 0.02, x + 10.61, y + 0.4)
+    # run every diffusion strip down to the tie row
+    for x0, x1 in strips_of(kit):
+        box(cell, "Metal1", LEVEL_X + x0, 0.4, LEVEL_X + x1, CAP_Y + 0.1)
+    box(cell, "NWell", LEVEL_WELL[0], 0.0, LEVEL_WELL[1], BAND_TOP)
 
-    # contact its gate below and lift iref to it on Metal3
-    middle = x + 5.34
-    box(cell, "GatPoly", middle - 0.15, SECOND_GATE_Y - 0.15, middle + 0.15, y - 0.17)
-    layout.gate_contact(middle, SECOND_GATE_Y)
-    layout.via2(middle, SECOND_GATE_Y)
-    layout.vline("Metal3", middle, GATE_BAR_Y, SECOND_GATE_Y)
-    layout.via2(middle, GATE_BAR_Y, lower="Metal2")
-
-    # place the vcasp diode, source over the refdiode source
-    x = CASP_X
-    layout.place("bias_m015x16", x, y)
-    box(cell, "Metal1", x + 0.07, MIRROR_Y + 0.02, x + 0.23, y + 0.28)
-    middle = x + 8.37
-    drain = x + 16.59
-    box(cell, "GatPoly", middle - 0.15, SECOND_GATE_Y - 0.15, middle + 0.15, y - 0.1)
-    layout.gate_contact(middle, SECOND_GATE_Y)
-    box(cell, "Metal1", middle, SECOND_GATE_Y - 0.15, drain + 0.08, SECOND_GATE_Y + 0.15)
-    box(cell, "Metal1", drain - 0.08, SECOND_GATE_Y, drain + 0.08, y + 0.28)
-
-    # take vcasp to the right edge and to its column track
-    layout.via1(middle, SECOND_GATE_Y)
-    layout.hline("Metal2", COLUMN_TRACKS["vcasp"], WIDTH, SECOND_GATE_Y)
-    port(cell, "vcasp", "Metal2", WIDTH - 0.1, SECOND_GATE_Y)
-    layout.via2(COLUMN_TRACKS["vcasp"], SECOND_GATE_Y, lower="Metal2")
-
-    # tap the band well between the two devices, tied to the ib_csa mirror source
-    tap(cell, "n", BAND_TAP[0], y, BAND_TAP[1], y + 0.36, well=False)
-    source = MIRRORS[3][2] + 0.15
-    box(cell, "Metal1", source - 0.08, MIRROR_Y + 0.5, source + 0.08, y + 0.1)
-    box(cell, "NWell", 0, MIRROR_Y - 0.31, MIRRORS[-1][2] + MIRRORS[-1][3] + 0.4, BAND_TOP)
+    # join each pair of gates above the diffusion and contact each gate in its middle
+    fingers = gates_of(kit)
+    for pair in (fingers[:2], fingers[2:]):
+        box(cell, "GatPoly", LEVEL_X + pair[0][0], top + 0.07, LEVEL_X + pair[1][1], top + 0.37)
+        for x0, x1 in pair:
+            a, b = LEVEL_X + x0 + 0.5, LEVEL_X + x1 - 0.5
+            contacts(cell, a, top + 0.14, b, top + 0.30)
+            box(cell, "Metal1", a, top + 0.12, b, top + 0.32)
+    return top + 0.22
 
 
-def cap_pair(layout, x, name, gate_up):
-    """Two rotated capacitors sharing their gate in the gap between them; returns the gate strip x."""
+def vbp_caps(layout):
+    """vbp capacitors in a well on vbp, gates joined below and dropped to the vdd rail."""
     cell = layout.cell
-    y = CAP_Y
-    right = x + 5.0 + PAIR_GAP
-    for left in (x, right):
-        layout.place(name, left + 5.0, y, rotation=math.pi / 2)
+    kit = layout.kit["bias_vbpcaps"]
+    layout.place("bias_vbpcaps", VBP_X, CAP_Y)
+    top = CAP_Y + 5.0
 
-    # contact the shared gate in the gap
-    strip = x + 5.0 + PAIR_GAP / 2
-    box(cell, "GatPoly", x + 5.0, y + 0.34, right, y + 6.34)
-    contacts(cell, strip - 0.16, y + 0.5, strip + 0.16, y + 6.18)
-    if gate_up:
-        box(cell, "Metal1", strip - 0.13, y + 0.4, strip + 0.13, TRACK_VKNEE + 0.1)
-    else:
-        box(cell, "Metal1", strip - 0.13, VDD_JOG_Y - 0.15, strip + 0.13, y + 6.28)
+    # join the gates below the diffusion and drop each to the vdd rail
+    fingers = gates_of(kit)
+    box(cell, "GatPoly", VBP_X + fingers[0][0], 0.57, VBP_X + fingers[-1][1], CAP_Y - 0.07)
+    for x0, x1 in fingers:
+        a, b = VBP_X + x0 + 0.5, VBP_X + x1 - 0.5
+        contacts(cell, a, 0.57, b, 0.87)
+        box(cell, "Metal1", a, 0.62, b, 1.12)
+        for x in (a + 0.5, b - 0.5):
+            layout.place("bias_via1", x, 1.0)
 
-    # join each capacitor's two ends along its outer edge
-    box(cell, "Metal1", x, y + 0.07, x + 0.2, y + 6.61)
-    box(cell, "Metal1", right + 4.8, y + 0.07, right + 5.0, y + 6.61)
-    return strip
+    # join the diffusion strips above and tie the well in a tap above the right end
+    strips = strips_of(kit)
+    for x0, x1 in strips:
+        box(cell, "Metal1", VBP_X + x0, top - 0.1, VBP_X + x1, top + 0.36)
+    box(cell, "Metal1", VBP_X + strips[0][0], top + 0.16, VBP_X + strips[-1][1], top + 0.36)
+    tap(cell, "n", 48.40, top + 0.33, 49.70, top + 0.63, well=False)
+    box(cell, "Metal1", 48.0, top + 0.16, 49.68, top + 0.61)
+    box(cell, "NWell", VBP_WELL[0], WELL_Y, VBP_WELL[1], BAND_TOP)
+    box(cell, "NWell", 48.16, BAND_TOP - 0.1, VBP_WELL[1], top + 0.87)
+    box(cell, "pSD", VBP_WELL[0], 0.4, VBP_WELL[1], CAP_Y)
 
-
-def capacitors(layout):
-    cell = layout.cell
-    y = CAP_Y
-
-    # place the vref and vknee capacitors in one well on vss, tapped below
-    ref_strip = cap_pair(layout, REF_CAP_X, "bias_pcap", True)
-    knee_strip = cap_pair(layout, KNEE_CAP_X, "bias_pcap", True)
-    left, right = REF_CAP_X, KNEE_CAP_X + 10.7
-    tap(cell, "n", left - 0.07, y - 0.72, right + 0.07, y - 0.36, well=False)
-    box(cell, "NWell", left - 0.31, y - 0.96, right + 0.31, y + 6.99)
-    box(cell, "pSD", left - 0.3, y - 0.18, right + 0.3, y + 6.86)
-    for x in (left, left + 10.5, KNEE_CAP_X, right - 0.2):
-        box(cell, "Metal1", x, y - 0.6, x + 0.2, y + 0.2)
-
-    # place the vbp capacitors in their own well, tapped above, gates down to vdd
-    vdd_strip = cap_pair(layout, VBP_CAP_X, "bias_pcap", False)
-    left, right = VBP_CAP_X, VBP_CAP_X + 10.7
-    tap(cell, "n", left - 0.07, y + 7.04, right + 0.07, y + 7.4, well=False)
-    box(cell, "NWell", left - 0.31, y - 0.31, right + 0.31, y + 7.64)
-    box(cell, "pSD", left - 0.3, y - 0.18, right + 0.3, y + 6.86)
-    for x in (left, left + 4.8, left + 5.7, right - 0.2):
-        box(cell, "Metal1", x, y + 6.5, x + 0.2, y + 7.2)
-    box(cell, "Metal1", BAND_TAP[1] - 0.3, VDD_JOG_Y - 0.15, vdd_strip + 0.13, VDD_JOG_Y + 0.15)
-    box(cell, "Metal1", BAND_TAP[1] - 0.3, SECOND_Y + 0.1, BAND_TAP[1], VDD_JOG_Y + 0.15)
-
-    # place the vcasn capacitor with its gate contact on the right, tapped below
-    x = NCAP_X
-    layout.place("bias_ncap", x + 5.0, y, rotation=math.pi / 2)
-    gate = (x + 5.22, y + 3.34)
-    box(cell, "GatPoly", x + 5.0, gate[1] - 0.25, gate[0] + 0.15, gate[1] + 0.25)
-    layout.gate_contact(*gate)
-    layout.via1(*gate)
-    box(cell, "Metal1", x, y + 0.07, x + 0.2, y + 6.61)
-    tap(cell, "p", x, SUB_TAP_Y, x + 5.0, SUB_TAP_Y + 0.36)
-    box(cell, "Metal1", x, SUB_TAP_Y + 0.1, x + 0.2, y + 0.2)
-    box(cell, "Metal1", x + 4.6, SUB_TAP_Y + 0.08, REF_CAP_X + 0.2, SUB_TAP_Y + 0.28)
-    box(cell, "Metal1", REF_CAP_X, SUB_TAP_Y + 0.08, REF_CAP_X + 0.2, y - 0.4)
-
-    # tie the vss well to the column A spine
-    layout.via2(RESISTOR_GATE_X[0], y - 0.54)
-
-    # run vcasn to the capacitor gate, vref and vknee to their gates
-    layout.vline("Metal2", gate[0], gate[1], TRACK_VCASN)
-    layout.hline("Metal2", gate[0], COLUMN_TRACKS["vcasn"], TRACK_VCASN)
-    layout.via2(COLUMN_TRACKS["vcasn"], TRACK_VCASN, lower="Metal2")
-    box(cell, "Metal1", ref_strip - 0.13, TRACK_VKNEE, ref_strip + 0.13, TRACK_VREF + 0.1)
-    layout.via1(ref_strip, TRACK_VREF)
-    return knee_strip
+    # take vbp to the right edge
+    y = top + 0.26
+    layout.place("bias_via1", 49.5, y)
+    layout.edge_port("vbp", 49.2, y, right=True)
+    return y
 
 
-def resistor(layout, x0, y0, tap_left, gate_x, wire_below=False):
-    """One filter device in its own well, tapped at both ends; returns (upper x, lower x) of its strips.
+def lane(layout, x0, y0, gate_x, tie):
+    """A three-segment NMOS diode; returns the drain and source contacts and the gate contact y.
 
-    A tap at the upper end alone leaves the far end of the 20.74 um diffusion more than 20 um
-    from a tie (LU.a), so a second tap sits beyond the lower end, wired to the first on Metal2.
+    tie=True joins the gate to the drain on Metal1.
     """
     cell = layout.cell
-    origin = x0 + 0.96
-    layout.place("bias_res", origin, y0 + 0.31)
-    box(cell, "NWell", x0, y0, x0 + WELL_LENGTH, y0 + 0.92)
-    near, far = (x0 + 0.24, x0 + 22.06) if tap_left else (x0 + 22.06, x0 + 0.24)
-    strips = (origin + 0.15, origin + 20.59)
-    upper, lower = strips if tap_left else strips[::-1]
-
-    # tap both ends, join the upper strip to its tap, join the taps above (or below) the row
-    wire_y = y0 - 0.1 if wire_below else y0 + 0.95
-    for x in (near, far):
-        tap(cell, "n", x, y0 + 0.28, x + 0.36, y0 + 0.64, well=False)
-        box(cell, "Metal1", x + 0.02, min(wire_y, y0 + 0.3), x + 0.34, max(wire_y, y0 + 0.62))
-        layout.via1(x + 0.18, wire_y)
-    layout.hline("Metal2", near + 0.18, far + 0.18, wire_y)
-    box(cell, "Metal1", min(near + 0.02, upper), y0 + 0.36, max(near + 0.34, upper), y0 + 0.56)
-
-    # contact the gate on the side away from the wire and drop it to the vss spine
-    gate_y = y0 + 0.765 if wire_below else y0 + 0.165
-    layout.gate_contact(x0 + gate_x, gate_y)
-    layout.via2(x0 + gate_x, gate_y)
-    return upper, lower
+    drain, source = serpentine(layout, x0, y0, 3, pmos=False)
+    tab = gate_tab(layout, gate_x, y0 + 2 * PITCH + STRIP, up=True)
+    if tie:
+        box(cell, "Metal1", gate_x - 0.08, drain[1] - 0.1, gate_x + 0.08, tab)
+        box(cell, "Metal1", drain[0], drain[1] - 0.1, gate_x + 0.08, drain[1] + 0.1)
+    return drain, source, tab
 
 
-def segment(layout, name, x0, gap, drain_left, gate_x):
-    """One NMOS level-diode segment in the gap above a well row; returns (drain x, source x, head y)."""
-    length = 20.74 if name == "bias_dio20" else 12.74
-    origin = x0 + DIODE_X
-    layout.place(name, origin, gap + 0.45)
-    ends = (origin + 0.15, origin + length - 0.15)
-    layout.gate_contact(x0 + gate_x, gap + 0.9)
-    layout.via1(x0 + gate_x, gap + 0.9)
-    head = gap + 0.6
-    for x in ends:
-        layout.via1(x, head, pad=True)
-    return (ends[0], ends[1], head) if drain_left else (ends[1], ends[0], head)
+def lanes(layout):
+    """Level diodes: cnd and refdio above the capacitors, cpn below the third band."""
+    # cnd: vcasn at its lower left with its gate, vss at its upper right
+    drain, source, tab = lane(layout, 1.20, LANE1_Y, CASN_X, tie=True)
+    layout.stack(CASN_X, tab, "Metal1", "Metal3")
+    layout.place("bias_via1", *source)
+    layout.hline("Metal2", source[0], VSS_A, source[1])
+    layout.stack(VSS_A, source[1], "Metal2", "Metal3", pads=[])
+
+    # refdio: refdiode at its lower left with its gate, vss at its upper right
+    refdio, source, _ = lane(layout, COLUMN_X[1] + 1.03, LANE1_Y, COLUMN_X[1] + 1.60, tie=True)
+    layout.place("bias_via1", *source)
+    layout.hline("Metal2", source[0], VSS_B, source[1])
+    layout.stack(VSS_B, source[1], "Metal2", "Metal3", pads=[])
+
+    # cpn: vcasp at its lower left to the left edge, vss at its upper right, gate on vcasn
+    drain, source, tab2 = lane(layout, 1.20, LANE2_Y, CASN_X, tie=False)
+    layout.stack(CASN_X, tab2, "Metal1", "Metal3")
+    layout.place("bias_via1", *drain)
+    layout.vline("Metal2", drain[0], drain[1], CASP_Y, width=0.29)
+    layout.edge_port("vcasp", CASP_X, CASP_Y, right=False)
+    layout.stack(CASP_X, CASP_Y, "Metal2", "Metal3", pads=[])
+    layout.place("bias_via1", source[0], SINK_Y)
+    layout.hline("Metal2", source[0], VSS_A, SINK_Y)
+    layout.stack(VSS_A, SINK_Y, "Metal2", "Metal3", pads=[])
+
+    # run vcasn between both gates and out to the right edge
+    layout.vline("Metal3", CASN_X, tab, tab2)
+    layout.stack(CASN_X, CASN_Y, "Metal2", "Metal3", pads=[])
+    layout.edge_port("vcasn", CASN_X, CASN_Y, right=True)
+    return refdio
 
 
-def row_y(index):
-    return ROW_Y + (index - 1) * ROW_PITCH
-
-
-def gap_y(index):
-    return row_y(index) + 0.92
-
-
-def column(layout, side, chain, vbp_rows, links, stacks):
-    """Draw one column: two vbp rows, eight level filter rows, the diode stacks in the gaps."""
+def casn_cap(layout):
+    """vcasn capacitor in four 1.25 um fingers, gates contacted below, diffusion to vss."""
     cell = layout.cell
-    x0 = COLUMN_X[side]
-    gate_x = RESISTOR_GATE_X[side]
-    diode_x = DIODE_GATE_X[side]
-    points = {}
-
-    # place the rows, each with its tap side, and chain lower ends to upper ends in Metal1
-    for index, tap_left in enumerate(vbp_rows + chain, start=1):
-        below = side == 0 and index == 1
-        points[index] = resistor(layout, x0, row_y(index), tap_left, gate_x, wire_below=below)
-    for lower_row, upper_row in links:
-        x = points[lower_row][1]
-        y_from, y_to = row_y(lower_row) + 0.46, row_y(upper_row) + 0.46
-        box(cell, "Metal1", x - 0.08, min(y_from, y_to), x + 0.08, max(y_from, y_to))
-
-    # run the vss spine on Metal3 from the top row down to the vss rail
-    layout.vline("Metal3", x0 + gate_x, 0.3, row_y(10) + 0.165)
-    layout.place("bias_via2", x0 + gate_x, 0.3)
-
-    # tie a substrate strip in the middle gap to the spine
-    strip_y = gap_y(5) + 0.9
-    tap(cell, "p", x0 + 1.9, strip_y - 0.18, x0 + 20.8, strip_y + 0.18)
-    layout.via2(x0 + gate_x, strip_y)
-
-    # place the diode stacks, top segment first, linked end to end on Metal3
-    tops = {}
-    for net, name, gaps, top_left in stacks:
-        drain_left = top_left
-        previous = None
-        for gap in gaps:
-            drain, source, head = segment(layout, name, x0, gap_y(gap), drain_left, diode_x)
-            if previous is None:
-                tops[net] = (drain, head)
-            else:
-                for y in (previous[1], head):
-                    layout.place("bias_via2", drain, y)
-                    pads(cell, drain, y, ("Metal2",))
-                layout.vline("Metal3", drain, previous[1], head)
-            previous = (source, head)
-            drain_left = not drain_left
-        source, head = previous
-        layout.hline("Metal2", source, x0 + gate_x, head)
-        layout.via2(x0 + gate_x, head, lower="Metal2")
-
-        # join the gates of a stack on Metal3
-        if len(gaps) > 1:
-            for gap in gaps:
-                layout.place("bias_via2", x0 + diode_x, gap_y(gap) + 0.9)
-                pads(cell, x0 + diode_x, gap_y(gap) + 0.9, ("Metal2",))
-            layout.vline("Metal3", x0 + diode_x, gap_y(gaps[-1]) + 0.9, gap_y(gaps[0]) + 0.9)
-    return points, tops
+    kit = layout.kit["bias_casncap"]
+    x, y = CASNCAP
+    layout.place("bias_casncap", x, y)
+    fingers = gates_of(kit)
+    box(cell, "GatPoly", x + fingers[0][0], y - 0.37, x + fingers[-1][1], y - 0.07)
+    for x0, x1 in fingers:
+        a, b = x + x0 + 0.5, x + x1 - 0.5
+        contacts(cell, a, y - 0.30, b, y - 0.14)
+        box(cell, "Metal1", a, y - 0.32, b, y - 0.12)
+        layout.place("bias_via1", a + 0.3, CASN_Y)
+    strips = strips_of(kit)
+    for x0, x1 in strips:
+        layout.place("bias_via1", x + (x0 + x1) / 2, SINK_Y)
+    layout.hline("Metal2", VSS_A, x + strips[-1][1], SINK_Y)
+    return x + strips[2][0]
 
 
-def filters(layout, knee_strip):
+def bank(layout, x0, y0, count, spine, layer="Metal2"):
+    """A filter chain in its own well, tapped at both ends, gate contacted below at the right.
+
+    The input contact joins the left tap, the taps are joined on Metal2 across the middle,
+    and the gate runs to the vss spine on the given layer. Returns the input and output contacts.
+    """
     cell = layout.cell
-    tracks = COLUMN_TRACKS
+    gate = x0 + GATE_OFFSET
+    ends = serpentine(layout, gate, y0, count, pmos=True)
+    top = y0 + (count - 1) * PITCH + STRIP
+    low, high = y0 - 0.075, top + 0.075
 
-    # draw column A, the vbp rows below the vref filter
-    down = [(index + 1, index) for index in range(3, 10)]
-    a_points, a_tops = column(
-        layout, 0,
-        chain=[True, False, True, False, True, False, True, False],
-        vbp_rows=[False, True],
-        links=[(1, 2)] + down,
-        stacks=[("refdiode", "bias_dio20", (9, 8, 7), False),
-                ("vcasn", "bias_dio20", (3, 2, 1), False)])
+    # tap both ends, the left tap on the input contact, the right tap across the middle
+    middle = (low + high) / 2
+    for x in (x0 + 0.24, x0 + BANK_LENGTH - 0.54):
+        tap(cell, "n", x, low, x + 0.30, high, well=False)
+        layout.place("bias_via1", x + 0.15, middle)
+    box(cell, "Metal1", x0 + 0.26, ends[0][1] - 0.1, ends[0][0], ends[0][1] + 0.1)
+    layout.hline("Metal2", x0 + 0.39, x0 + BANK_LENGTH - 0.39, middle)
+    box(cell, "NWell", x0, low - 0.31, x0 + BANK_LENGTH, high + 0.31)
 
-    # draw column B, the vbp rows below the vknee filter
-    b_points, b_tops = column(
-        layout, 1,
-        chain=[False, True, False, True, False, True, False, True],
-        vbp_rows=[False, True],
-        links=[(2, 1)] + down,
-        stacks=[("kneediode", "bias_dio12", (9,), True),
-                ("vcasp", "bias_dio20", (3, 2, 1), True)])
+    # contact the gate below the lowest strip, towards the right, and drop it on the spine
+    tab_x = x0 + 20.5
+    tab = gate_tab(layout, tab_x, y0, up=False)
+    if layer == "Metal2":
+        layout.place("bias_via1", tab_x, tab)
+        layout.stack(spine, tab, "Metal2", "Metal3", pads=[])
+    else:
+        layout.stack(tab_x, tab, "Metal1", "Metal3")
+    layout.hline(layer, tab_x, spine, tab)
+    return ends
 
-    # tie each diode gate to its drain, except the vcasp stack whose gate is vcasn
-    for side, tops in ((0, a_tops), (1, b_tops)):
-        diode_x = COLUMN_X[side] + DIODE_GATE_X[side]
-        for net, (drain, head) in tops.items():
-            if net == "vcasp":
-                continue
-            box(cell, "Metal2", drain - 0.145, head, drain + 0.145, head + 0.4)
-            layout.hline("Metal2", drain, diode_x, head + 0.3)
 
-    # join refdiode at the top A row and its stack, and run it down its track
-    x = tracks["refdiode"]
-    y = row_y(10) + 0.46
-    box(cell, "Metal1", COLUMN_X[0] + 22.08, y - 0.1, x + 0.15, y + 0.1)
-    layout.via2(x, y)
-    drain, head = a_tops["refdiode"]
-    layout.hline("Metal2", drain, x, head)
-    layout.via2(x, head, lower="Metal2")
-    layout.vline("Metal3", x, PORT_TRACKS["refdiode"], y)
+def filters(layout, level_gate_y, refdio):
+    cell = layout.cell
 
-    # join kneediode at the top B row and its diode, and run it down its track
-    x = tracks["kneediode"]
-    box(cell, "Metal1", x - 0.15, y - 0.1, COLUMN_X[1] + 0.58, y + 0.1)
-    layout.via2(x, y)
-    drain, head = b_tops["kneediode"]
-    layout.hline("Metal2", x, drain, head)
-    layout.via2(x, head, lower="Metal2")
-    layout.vline("Metal3", x, PORT_TRACKS["kneediode"], y)
+    # draw the vref and vknee chains in the second band
+    ref_in, ref_out = bank(layout, COLUMN_X[0], BANK_Y, 8, VSS_A)
+    knee_in, knee_out = bank(layout, COLUMN_X[1], BANK_Y, 8, VSS_B)
 
-    # join both vcasn stack gates in the free gap above them and run them down their track
-    x = tracks["vcasn"]
-    a_gate = COLUMN_X[0] + DIODE_GATE_X[0]
-    b_gate = COLUMN_X[1] + DIODE_GATE_X[1]
-    free = gap_y(4) + 0.9
-    for gate in (a_gate, b_gate):
-        layout.vline("Metal3", gate, gap_y(3) + 0.9, free)
-        layout.via2(gate, free, lower="Metal2")
-    layout.hline("Metal2", a_gate, b_gate, free)
-    layout.via2(x, free, lower="Metal2")
-    layout.vline("Metal3", x, PORT_TRACKS["vcasn"], free)
+    # feed refdiode to the vref chain from its track, and on Metal1 from the right tap to its diode
+    layout.stack(REFDIODE_X, ref_in[1], "Metal1", "Metal3")
+    tap_x = COLUMN_X[0] + BANK_LENGTH - 0.39
+    box(cell, "Metal1", tap_x - 0.03, refdio[1] - 0.1, tap_x + 0.13, BANK_Y)
+    box(cell, "Metal1", tap_x - 0.03, refdio[1] - 0.1, refdio[0], refdio[1] + 0.1)
 
-    # run vcasp from the top of the B stack down its track
-    x = tracks["vcasp"]
-    drain, head = b_tops["vcasp"]
-    layout.hline("Metal2", x, drain, head)
-    layout.via2(x, head, lower="Metal2")
-    layout.vline("Metal3", x, SECOND_GATE_Y, head)
+    # feed kneediode to the vknee chain from its track
+    tap_x = COLUMN_X[1] + 0.39
+    layout.stack(KNEEDIODE_X, knee_in[1], "Metal2", "Metal3", pads=[])
+    layout.place("bias_via1", tap_x, knee_in[1])
+    layout.hline("Metal2", KNEEDIODE_X, tap_x, knee_in[1])
 
-    # run iref up its track to the first A row
-    x = tracks["iref"]
-    y = row_y(1) + 0.46
-    box(cell, "Metal1", COLUMN_X[0] + 22.08, y - 0.1, x + 0.15, y + 0.1)
-    layout.via2(x, y)
-    layout.vline("Metal3", x, GATE_BAR_Y, y)
+    # take vref to the left edge and down to its capacitor gates
+    x, y = ref_out
+    layout.place("bias_via1", x, y)
+    layout.edge_port("vref", VREF_X, y, right=False)
+    layout.stack(VREF_X, y, "Metal2", "Metal3", pads=[])
+    layout.vline("Metal3", VREF_X, level_gate_y, y)
+    layout.stack(VREF_X, level_gate_y, "Metal1", "Metal3")
 
-    # cross the gap with vbp2 from the second A row to the second B row
-    y = row_y(2) + 0.44
-    layout.via1(a_points[2][1], y, pad=True)
-    layout.via1(b_points[2][0], y, pad=True)
-    layout.hline("Metal2", a_points[2][1], b_points[2][0], y)
+    # take vknee down to its capacitor gates and across to the right edge
+    x, y = knee_out
+    layout.place("bias_via1", x, y)
+    layout.edge_port("vknee", x, y, right=True)
+    layout.stack(VKNEE_X, y, "Metal2", "Metal3", pads=[])
+    layout.vline("Metal3", VKNEE_X, level_gate_y, y)
+    layout.stack(VKNEE_X, level_gate_y, "Metal1", "Metal3")
 
-    # take vbp from the first B row down the gap to its capacitor tap and the right edge
-    y = row_y(1) + 0.44
-    layout.via1(b_points[1][1], y, pad=True)
-    layout.hline("Metal2", VBP_DROP_X, b_points[1][1], y)
-    layout.vline("Metal2", VBP_DROP_X, TRACK_VREF, y)
-    layout.hline("Metal2", VBP_DROP_X, WIDTH, TRACK_VREF)
-    port(cell, "vbp", "Metal2", WIDTH - 0.1, TRACK_VREF)
-    for x in (VBP_CAP_X + 2.5, VBP_CAP_X + 8.2):
-        box(cell, "Metal1", x - 0.15, CAP_Y + 7.1, x + 0.15, TRACK_VREF + 0.1)
-        layout.via1(x, TRACK_VREF)
 
-    # take vref from the third A row across to its track and down to the left edge
-    x = tracks["vref"]
-    y = row_y(3) + 0.44
-    layout.via1(a_points[3][1], y, pad=True)
-    layout.hline("Metal2", a_points[3][1], x, y)
-    layout.via2(x, y, lower="Metal2")
-    layout.vline("Metal3", x, TRACK_VREF, y)
-    layout.via2(x, TRACK_VREF, lower="Metal2")
-    layout.hline("Metal2", 0, x, TRACK_VREF)
-    port(cell, "vref", "Metal2", 0.1, TRACK_VREF)
+def third_band(layout):
+    """vbp chain on the left, iref fed from its track, vbp across the top on Metal4."""
+    cell = layout.cell
+    iref_in, vbp_out = bank(layout, COLUMN_X[0], IREF_Y, 4, VSS_A, layer="Metal3")
+    x, y = iref_in
+    box(cell, "Metal1", x, y - 0.1, IREF_X + 0.15, y + 0.1)
+    layout.stack(IREF_X, y, "Metal1", "Metal3", pads=[])
+    box(cell, "Metal2", IREF_X - 0.3, y - 0.125, IREF_X + 0.3, y + 0.125)
+    x, y = vbp_out
+    layout.stack(x, y, "Metal1", "Metal4")
+    layout.hline("Metal4", x, VBP_X3, y)
+    layout.stack(VBP_X3, y, "Metal3", "Metal4", pads=[])
 
-    # take vknee from the third B row down its track to its capacitor gate and the right edge
-    x = tracks["vknee"]
-    y = row_y(3) + 0.44
-    layout.via1(b_points[3][1], y, pad=True)
-    layout.hline("Metal2", x, b_points[3][1], y)
-    layout.via2(x, y, lower="Metal2")
-    layout.vline("Metal3", x, TRACK_VKNEE, y)
-    layout.via2(x, TRACK_VKNEE)
-    layout.hline("Metal1", knee_strip, x, TRACK_VKNEE)
-    layout.hline("Metal2", x, WIDTH, TRACK_VKNEE)
-    port(cell, "vknee", "Metal2", WIDTH - 0.1, TRACK_VKNEE)
+    # take iref from the right tap to the right part
+    tap_x = COLUMN_X[0] + BANK_LENGTH - 0.39
+    box(cell, "Metal1", tap_x - 0.13, IREF_R - 0.15, tap_x + 0.13, IREF_Y)
+    layout.place("bias_via1", tap_x, IREF_R)
+    layout.hline("Metal2", tap_x, KRUM_GATE, IREF_R)
+    return iref_in, y
+
+
+def right_band(layout, knee_strip):
+    """vcasp diode and vcasn source in one row, the Krummenacher source and knee diode above."""
+    cell = layout.cell
+    y = ROW_A
+    strip = y + 0.075
+    casp_x = COLUMN_X[1] + 0.31
+    casn_x = casp_x + 16.74 + 0.72
+
+    # place the vcasp diode, a vdd tap, and the vcasn source, sources joined on the tap
+    layout.place("bias_casp", casp_x, y)
+    tap(cell, "n", casn_x - 0.51, y - 0.07, casn_x - 0.21, y + 0.37, well=False)
+    layout.place("bias_casn", casn_x, y)
+    layout.stack(VDD_X, y + 0.15, "Metal1", "Metal3")
+
+    # tie the vcasp gate to its drain below the row and lift the drain to its track
+    gate_y = strip - 0.22
+    box(cell, "GatPoly", casp_x + 0.43, gate_y - 0.15, casp_x + 0.83, strip)
+    layout.gate_contact(casp_x + 0.63, gate_y)
+    box(cell, "Metal1", casp_x + 0.07, gate_y - 0.08, casp_x + 0.78, y + 0.28)
+    layout.stack(CASP_X, y + 0.15, "Metal1", "Metal3")
+
+    # contact the vcasn source gate below the row, drain down to the vcasn track
+    box(cell, "GatPoly", KRUM_GATE - 0.2, gate_y - 0.15, KRUM_GATE + 0.2, strip)
+    layout.gate_contact(KRUM_GATE, gate_y)
+    layout.place("bias_via1", KRUM_GATE, gate_y)
+    layout.stack(CASN_R, y + 0.15, "Metal1", "Metal3")
+    pad(cell, "Metal1", CASN_R, y + 0.15, M1_PAD)
+    layout.vline("Metal3", CASN_R, CASN_Y, y + 0.15)
+    layout.stack(CASN_R, CASN_Y, "Metal2", "Metal3", pads=[])
+
+    # place the Krummenacher source above with its drain at the right edge, gate contacted above
+    krum_y = y + 0.405 + 0.36
+    krum_x = casn_x + 6.74 - 10.68
+    layout.place("bias_krum", krum_x, krum_y)
+    tab_y = gate_tab(layout, KRUM_GATE, krum_y + 0.4, up=True)
+    layout.place("bias_via1", KRUM_GATE, tab_y)
+    layout.vline("Metal2", KRUM_GATE, IREF_R, tab_y, width=0.29)
+    drain = krum_x + 10.53
+    layout.place("bias_via1", drain, krum_y + 0.2)
+    layout.edge_port("ib_krum", drain, krum_y + 0.2, right=True)
+
+    # run its source down to the vdd strap of the row
+    tap_x = casn_x - 0.36
+    box(cell, "Metal1", krum_x + 0.07, y + 0.37, krum_x + 0.23, krum_y + 0.2)
+    box(cell, "Metal1", krum_x + 0.07, y + 0.37, tap_x + 0.1, y + 0.53)
+    box(cell, "Metal1", casn_x - 0.95, y + 0.02, casn_x + 0.23, y + 0.53)
+
+    # wells: the row, and the Krummenacher source above its right part
+    box(cell, "NWell", COLUMN_X[1], y - 0.31, casn_x + 7.05, y + 0.61)
+    box(cell, "NWell", krum_x - 0.31, y + 0.3, casn_x + 7.05, krum_y + 0.71)
+
+    # place the knee diode beside it, outside the well, gate tied to the drain
+    knee_y = y + 0.61 + 0.31
+    layout.place("bias_knee", casp_x, knee_y)
+    knee_tab = gate_tab(layout, casp_x + 0.83, knee_y + 0.225, up=True)
+    box(cell, "Metal1", casp_x + 0.07, knee_y + 0.02, casp_x + 0.98, knee_tab + 0.15)
+    layout.place("bias_via1", casp_x + 0.15, knee_y + 0.15)
+    layout.hline("Metal2", KNEEDIODE_X, casp_x + 0.15, knee_y + 0.15)
+    layout.stack(KNEEDIODE_X, knee_y + 0.15, "Metal2", "Metal3", pads=[])
+    layout.vline("Metal3", KNEEDIODE_X, KNEEDIODE_Y, knee_y + 0.15)
+
+    # run the knee diode source down to a vcasn capacitor strip
+    box(cell, "Metal1", knee_strip, CASNCAP[1] + 1.0, knee_strip + 0.16, knee_y + 0.25)
+    box(cell, "Metal1", knee_strip, knee_y + 0.05, casp_x + 12.67, knee_y + 0.25)
+    return y + 0.15
+
+
+def spines(layout, comb_gate_y, refdiode_y, iref_y, vbp_y, vbp_top, row_y):
+    """The long Metal3 runs between the bands."""
+    # vss down both spines to the rail
+    layout.stack(VSS_A, 0.3, "Metal2", "Metal3", pads=[])
+    layout.vline("Metal3", VSS_A, 0.3, IREF_Y - 0.22)
+    layout.stack(VSS_B, 0.3, "Metal2", "Metal3", pads=[])
+    layout.vline("Metal3", VSS_B, 0.3, BANK_Y - 0.22)
+
+    # vdd up to the right part of the third band
+    layout.stack(VDD_X, 1.1, "Metal2", "Metal3", pads=[])
+    layout.vline("Metal3", VDD_X, 1.1, row_y)
+
+    # refdiode, iref and vcasp between their ends
+    layout.vline("Metal3", REFDIODE_X, refdiode_y, BANK_Y + 0.075)
+    layout.vline("Metal3", IREF_X, comb_gate_y, iref_y)
+    layout.vline("Metal3", CASP_X, CASP_Y, row_y)
+
+    # vbp from the Metal4 run down to its capacitors
+    layout.stack(VBP_X3, vbp_y, "Metal1", "Metal3")
+    layout.vline("Metal3", VBP_X3, vbp_y, vbp_top)
 
 
 def main():
     layout = Layout()
     rails(layout)
-    mirrors(layout)
-    second_row(layout)
-    knee_strip = capacitors(layout)
-    filters(layout, knee_strip)
+    comb_gate_y, refdiode_y = comb(layout)
+    level_gate_y = level_caps(layout)
+    vbp_y = vbp_caps(layout)
+    refdio = lanes(layout)
+    knee_strip = casn_cap(layout)
+    filters(layout, level_gate_y, refdio)
+    iref_in, vbp_top = third_band(layout)
+    row_y = right_band(layout, knee_strip)
+    spines(layout, comb_gate_y, refdiode_y, iref_in[1], vbp_y, vbp_top, row_y)
     write(layout.cell, DEVICES, "bias")
 
 

@@ -35,7 +35,7 @@ Metal3.
 | `follower` | 5.00 x 3.95 um | 19.8 um2 | source follower 2u/1u, sink mirror 0.25u/2u and 1u/2u |
 | `agfb` | 9.80 x 13.01 um | 127.5 um2 | current source 10u/4u in four fingers, knee follower pair 4u/0.3u, Cadd 56 fF |
 | `csa` | 22.30 x 18.70 um | 417.0 um2 | input device 10u/0.4u in a vdd tap ring and a substrate ring, sink 4.8u/2u and its diode, cascodes 8u/0.5u, load 10u/4u, sink gate filter, Cf 4 fF and Cc 22 fF |
-| `bias` | 49.10 x 44.34 um | 2176.8 um2 | iref diode and eight copies, twenty filter devices 0.15u/20u, seven gate capacitors 5u/6u, level and cascode diodes |
+| `bias` | 50.00 x 15.29 um | 764.5 um2 | iref diode and eight copies, twenty filter devices 0.15u/20u in three wells, seven gate capacitors 5u/6u, level diodes as 20u segments, vcasp diode |
 
 The sink mirror of `follower` is set by width with one finger each, so its two
 devices are placed one above the other with one poly gate between them. Its
@@ -64,21 +64,41 @@ them flush. The via to the Cc bottom plate must lie inside its Metal5, or it lea
 Metal5 island that fails M5.d and lvs. The out lead crosses the Metal5 margin of Cf,
 so the extraction shows about 0.18 fF from fb to out beside the 4 fF of Cf.
 
-In `bias` the iref diode and seven of its copies form one row on vdd with the diode
-near the middle and every source on the left, and their gates are joined on
-Metal2 below the row. The Krummenacher copy and the vcasp diode form a second row in
-the same well. The gate capacitors are turned so that each pair shares one column of
-gate contacts. Every filter device has a well of its own, because each well sits on
-the upper node of its device, so the twenty wells stand in two columns 1.8 um apart
-(NW.b1). A well is tapped at both ends, because a single tap leaves the far end of
-the 20.74 um diffusion more than 20 um from a tie (LU.a). The level diodes lie in the
-gaps between the wells, and the nets that leave the columns run on Metal3 in the gap
-between them.
+In `bias` the devices form three bands above the rails, and the NMOS level diodes fill
+the gaps between them. Wells of different nets must stand 1.8 um apart (NW.b1), and a
+row of 0.15 um diodes fits in exactly that gap.
 
-A gate of 60 um is longer than the pixel and the DRC deck refuses bent gates (Gat.f),
-so each of the three 0.15u/60u diodes of `bias` is drawn as three 0.15u/20u segments
-in series with one gate net. The schematic still holds them as single devices, so the
-lvs of `bias` fails until the schematic is split in the same way.
+- The lowest band holds the capacitors and the mirrors. The iref diode and its six L = 4
+  copies stand as strips under one gate in a vdd well at the left edge, drains on the
+  left edge and sources joined to the well tap on the right. The vref and vknee
+  capacitors are one four-finger device in a well on vss, and the vbp capacitors a
+  two-finger device in a well on vbp, with their gates dropped straight onto the vdd rail.
+- The middle band holds the vref and vknee filter chains side by side.
+- The top band holds the vbp chain on the left. On the right, the vcasp diode and the
+  vcasn source share a row and a vdd tap, the Krummenacher source stands above the
+  vcasn source, and the 12 um knee diode lies beside it outside the well.
+- cnd and refdio lie between the lowest and the middle band, cpn and the vcasn
+  capacitor (four 1.25 um fingers) between the middle and the top band.
+
+Each filter chain is one well on its diode node, tapped at both ends because a tap at
+one end leaves the far end of a 20 um strip more than 20 um from a tie (LU.a). Its
+resistors are 0.15 um strips on a 0.36 um pitch under one gate rectangle, joined at
+alternate ends by diffusion, so each device keeps a straight gate (Gat.f) and the inner
+nodes need no contact. The 60u level diodes are drawn the same way as three 20u
+segments. The end contacts of a chain sit beside its strips, beyond the turns of the
+neighbouring strips, so they widen the chain sideways only.
+
+The vss capacitor well reaches down under the vss rail, where an n+ row under the rail
+ties it. The substrate tap of the rail is broken there, and every NMOS diode stays
+within 20 um of the remaining taps (LU.b). vss reaches the diodes and the chain gates on
+two Metal3 spines (x = 23.0 and 47.6 um), vdd reaches the top band on Metal3 at
+x = 41.98 um, and vbp runs from its chain to its capacitors on Metal4 along the top.
+
+Wells reach the left, right and top edges of `bias`. In a pixel array the top cell must
+keep NW.b1 and NW.f to the neighbouring pixels, because the block uses the full pitch.
+For the same reason its side ports lie on the pixel boundary, and the top cell reaches
+them from below on Metal4, which the block leaves free except for the vbp run at
+y = 14.83 um.
 
 ## Ports
 
@@ -108,14 +128,14 @@ Positions are the label points in the cell's own coordinates.
 | `csa` | ibias | Metal2 | top | (0.75, 18.6) |
 | `bias` | vss | Metal2 | bottom rail | y 0 to 0.6 |
 | `bias` | vdd | Metal2 | bottom rail | y 0.85 to 1.35 |
-| `bias` | iref | Metal2 | left | (0.1, 1.75) |
-| `bias` | ib_tdac | Metal2 | left | (0.1, 3.6) |
-| `bias` | ib_comp | Metal2 | left | (0.1, 4.05) |
-| `bias` | ib_fol | Metal2 | left | (0.1, 4.5) |
-| `bias` | ib_csa | Metal2 | left | (0.1, 4.95) |
-| `bias` | ib_krum | Metal2 | left | (0.1, 6.1) |
-| `bias` | vref | Metal2 | left | (0.1, 18.15) |
-| `bias` | vcasn | Metal2 | right | (49.0, 4.5) |
-| `bias` | vcasp | Metal2 | right | (49.0, 5.55) |
-| `bias` | vknee | Metal2 | right | (49.0, 17.65) |
-| `bias` | vbp | Metal2 | right | (49.0, 18.15) |
+| `bias` | ib_csa | Metal2 | left | (0.1, 1.74) |
+| `bias` | ib_fol | Metal2 | left | (0.1, 2.3) |
+| `bias` | ib_comp | Metal2 | left | (0.1, 2.81) |
+| `bias` | ib_tdac | Metal2 | left | (0.1, 3.32) |
+| `bias` | iref | Metal2 | left | (0.1, 5.2) |
+| `bias` | vref | Metal2 | left | (0.1, 11.03) |
+| `bias` | vcasp | Metal2 | left | (0.1, 12.25) |
+| `bias` | vbp | Metal2 | right | (49.9, 6.2) |
+| `bias` | vknee | Metal2 | right | (49.9, 11.03) |
+| `bias` | vcasn | Metal2 | right | (49.9, 11.615) |
+| `bias` | ib_krum | Metal2 | right | (49.9, 14.705) |
