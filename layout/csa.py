@@ -47,11 +47,10 @@ FILTER_PITCH = 2.72
 FILTER_Y = 14.9
 LOAD = (12.6, 12.2)
 
-# Cc corner, the stacks to the plates, the Cc bottom plate tie
+# Cc corner, Cf left edge, the fb stack
 CC = (16.0, 12.5)
 CF_X = 13.0
 FB_STACK = (12.7, 15.6)
-CC_VSS = (20.0, 13.0)
 
 # tracks
 FOLD_Y = 11.8
@@ -396,10 +395,11 @@ def feedback(layout):
     box(cell, "Metal3", 0, FB_STACK[1] - 0.1, FB_STACK[0] + 0.15, FB_STACK[1] + 0.1)
     port(cell, "fb", "Metal3", 0.1, FB_STACK[1])
 
-    # tie the Cc bottom plate to the vss rail on Metal4
-    layout.place("csa_via4", *CC_VSS)
-    box(cell, "Metal4", CC_VSS[0] - 0.15, CC_VSS[1] - 0.1, VSS_X + 0.15, CC_VSS[1] + 0.1)
-    box(cell, "Metal4", VSS_X - 0.15, 0.2, VSS_X + 0.15, CC_VSS[1] + 0.1)
+    # tie the Cc bottom plate to the vss rail on Metal4, from inside its Metal5
+    x, y = CC[0] + extent(layout.kit["csa_cc"], "Metal5")[2] - 0.4, CC[1] + 0.5
+    layout.place("csa_via4", x, y)
+    box(cell, "Metal4", x - 0.15, y - 0.1, VSS_X + 0.15, y + 0.1)
+    box(cell, "Metal4", VSS_X - 0.15, 0.2, VSS_X + 0.15, y + 0.1)
     layout.place("csa_via3", VSS_X, 0.3)
     layout.place("csa_via2", VSS_X, 0.3)
     pads(cell, VSS_X, 0.3, ("Metal3",))
