@@ -25,8 +25,8 @@ block keeps no margin at its sides, so the spacing rules between neighbours are
 the top cell's to meet. Signal ports end on Metal2 (Metal3 for `in` and `fb`) at a
 block edge, so that a straight path from outside reaches them. Inside a block the
 wiring is on Metal1 and Metal2. `agfb` and `csa` also use Metal3 to TopMetal1 for
-their MIM capacitors and via stacks, and `csa` and `bias` run a few long nets on
-Metal3.
+their MIM capacitors and via stacks, `csa` runs a few long nets on Metal3, and `bias`
+runs its long nets on Metal3 and vbp on Metal4.
 
 ## Cells
 
