@@ -50,7 +50,7 @@ xload hit_buffered hit vdd 0 sg13g2_inv_1
 .nodeset v(xchannel.ib_krum)=0.2 v(xchannel.ib_comp)=0.38 v(xchannel.ib_tdac)=0.49
 .nodeset v(xchannel.xcsa.sinkgate)=0.45 v(xchannel.xcsa.fold)=0.2 v(xchannel.xcsa.load)={vdd-0.22}
 .nodeset v(xchannel.xkrum.hold)={vdd-0.34} v(xchannel.xkrum.tail)=0.22 v(xchannel.xagfb.x)={vdd-0.19}
-.nodeset v(xchannel.hit)=0 v(xchannel.xcomp.hitb)={vdd} v(xchannel.xcomp.out)=0
+.nodeset v(hit)=0 v(xchannel.xcomp.hitb)={vdd} v(xchannel.xcomp.out)=0
 .nodeset v(xchannel.xcomp.left)=0.4 v(xchannel.xcomp.right)=0.58 v(xchannel.xcomp.tail)={vdd-0.41}
 
 .ends dut
