@@ -17,15 +17,10 @@ DEVICES = {
     "comp_nmirror": ("nmos", {"w": "0.3u", "l": "4u", "ng": 1}),
     "comp_ninv1": ("nmos", {"w": "0.2u", "l": "1u", "ng": 1}),
     "comp_ninv2": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": 1}),
-    "comp_rfilt": ("rhigh", {"w": "0.5u", "l": "16.215u", "b": 2, "ps": "0.18u"}),
-    "comp_cfilt": ("cmim", {"w": "14u", "l": "14u"}),
     "comp_sub": ("ptap1", {"w": "21.34u", "l": "0.78u"}),
     "comp_gate": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}),
     "comp_via1": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}),
     "comp_via2": ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 1, "vn_rows": 1}),
-    "comp_via3": ("via_stack", {"b_layer": "Metal3", "t_layer": "Metal4", "vn_columns": 1, "vn_rows": 1}),
-    "comp_via4": ("via_stack", {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 1, "vn_rows": 1}),
-    "comp_topstack": ("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1}),
 }
 
 WIDTH = 21.4
@@ -56,7 +51,7 @@ VSS_BAR = (0.05, 0.25)
 PAIR = (1.02, 10.16)
 PAIR_TAP_X = 0.3
 PAIR_LINES = {"left": 1.0, "tail": 2.0, "right": 3.0}
-SFOF_Y = 14.71
+SFO_GATE_Y = 14.71
 THR_Y = 15.16
 
 # second stage in its tail2 well, mirror stripes to its right
@@ -78,11 +73,9 @@ MIRROR_Y = 11.68
 OUT_Y = 12.56
 OUT_X = 18.45
 
-# input filter: resistor above the pair, capacitor above everything
-RFILT = (0.65, 16.85)
-CFILT = (0.7, 2.0)
-SFOF_STACK = (19.0, 14.71)
-CAP_VSS = 1.0
+# input line: sfo along the top on Metal2, down to the pair's A gates on Metal3
+SFO_Y = 16.6
+SFO_DROP_X = 18.085
 
 
 class Layout:
@@ -304,14 +297,14 @@ def pair(layout):
         layout.hline("Metal2", start, pair_strip(strips[-1]), line_y)
     layout.via1(PAIR_TAP_X + 0.18, y + PAIR_LINES["tail"])
 
-    # contact every gate above the row, A gates on the sfof line, B gates on the thr line
+    # contact every gate above the row, A gates on the sfo line, B gates on the thr line
     contact_y = y + 4.25
     for j, group in zip(range(1, 7), "ABBAAB"):
-        line_y = SFOF_Y if group == "A" else THR_Y
+        line_y = SFO_GATE_Y if group == "A" else THR_Y
         layout.gate_contact(finger(j), contact_y)
         box(cell, "Metal1", finger(j) - 0.15, contact_y, finger(j) + 0.15, line_y)
         layout.via1(finger(j), line_y)
-    layout.hline("Metal2", finger(1), finger(5), SFOF_Y)
+    layout.hline("Metal2", finger(1), finger(5), SFO_GATE_Y)
     layout.hline("Metal2", 0, finger(6), THR_Y)
     port(cell, "thr", "Metal2", 0.1, THR_Y)
 
@@ -461,39 +454,16 @@ def inverters(layout):
     layout.vline("Metal2", nx + 0.66, ny + 0.25, PINV2[1] + 0.5)
 
 
-def input_filter(layout):
+def input_line(layout):
     cell = layout.cell
 
-    # place the resistor along the top, sfo at its left head to the left edge
-    # The PCell's l is one of its three segments; with the two bends the model's
-    # length is 50 um, so the schematic must carry l=16.215u b=2 to match.
-    x, y = RFILT
-    layout.place("comp_rfilt", x, y, rotation=-1.5707963267948966)
-    head_y = y - 0.25
-    layout.via1(x - 0.28, head_y)
-    layout.hline("Metal2", 0, x - 0.28, head_y, width=0.3)
-    port(cell, "sfo", "Metal2", 0.1, head_y)
-
-    # join the right head, the A gates and the capacitor top plate as sfof on Metal3
-    far = (x + 17.435, y - 1.61)
-    layout.via2(*far)
-    layout.vline("Metal3", far[0], SFOF_Y, far[1], width=0.29)
-    layout.via2(finger(5), SFOF_Y, lower="Metal2")
-    layout.hline("Metal3", finger(5), SFOF_STACK[0], SFOF_Y)
-    layout.place("comp_topstack", *SFOF_STACK)
-    pads(cell, *SFOF_STACK, ("Metal4",))
-
-    # place the capacitor, its top plate led out flush over the full right edge
-    cx, cy = CFILT
-    layout.place("comp_cfilt", cx, cy)
-    box(cell, "TopMetal1", cx + 13.0, cy - 0.03, SFOF_STACK[0] + 0.82, cy + 14.03)
-
-    # tie the Metal5 bottom plate down to the vss rail
-    layout.place("comp_via4", CAP_VSS, cy - 0.3)
-    layout.vline("Metal4", CAP_VSS, 0.3, cy - 0.3)
-    layout.place("comp_via3", CAP_VSS, 0.3)
-    layout.place("comp_via2", CAP_VSS, 0.3)
-    pads(cell, CAP_VSS, 0.3, ("Metal3",))
+    # bring sfo in along the top and drop it onto the A gates
+    layout.hline("Metal2", 0, SFO_DROP_X, SFO_Y, width=0.3)
+    port(cell, "sfo", "Metal2", 0.1, SFO_Y)
+    layout.via2(SFO_DROP_X, SFO_Y, lower="Metal2")
+    layout.vline("Metal3", SFO_DROP_X, SFO_GATE_Y, SFO_Y, width=0.29)
+    layout.via2(finger(5), SFO_GATE_Y, lower="Metal2")
+    layout.hline("Metal3", finger(5), SFO_DROP_X, SFO_GATE_Y)
 
 
 def main():
@@ -507,7 +477,7 @@ def main():
     loads(layout)
     tracks(layout)
     inverters(layout)
-    input_filter(layout)
+    input_line(layout)
     write(layout.cell, DEVICES, "comp")
 
 
