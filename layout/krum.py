@@ -33,7 +33,7 @@ COLUMN_PITCH = 0.61
 TAIL_GAP = 0.09
 HEIGHT = 21.06
 MIDDLE = 10.53
-# dummies at both ends, the tail finger in the middle; A is the ibias diode
+# column order, with ibias dummies at the ends and the tail finger in the middle (A is the diode)
 ORDER = "-ABCDDCBACATBDABCDDCBA-"
 NETS = {"A": "ibias", "B": "drain2", "C": "drain3", "D": "drain4", "T": "tail", "-": "ibias"}
 LINES = {"ibias": 2.9, "drain2": 3.4, "drain3": 3.9, "drain4": 4.4, "tail": 20.0}

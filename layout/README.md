@@ -36,6 +36,8 @@ runs its long nets on Metal3 and vbp on Metal4.
 | `agfb` | 9.80 x 13.01 um | 127.5 um2 | current source 10u/4u in four fingers, knee follower pair 4u/0.3u, Cadd 56 fF |
 | `csa` | 22.30 x 18.70 um | 417.0 um2 | input device 10u/0.4u in a vdd tap ring and a substrate ring, sink 4.8u/2u and its diode, cascodes 8u/0.5u, load 10u/4u, sink gate filter, Cf 4 fF and Cc 22 fF |
 | `bias` | 50.00 x 15.29 um | 764.5 um2 | iref diode and eight copies, twenty filter devices 0.15u/20u in three wells, seven gate capacitors 5u/6u, level diodes as 20u segments, vcasp diode |
+| `comp` | 21.40 x 16.75 um | 358.5 um2 | input pair 12u/1u in one row of six fingers A B B A A B, sinks and references as 0.25u/16u stripes under one gate sheet with the sinks interleaved, mirror array of 0.5u/2u fingers on vdd, diode loads 0.5u/4u each in its own well |
+| `krum` | 34.58 x 25.59 um | 884.9 um2 | unit mirror of forty 0.4u/10u fingers in upright columns, interleaved with the tail finger in the middle and an ibias dummy at each end, pair 2u/8u, hold capacitor of six 5u/10u PMOS in one well on vss, range switches and inverter, PMOS mirror 1u/10u |
 
 The sink mirror of `follower` is set by width with one finger each, so its two
 devices are placed one above the other with one poly gate between them. Its
@@ -139,3 +141,16 @@ Positions are the label points in the cell's own coordinates.
 | `bias` | vknee | Metal2 | right | (49.9, 11.03) |
 | `bias` | vcasn | Metal2 | right | (49.9, 11.615) |
 | `bias` | ib_krum | Metal2 | right | (49.9, 14.705) |
+| `comp` | vss | Metal2 | bottom rail | y 0 to 0.6 |
+| `comp` | vdd | Metal2 | bottom rail | y 0.85 to 1.35 |
+| `comp` | hit | Metal2 | right | (21.3, 2.8) |
+| `comp` | ibias | Metal2 | left | (0.1, 9.65) |
+| `comp` | thr | Metal2 | left | (0.1, 15.16) |
+| `comp` | sfo | Metal2 | left | (0.1, 16.6) |
+| `krum` | vss | Metal2 | bottom rail | y 0 to 0.6 |
+| `krum` | vdd | Metal2 | bottom rail | y 0.85 to 1.35 |
+| `krum` | ibias | Metal2 | left | (0.1, 11.525) |
+| `krum` | range | Metal2 | left | (0.1, 23.65) |
+| `krum` | sfo | Metal2 | right | (34.48, 9.55) |
+| `krum` | bl | Metal2 | right | (34.48, 17.55) |
+| `krum` | in | Metal3 | top | (16.33, 25.49) |
