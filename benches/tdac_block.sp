@@ -3,14 +3,17 @@ Threshold DAC block bench
 .param vdd=1.2
 .param vref=0.72
 .param tstate=2u
+.param ramp=0
 
 .include sg13g2_stdcell.spice
 .include $ROOT/circuits/tdac.spice
 
 * Power the block and the drivers
-vdd vdd 0 {vdd}
-vdig vdig 0 {vdd}
-vvref vref 0 {vref}
+* With ramp=1 every supply and vref rise from zero in 10 us, and the counter
+* holds code 0 in the fine range.
+vdd vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
+vdig vdig 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
+vvref vref 0 pwl(0 {vref*(1-ramp)} 10u {vref})
 
 * Source ibias from a PMOS mirror
 iref pdiode 0 100n
@@ -21,11 +24,11 @@ vibias ibiasout ibias 0
 * Count through the codes with kit inverters
 * One state lasts tstate: codes 0 to 15 in the fine range, then again in the
 * coarse range. Each source is the inverse of the pin it drives.
-vcount0 count0 0 pulse({vdd} 0 {1*tstate} 1n 1n {1*tstate} {2*tstate})
-vcount1 count1 0 pulse({vdd} 0 {2*tstate} 1n 1n {2*tstate} {4*tstate})
-vcount2 count2 0 pulse({vdd} 0 {4*tstate} 1n 1n {4*tstate} {8*tstate})
-vcount3 count3 0 pulse({vdd} 0 {8*tstate} 1n 1n {8*tstate} {16*tstate})
-vcountr countr 0 pulse({vdd} 0 {16*tstate} 1n 1n {16*tstate} {32*tstate})
+vcount0 count0 0 pulse({vdd} 0 {1*tstate+ramp} 1n 1n {1*tstate} {2*tstate})
+vcount1 count1 0 pulse({vdd} 0 {2*tstate+ramp} 1n 1n {2*tstate} {4*tstate})
+vcount2 count2 0 pulse({vdd} 0 {4*tstate+ramp} 1n 1n {4*tstate} {8*tstate})
+vcount3 count3 0 pulse({vdd} 0 {8*tstate+ramp} 1n 1n {8*tstate} {16*tstate})
+vcountr countr 0 pulse({vdd} 0 {16*tstate+ramp} 1n 1n {16*tstate} {32*tstate})
 xdrive0 trim0 count0 vdig 0 sg13g2_inv_1
 xdrive1 trim1 count1 vdig 0 sg13g2_inv_1
 xdrive2 trim2 count2 vdig 0 sg13g2_inv_1
@@ -36,13 +39,22 @@ xdriver range countr vdig 0 sg13g2_inv_1
 xtdac vref bl thr ibias range trim0 trim1 trim2 trim3 vdd 0 tdac
 
 .option method=gear reltol=1e-4
-.save v(bl) v(thr) i(vdd) i(vibias) @n.xtdac.xreplica.nsg13_lv_nmos[ids]
 
 .control
 let failed = 0
 
 * Keep period equal to tstate above
 let period = 2u
+
+* Take the code-0 level from the operating point
+op
+let threshold_op = (v(bl) - v(thr)) * 1e3
+set opthreshold = "$&threshold_op"
+if threshold_op < 1
+  echo "tdac_block: code-0 threshold of $&threshold_op mV at the operating point"
+  let failed = 1
+end
+save v(bl) v(thr) i(vdd) i(vibias) @n.xtdac.xreplica.nsg13_lv_nmos[ids]
 
 echo "tdac_block: transient over 32 states"
 tran 5n 64u 0 20n
@@ -104,6 +116,10 @@ if vecmax(coarsesteps) > stepmax
   let stepmax = vecmax(coarsesteps)
 end
 let span = offset[0] - offset[15]
+let threshold0 = -offset[0]
+let threshold15 = -offset[15]
+echo "threshold_code0_mv = $&threshold0"
+echo "threshold_code15_mv = $&threshold15"
 let coarsespan = offset[16] - offset[31]
 let ratio = coarsespan / span
 echo "step_min_mv = $&stepmin"
@@ -144,6 +160,30 @@ let bl0 = baseline[0]
 echo "bl_mv = $&bl0"
 echo "bl_shift_mv = $&blshift"
 echo "bl_range_shift_mv = $&blrange"
+
+* Power up from a supply ramp
+* The reference has no state at zero current, so code 0 must come back to
+* the operating point once the supplies are up.
+echo "tdac_block: 10 us supply ramp, code 0 held"
+alterparam ramp=1
+reset
+save v(bl) v(thr)
+tran 20n 100u
+let threshold_op = $opthreshold
+let threshold = (v(bl) - v(thr)) * 1e3
+let deviation = abs(threshold / threshold_op - 1) * 100
+let settled = -1
+let final = -1e30
+meas tran settled when deviation=1 fall=last
+meas tran final find threshold at=100u
+if settled < 0 or final < -1e29
+  echo "tdac_block: power-up not measured"
+  quit 1
+end
+let startup_error = abs(final / threshold_op - 1) * 100
+let startup_us = settled * 1e6
+echo "startup_error_pct = $&startup_error"
+echo "startup_settle_us = $&startup_us"
 
 echo "tdac_block: done"
 quit 0

@@ -3,76 +3,111 @@
 .subckt tdac vref bl thr ibias range trim0 trim1 trim2 trim3 vdd vss
 
 * Baseline replica
-* Every DAC unit draws from bl in every state, through thr or straight, so
-* the replica carries 65 units = 5 x ibias at every code and in both ranges.
 * same device as the follower
 xreplica vdd vref bl vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Reference bank
-* ibias flows through a diode-connected cascode into 13 unit diodes. Every
-* unit is 0.5u/2u with a 0.5u/2u cascode finger, and all cascodes share the
-* ibias node, so output units sit at the drain voltage of the bank.
-* one finger per unit, long L limits DIBL between cascodes
-xbankcas ibias ibias bank vss sg13_lv_nmos w=6.5u l=2u ng=13 as=1.31p ad=1.31p ps=12.24u pd=12.24u
-* 13 units, ibias/13 = 7.7 nA each
-xbank bank bank vss vss sg13_lv_nmos w=6.5u l=2u ng=13 as=1.31p ad=1.31p ps=12.24u pd=12.24u
+* ibias sink
+* The 0.1 uA from the bias block tops up the replica current and feeds the
+* start-up taps. Every DAC unit draws from bl in every state, through thr or
+* straight, so the replica carries the DAC total plus this sink at every code.
+* diode, 0.1 uA at 25 nA/um, low enough for the 0.15u tap below
+xibias ibias ibias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* about 0.16 uA, so the replica carries 0.5 uA at tt
+xfixed bl ibias vss vss sg13_lv_nmos w=5.8u l=2u ng=2 as=1.972p ad=1.102p ps=12.96u pd=6.56u
 
-* Offset current I0
-* 20 units, 10.8 mV (500 e) across Rth in the fine range
-xoffset offsetu bank vss vss sg13_lv_nmos w=10u l=2u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
-* cascode, one finger per unit
-xoffcas thr ibias offsetu vss sg13_lv_nmos w=10u l=2u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
+* Reference current
+* Two NMOS at a density ratio of 2, the wide one on Rref, under a PMOS mirror.
+* The loop settles near Iref x Rref = UT ln 2 (19.7 mV and 93 nA at tt), and
+* every DAC unit is a copy of one unit of xm1. Rth and Rref are strips of the same
+* rhigh segment, so the threshold voltage is UT ln 2 times a ratio of segment
+* counts and does not carry the resistor spread.
+* mirror, two 0.5u/5u units each, gm/ID 15 at 85 nA
+xp2 pg pg vdd vdd sg13_lv_pmos w=1u l=5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+xp1 ncas pg vdd vdd sg13_lv_pmos w=1u l=5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+* six DAC units, 16 nA/um, gm/ID 30, deep in weak inversion at every corner
+xm1 nbank nbank vss vss sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+* twelve units, density ratio 2
+xm2 m2d nbank rs vss sg13_lv_nmos w=12u l=2u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+* Cascodes hold both at the same drain voltage. Without them the 0.5 V
+* between the two drains moved Iref by tens of percent.
+xm1cas ncas ncas nbank vss sg13_lv_nmos w=3u l=0.5u ng=6 as=0.72p ad=0.57p ps=6.88u pd=5.28u
+xm2cas pg ncas m2d vss sg13_lv_nmos w=3u l=0.5u ng=6 as=0.72p ad=0.57p ps=6.88u pd=5.28u
 
-* Code bits
-* One LSB cell is 3 units in its own instance, so the bits draw independent
-* mismatch. Each bit has a cascode and a pair of switches that steer its
-* current into thr or straight into bl.
-* LSB cell, 3 units, 1.6 mV (75 e) across Rth
-xlsb0a bit0u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
+* Rref, 17 segments
+* 0.5u/3.78u rhigh, 12.6 kOhm each, 213 kOhm at tt
+xrref1 rs ref1 vss rhigh w=0.5u l=3.78u
+xrref2 ref1 ref2 vss rhigh w=0.5u l=3.78u
+xrref3 ref2 ref3 vss rhigh w=0.5u l=3.78u
+xrref4 ref3 ref4 vss rhigh w=0.5u l=3.78u
+xrref5 ref4 ref5 vss rhigh w=0.5u l=3.78u
+xrref6 ref5 ref6 vss rhigh w=0.5u l=3.78u
+xrref7 ref6 ref7 vss rhigh w=0.5u l=3.78u
+xrref8 ref7 ref8 vss rhigh w=0.5u l=3.78u
+xrref9 ref8 ref9 vss rhigh w=0.5u l=3.78u
+xrref10 ref9 ref10 vss rhigh w=0.5u l=3.78u
+xrref11 ref10 ref11 vss rhigh w=0.5u l=3.78u
+xrref12 ref11 ref12 vss rhigh w=0.5u l=3.78u
+xrref13 ref12 ref13 vss rhigh w=0.5u l=3.78u
+xrref14 ref13 ref14 vss rhigh w=0.5u l=3.78u
+xrref15 ref14 ref15 vss rhigh w=0.5u l=3.78u
+xrref16 ref15 ref16 vss rhigh w=0.5u l=3.78u
+xrref17 ref16 vss vss rhigh w=0.5u l=3.78u
 
-xlsb1a bit1u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-xlsb1b bit1u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
+* Start-up
+* A few nA from ibias go into each NMOS leg. With no current in the mirror they
+* turn xm2 on, so the loop has no state at zero current. Running, both legs
+* carry Iref plus the same extra current, which drops out of Iref x Rref; only
+* the mismatch between the two taps remains. A switched start-up with a
+* detector stalled the operating point of the channel at some corners.
+* about 4 nA at tt
+xinj pinj ibias vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* one 0.3u/3u unit, diode
+xpinj pinj pinj vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* two units into each leg
+xe1 nbank pinj vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+xe2 m2d pinj vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 
-xlsb2a bit2u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-xlsb2b bit2u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-xlsb2c bit2u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-xlsb2d bit2u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-
-xlsb3a bit3u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-xlsb3b bit3u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-xlsb3c bit3u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-xlsb3d bit3u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-xlsb3e bit3u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-xlsb3f bit3u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-xlsb3g bit3u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-xlsb3h bit3u bank vss vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-
-* cascodes, one finger per unit
-xcas0 bit0c ibias bit0u vss sg13_lv_nmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-xcas1 bit1c ibias bit1u vss sg13_lv_nmos w=3u l=2u ng=6 as=0.72p ad=0.57p ps=6.88u pd=5.28u
-xcas2 bit2c ibias bit2u vss sg13_lv_nmos w=6u l=2u ng=12 as=1.29p ad=1.14p ps=12.16u pd=10.56u
-xcas3 bit3c ibias bit3u vss sg13_lv_nmos w=12u l=2u ng=24 as=2.43p ad=2.28p ps=22.72u pd=21.12u
+* DAC units
+* One instance a bit, each unit a 1u/2u finger under a 0.5u/0.5u cascode
+* finger, so every bit draws its own mismatch (8.5 % a unit).
+* I0, seven units into thr, 12.3 mV across Rth at tt
+xi0 ci0 nbank vss vss sg13_lv_nmos w=7u l=2u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u
+xi0cas thr ncas ci0 vss sg13_lv_nmos w=3.5u l=0.5u ng=7 as=0.74p ad=0.74p ps=6.96u pd=6.96u
+* LSB, one unit, 1.75 mV across Rth at tt
+xb0 cb0 nbank vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb0cas bit0 ncas cb0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb1 cb1 nbank vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xb1cas bit1 ncas cb1 vss sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+xb2 cb2 nbank vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xb2cas bit2 ncas cb2 vss sg13_lv_nmos w=2u l=0.5u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+xb3 cb3 nbank vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+xb3cas bit3 ncas cb3 vss sg13_lv_nmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
 
 * steering switches, full gate drive; the off side sits at negative VGS
-xon0 thr trim0p bit0c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xoff0 bl trim0n bit0c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xon1 thr trim1p bit1c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xoff1 bl trim1n bit1c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xon2 thr trim2p bit2c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xoff2 bl trim2n bit2c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xon3 thr trim3p bit3c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xoff3 bl trim3n bit3c vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xon0 thr trim0p bit0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoff0 bl trim0n bit0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xon1 thr trim1p bit1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoff1 bl trim1n bit1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xon2 thr trim2p bit2 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoff2 bl trim2n bit2 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xon3 thr trim3p bit3 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoff3 bl trim3n bit3 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Threshold resistor
-* Rth is 25 equal lengths of rppd, 19 from bl and 6 towards thr. The coarse
-* range shorts the 6, which scales thr - bl by 19/25 = 0.76 and leaves every
-* current unchanged. Retune the ratio by moving length between the two parts.
-* 19 lengths of 5.44u, 52.7 kOhm
-xrthfix bl rthmid vss rppd w=0.5u l=103.4u
-* 6 lengths of 5.44u, 16.6 kOhm
-xrthcut rthmid thr vss rppd w=0.5u l=32.7u
-* about 0.9 kOhm on, which lifts the coarse ratio to 0.77
-xrthsw rthmid range thr vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Rth is nine segments, seven from bl to the tap and two on to thr. The
+* coarse range shorts the two, which scales thr - bl by 7/9 and leaves every
+* current unchanged.
+xrth1 bl th1 vss rhigh w=0.5u l=3.78u
+xrth2 th1 th2 vss rhigh w=0.5u l=3.78u
+xrth3 th2 th3 vss rhigh w=0.5u l=3.78u
+xrth4 th3 th4 vss rhigh w=0.5u l=3.78u
+xrth5 th4 th5 vss rhigh w=0.5u l=3.78u
+xrth6 th5 th6 vss rhigh w=0.5u l=3.78u
+xrth7 th6 tap vss rhigh w=0.5u l=3.78u
+xrth8 tap th8 vss rhigh w=0.5u l=3.78u
+xrth9 th8 thr vss rhigh w=0.5u l=3.78u
+* about 1 kOhm on, against 25 kOhm
+xrthsw tap range thr vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * about 100 fF, holds thr against kickback from the comparator input
 xcthr thr vss cap_cmim w=8.2u l=8.2u
 
