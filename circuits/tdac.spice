@@ -12,16 +12,16 @@ xreplica vdd vref bl vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 * straight, so the replica carries the DAC total plus this sink at every code.
 * diode, 0.1 uA at 25 nA/um, low enough for the 0.15u tap below
 xibias ibias ibias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* about 0.16 uA, so the replica carries 0.5 uA at tt
-xfixed bl ibias vss vss sg13_lv_nmos w=5.8u l=2u ng=2 as=1.972p ad=1.102p ps=12.96u pd=6.56u
+* about 0.17 uA, so the replica carries 0.5 uA at tt
+xfixed bl ibias vss vss sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * Reference current
 * Two NMOS at a density ratio of 2, the wide one on Rref, under a PMOS mirror.
-* The loop settles near Iref x Rref = UT ln 2 (19.7 mV and 93 nA at tt), and
+* The loop settles near Iref x Rref = UT ln 2 (19.7 mV and 88 nA at tt), and
 * every DAC unit is a copy of one unit of xm1. Rth and Rref are strips of the same
 * rhigh segment, so the threshold voltage is UT ln 2 times a ratio of segment
 * counts and does not carry the resistor spread.
-* mirror, two 0.5u/5u units each, gm/ID 15 at 85 nA
+* mirror, two 0.5u/5u units each, gm/ID 15 at 81 nA
 xp2 pg pg vdd vdd sg13_lv_pmos w=1u l=5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 xp1 ncas pg vdd vdd sg13_lv_pmos w=1u l=5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 * six DAC units, 16 nA/um, gm/ID 30, deep in weak inversion at every corner
@@ -30,11 +30,11 @@ xm1 nbank nbank vss vss sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u 
 xm2 m2d nbank rs vss sg13_lv_nmos w=12u l=2u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
 * Cascodes hold both at the same drain voltage. Without them the 0.5 V
 * between the two drains moved Iref by tens of percent.
-xm1cas ncas ncas nbank vss sg13_lv_nmos w=3u l=0.5u ng=6 as=0.72p ad=0.57p ps=6.88u pd=5.28u
-xm2cas pg ncas m2d vss sg13_lv_nmos w=3u l=0.5u ng=6 as=0.72p ad=0.57p ps=6.88u pd=5.28u
+xm1cas ncas ncas nbank vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2cas pg ncas m2d vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* Rref, 17 segments
-* 0.5u/3.78u rhigh, 12.6 kOhm each, 213 kOhm at tt
+* Rref, 18 segments
+* 0.5u/3.78u rhigh, 12.6 kOhm each, 227 kOhm at tt
 xrref1 rs ref1 vss rhigh w=0.5u l=3.78u
 xrref2 ref1 ref2 vss rhigh w=0.5u l=3.78u
 xrref3 ref2 ref3 vss rhigh w=0.5u l=3.78u
@@ -51,7 +51,8 @@ xrref13 ref12 ref13 vss rhigh w=0.5u l=3.78u
 xrref14 ref13 ref14 vss rhigh w=0.5u l=3.78u
 xrref15 ref14 ref15 vss rhigh w=0.5u l=3.78u
 xrref16 ref15 ref16 vss rhigh w=0.5u l=3.78u
-xrref17 ref16 vss vss rhigh w=0.5u l=3.78u
+xrref17 ref16 ref17 vss rhigh w=0.5u l=3.78u
+xrref18 ref17 vss vss rhigh w=0.5u l=3.78u
 
 * Start-up
 * A few nA from ibias go into each NMOS leg. With no current in the mirror they
@@ -68,20 +69,21 @@ xe1 nbank pinj vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56
 xe2 m2d pinj vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 
 * DAC units
-* One instance a bit, each unit a 1u/2u finger under a 0.5u/0.5u cascode
-* finger, so every bit draws its own mismatch (8.5 % a unit).
-* I0, seven units into thr, 12.3 mV across Rth at tt
+* One instance a bit, each unit a 1u/2u finger with 0.5u/0.5u of cascode, so
+* every bit draws its own mismatch (8.5 % a unit). The units run at the
+* density of xm1, which keeps nbank at 85 mV or more at ff_hot.
+* I0, seven units into thr, 11.7 mV across Rth at tt
 xi0 ci0 nbank vss vss sg13_lv_nmos w=7u l=2u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u
-xi0cas thr ncas ci0 vss sg13_lv_nmos w=3.5u l=0.5u ng=7 as=0.74p ad=0.74p ps=6.96u pd=6.96u
-* LSB, one unit, 1.75 mV across Rth at tt
+xi0cas thr ncas ci0 vss sg13_lv_nmos w=3.5u l=0.5u as=1.19p ad=1.19p ps=7.68u pd=7.68u
+* LSB, one unit, 1.66 mV across Rth at tt
 xb0 cb0 nbank vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb0cas bit0 ncas cb0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb1 cb1 nbank vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xb1cas bit1 ncas cb1 vss sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+xb1cas bit1 ncas cb1 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb2 cb2 nbank vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-xb2cas bit2 ncas cb2 vss sg13_lv_nmos w=2u l=0.5u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+xb2cas bit2 ncas cb2 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xb3 cb3 nbank vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xb3cas bit3 ncas cb3 vss sg13_lv_nmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+xb3cas bit3 ncas cb3 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * steering switches, full gate drive; the off side sits at negative VGS
 xon0 thr trim0p bit0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
