@@ -34,8 +34,9 @@ signoff: layout
 gmid:
 	python3 gmid/tables.py
 
-# drawn blocks, one GDS each in build/gds
-DRAWN := $(filter-out layout/kit.py,$(wildcard layout/*.py))
+# drawn blocks, one GDS each in build/gds; the channel reads the leaves, so it comes last
+LEAVES := $(filter-out layout/kit.py layout/channel.py,$(wildcard layout/*.py))
+DRAWN := $(LEAVES) layout/channel.py
 
 layout: setup
 	@for script in $(DRAWN); do \

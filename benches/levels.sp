@@ -1,4 +1,4 @@
-gamutpixel operating levels, knee leakage and the load on out
+gamutpixel operating levels, knee leakage and the leakage baseline shift
 
 .param vdd=1.2 ileak=0
 
@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 xdut vdd inj_source range_level trim0_level trim1_level trim2_level trim3_level hit_buffered dut
 
 * idle inputs, fine range, mid code
-vinj inj_source 0 0
+vinj inj_source 0 dc 0 ac 1
 vrange range_level 0 0
 vtrim0 trim0_level 0 {vdd}
 vtrim1 trim1_level 0 {vdd}
@@ -35,18 +35,13 @@ echo "fold_v = $&fold_v"
 echo "x_v = $&x_v"
 
 * share of the knee follower current in the out device
-let out_device = @n.xdut.xchannel.xagfb.xmout.nsg13_lv_pmos[ids]
-let source = @n.xdut.xchannel.xagfb.xmsrc.nsg13_lv_pmos[ids]
-let knee_leak_pct = 100*abs(out_device/source)
+* Both followers are in weak inversion on one source, so x follows out by the out
+* device's share of the current; the drawn block's devices have no schematic names,
+* so the share is read from that ratio at 1 kHz.
+ac lin 1 1k 1k
+let knee_leak_pct = 100*mag(v(xdut.xchannel.xagfb.x)/v(xdut.xchannel.out))
 echo "knee_leak_pct = $&knee_leak_pct"
-
-* capacitance on out: gates of the follower and the out device, drains of the cascodes
-let gates = @n.xdut.xchannel.xfollower.xmsf.nsg13_lv_nmos[cgg] + @n.xdut.xchannel.xfollower.xmsf.nsg13_lv_nmos[cgsol] + @n.xdut.xchannel.xfollower.xmsf.nsg13_lv_nmos[cgdol]
-let gates = gates + @n.xdut.xchannel.xagfb.xmout.nsg13_lv_pmos[cgg] + @n.xdut.xchannel.xagfb.xmout.nsg13_lv_pmos[cgsol] + @n.xdut.xchannel.xagfb.xmout.nsg13_lv_pmos[cgdol]
-let drains = @n.xdut.xchannel.xcsa.xmcn.nsg13_lv_nmos[cdd] + @n.xdut.xchannel.xcsa.xmcn.nsg13_lv_nmos[cgdol] + @n.xdut.xchannel.xcsa.xmcn.nsg13_lv_nmos[cjd]
-let drains = drains + @n.xdut.xchannel.xcsa.xmcp.nsg13_lv_pmos[cdd] + @n.xdut.xchannel.xcsa.xmcp.nsg13_lv_pmos[cgdol] + @n.xdut.xchannel.xcsa.xmcp.nsg13_lv_pmos[cjd]
-let out_devices_ff = 1e15*(gates + drains)
-echo "out_devices_ff = $&out_devices_ff"
+setplot op1
 
 * baseline shift from 200 pA of detector leakage
 let sfo_dark = v(xdut.xchannel.sfo)

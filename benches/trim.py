@@ -48,6 +48,10 @@ vinj inj_source 0 dc 0 ac 1 pwl(0 0 {inject} 0 {inject_end} {{step}})
 * leakage, lowers sfo through thr until hit rises
 iramp 0 xdut.in dc 0 pwl(0 0 {ramp_start} 0 {ramp_end} {ramp_top})
 
+* the fixture's starts for the levels that follow the supply, at this corner's vdd;
+* they come after the fixture, whose own starts they replace
+{nodesets}
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -68,6 +72,23 @@ quit 0
 .endc
 .end
 """
+
+
+# levels that sit a fixed drop below vdd at every corner
+BELOW_VDD = {
+    "xdut.iref": 0.62,
+    "xdut.xchannel.vbp": 0.62,
+    "xdut.xchannel.vcasp": 0.72,
+    "xdut.xchannel.xcsa.load": 0.22,
+    "xdut.xchannel.xkrum.hold": 0.34,
+    "xdut.xchannel.xagfb.x": 0.19,
+    "xdut.xchannel.xcomp.hitb": 0.0,
+    "xdut.xchannel.xcomp.tail": 0.41,
+}
+
+
+def nodesets(vdd):
+    return "\n".join(f".nodeset v({node})={vdd - drop:.3f}" for node, drop in BELOW_VDD.items())
 
 
 def staircase():
@@ -100,7 +121,7 @@ def main():
 
     # run the deck
     print("trim: pulse height, levels at 16 codes and the trip point in one transient")
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root, nodesets=nodesets(vdd),
                        staircase=staircase(), end=RAMP_START - CODE_TIME, inject=INJECT_AT,
                        inject_end=INJECT_AT + EDGE, ramp_start=RAMP_START, ramp_end=RAMP_START + RAMP_TIME,
                        ramp_top=RAMP_TOP)

@@ -10,7 +10,10 @@ leading edge of the pulse is the hit time, and its width, the time over threshol
 current-steering DAC trims each pixel's threshold to 900 e.
 
 The channel is built at transistor level from the kit's devices (sg13_lv_nmos,
-sg13_lv_pmos, cap_cmim and rppd) and simulated with ngspice. It is not drawn yet.
+sg13_lv_pmos, cap_cmim, rppd and rhigh) and simulated with ngspice. Six of its
+seven blocks are drawn by gdstk scripts around the kit's PCells, pass the kit's
+KLayout DRC and match their schematics in LVS, and the benches simulate their
+Magic extractions. The threshold DAC and the top cell `channel` are not drawn yet.
 
 ## Block diagram
 
@@ -69,14 +72,17 @@ are listed in `signoff/pending`, which CI prints.
 ## Using it
 
 You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11
-with NumPy, and the sign-off command `signoff`, which this project needs and does
-not provide. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN
+with NumPy, KLayout's Python module (in `$PYTHON_EXE`) with gdstk for the layout,
+and the sign-off command `signoff`, which this project needs and does not provide. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
 | command | what it does |
 |---|---|
 | `make run` | simulates the channel at tt with a 0.3 ke and a 10 ke hit, and prints the hit time and the ToT of the 10 ke hit |
 | `make test` | installs pytest, runs the measurement tests, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws every finished block into `build/gds/` (GDS is never committed) |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and keeps the tables in `records/` |
+| `make mismatch` | runs the trim bench over 40 mismatch samples at the three corners and keeps the tables in `records/` |
 | `make gmid` | rebuilds the gm/ID tables in `gmid/tables/` |
 
 `make test` is the command that CI runs, through `.ci/run`, which also installs
@@ -97,18 +103,23 @@ what the tests use.
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit in `circuits/`, with the reason
-for each size next to the device. `circuits/channel.spice` holds only their
-instances, Cinj and the estimated wire loads.
+for each size next to the device, and one layout script in `layout/`.
+`circuits/channel.spice` holds only their instances, Cinj and the estimated
+loads of the wires between the blocks.
 
-| block | function | supply current at tt |
-|---|---|---|
-| `bias` | iref diode, filtered PMOS mirror line, block references, vref and vknee, cascode levels | 1.8 uA, iref and the block references included |
-| `csa` | PMOS-input folded cascode, Cf 4 fF, 35 fF compensation, filtered fold sink | 10 uA |
-| `agfb` | knee follower pair with bodies on x, Cadd 80 fF | 4.5 uA |
-| `krum` | Krummenacher pair, 2.5 pF hold capacitor, range switch on the reference side | 2.5 nA fine, 10 nA coarse |
-| `follower` | NMOS source follower, out to sfo | 0.5 uA |
-| `tdac` | replica follower, 69 kOhm rppd with a range tap, cascoded unit DAC with a dump to bl, 500 e plus 75 e a code at tt | 0.5 uA |
-| `comp` | PMOS pair into cross-coupled diode loads, mirrors, inverters; 8 mV of hysteresis | 1.1 uA |
+| block | function | supply current at tt | drawn size |
+|---|---|---|---|
+| `bias` | iref diode, filtered PMOS mirror line (one well for each filter chain), block references, vref and vknee, cascode levels | 1.8 uA, iref and the block references included | 50.00 x 15.29 um, 764.5 um2 |
+| `csa` | PMOS-input folded cascode in a guard ring, Cf 4 fF, 22 fF compensation, filtered fold sink | 10 uA | 22.30 x 18.70 um, 417.0 um2 |
+| `agfb` | knee follower pair with bodies on x, Cadd 56 fF | 4.5 uA | 9.80 x 13.01 um, 127.5 um2 |
+| `krum` | Krummenacher pair, 2.5 pF hold capacitor, range switch on the reference side | 2.5 nA fine, 10 nA coarse | 34.58 x 25.59 um, 884.9 um2 |
+| `follower` | NMOS source follower, out to sfo | 0.5 uA | 5.00 x 3.95 um, 19.8 um2 |
+| `tdac` | replica follower, self-biased reference current with Iref x Rref near UT ln 2, Rth and Rref from one rhigh segment, cascoded unit DAC with a dump to bl | 0.5 uA in the replica | not drawn yet |
+| `comp` | 12 um2 PMOS pair on long NMOS sinks and PMOS diodes, PMOS second stage, 8 mV of switched hysteresis, inverters | 1.1 uA | 21.40 x 16.75 um, 358.5 um2 |
+
+The six drawn blocks take 2,572 um2, more than the 2,500 um2 of the 50 um pitch
+before the DAC and the wiring; the area rows of the layout configuration stay open
+(see `signoff/pending`).
 
 ## Benches
 
@@ -119,18 +130,22 @@ script hand their waveforms to the measurement code in `gamutpixel/`.
 |---|---|
 | `function` | 0.3 ke gives no hit, 10 ke gives one pulse that returns to the baseline; prints the rise of out, the hit time and ToT |
 | `function_noise` | eight 10 ke hits on seeded noise of 180 e rms at sfo, injected on `inj`, each give exactly one pulse |
-| `tot_fine`, `tot_coarse` | eight charges from 2 ke to full scale; INL against the measured charge, reversals, ToT at 100 ke |
-| `noise` | ENC at sfo over the pulse height per electron, an estimate from `.noise`, with the input device, Krummenacher and other parts |
+| `tot_fine`, `tot_coarse` | 16 charges evenly from 2 ke to full scale and one at the knee; INL against the measured charge, reversals, ToT at 100 ke |
+| `noise` | ENC from the noise of sfo minus thr from 1 Hz, the comparator's own noise at its trip point and the leakage shot noise, over the pulse height per electron, an estimate from `.noise`, with its parts |
 | `stability` | loop gain by double injection at the input gate, out above and below the knee, both ranges |
 | `startup` | 10 us supply ramp with 200 pA leakage; time until sfo is within 1 mV of its operating point |
 | `power` | idle supply power from a transient |
 | `levels` | operating levels, the knee gap, the share of the knee current in the out device, the capacitance on out and the baseline shift at 200 pA |
 | `charge` | amplifier and adaptive feedback charge transfer with the Krummenacher off |
-| `comp_block` | comparator trip points, hysteresis, delay against overdrive, recovery from saturation |
-| `tdac_block` | DAC steps over all codes in both ranges, supply and replica current against the code |
+| `comp_block` | comparator trip points, hysteresis, delay against overdrive, recovery from saturation, also over 20 mismatch samples |
+| `tdac_block` | DAC steps over all codes in both ranges, the thresholds at code 0 and 15, supply and replica current against the code, start-up of the reference |
+| `trim` | a command bench: each mismatch sample's threshold at every code from one transient, and the binary search of the trim logic (`gamutpixel/trim.py`) |
+| `recovery` | a 10 ke hit 10 us after a full-scale pulse against the same hit alone, in each range |
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the benches that cover them.
 - `doc/design_notes.rst`: each design failure met on the way, with its cause and fix.
+- `layout/README.md`: the layout scripts, the floorplan rules of the blocks and their ports.
 - `gmid/`: the gm/ID tables that the devices were sized from, with their generator.
+- `records/`: the configurations of the sweeps outside CI and their last tables.

@@ -3,8 +3,9 @@
 Each leaf block is drawn by its own gdstk script in this folder, placed and wired
 by hand. The devices are the kit's SG13_dev PCells (nmos, pmos, cmim, ntap1,
 ptap1, via_stack), made through KLayout's Python module by `kit.py` and handed
-to gdstk as static cells. `make layout` runs every script and writes
-`build/gds/CELL.gds`; each script prints the size of the cell it wrote.
+to gdstk as static cells. `make layout` runs every leaf script and then
+`channel.py`, which reads the leaf GDS files, so it must run last. Each script
+writes `build/gds/CELL.gds` and prints the size of the cell it wrote.
 
 You check the drawn cells with
 
@@ -101,6 +102,63 @@ keep NW.b1 and NW.f to the neighbouring pixels, because the block uses the full 
 For the same reason its side ports lie on the pixel boundary, and the top cell reaches
 them from below on Metal4, which the block leaves free except for the vbp run at
 y = 14.83 um.
+
+## Channel
+
+`channel.py` places the drawn leaves as references, draws Cinj from the cmim PCell
+and wires every net with hand-placed paths and vias. The leaves stand in four rows,
+with bias along the top and each row's rails on one line.
+
+| leaf | origin (um) | orientation |
+|---|---|---|
+| `krum` | (1.20, 0.00) | as drawn |
+| `agfb` | (24.30, 25.40) | as drawn |
+| `follower` | (35.90, 25.40) | as drawn |
+| Cinj (cmim 3.6u x 3.6u) | (16.80, 34.90) | as drawn |
+| `comp` | (0.00, 38.90) | mirrored left to right, ports on the right edge |
+| `csa` | (24.30, 38.90) | as drawn |
+| `bias` | (0.00, 59.30) | as drawn |
+
+The cell is 50.00 x 74.59 um, so it exceeds the 50 um pixel height. The gap of
+1.7 um between csa and bias keeps NW.b1 between the filter wells 0.1 um below the
+top edge of csa and the bias wells at its bottom edge.
+
+`tdac` has no place yet, and its nets (vref, bl, thr, ib_tdac, trim0 to trim3) stay
+open until it does. Until then the channel cannot match its schematic, so it has no
+entry in the layout sign-off configuration. Two places are free for it: the agfb row
+left of Cinj (about 14 x 13 um) and the krum row right of krum (about 13.7 x 25.4 um).
+
+Wiring runs in lanes. Vertical lanes are on Metal4, and horizontal jogs that cross
+another lane drop to Metal3.
+
+- The 2.9 um spine between comp and csa carries in on Metal3 (x = 22.45 um), from the
+  Cinj bottom plate and agfb up to the in and fb ports of csa, and sfo on Metal4
+  (x = 21.8 um) up to comp.
+- Five lanes right of csa bring vcasn, vknee and vbp down from the right edge of bias,
+  vcasp from its bias column at x = 25.03 um along the gap above csa, and out from
+  csa down to the agfb row. Each joins its csa side port through a Metal3 strip and a
+  Via2 at x = 46.95 um.
+- The bias currents from the left edge of bias (ib_fol, ib_comp, ib_csa) drop on
+  Metal4 lanes at x = 1.8, 3.2 and 3.9 um over comp, which has no Metal4. Their
+  port strips are extended on Metal2 to reach the lanes.
+- ib_krum runs on Metal5 from the right edge of bias down the pixel edge and across
+  krum, which leaves Metal5 free, to a stack at the left edge of krum.
+- krum's in port rises on Metal3 under Cinj, and sfo comes down past the follower to
+  the right side of krum.
+
+The supplies of the three upper rows are tied by two Metal3 strips along the left
+edge (vss at x = 0.1 to 0.4 um, vdd at 0.8 to 1.1 um). The krum row is tied at
+x = 42.0 um instead, because the ib_krum stack takes its left edge.
+
+The channel ports are labelled in the top cell: vss and vdd on the bottom rails, in on
+the spine, inj on the TopMetal1 plate of Cinj, iref and hit on the Metal2 strips where
+those leaf ports meet the pixel edge, and range on the krum range port.
+
+A via stack without a Metal2 pad lands on a 0.2 um strip that runs at least 0.15 um
+past the via, because a square pad there comes within 0.21 um of the rails or of the
+neighbouring port strips. Where a lane lands on an existing Metal3 column of bias, the
+via sits on the column alone, because a wider pad over the end of the column leaves a
+notch (M3.b).
 
 ## Ports
 
