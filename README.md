@@ -35,39 +35,61 @@ Magic extractions. The threshold DAC and the top cell `channel` are not drawn ye
 
 ## Results
 
-Figures from the run of `signoff run signoff/channel.toml` that `make test` made on
-2026-12-20, on the schematic (no layout is extracted yet), at the corners tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and
-ff_hot (ff, 1.26 V, 70 C), with 0 and 200 pA of detector leakage where the row
-asks for it. Each figure is the worst over the corners and leakages.
+The table below is the one that `signoff run signoff/channel.toml` wrote in the
+`.ci/run` of a clean clone on 2026-12-21 (`make test`). The channel runs from its
+schematic with the drawn follower, agfb, csa, bias and comparator simulated from
+their Magic extractions, and with the Krummenacher and the DAC from their
+schematics (the planted Krummenacher fault patches its schematic, and the DAC is not
+drawn yet); no figure comes from an extracted channel yet. The corners are tt
+(1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), with 0 and
+200 pA of detector leakage where the row asks for it; each figure is the worst over
+them. ENC is an estimate from `.noise`.
 
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| function_typical | 0 errors | 0 | tt | met |
-| function_corners | 0 errors | 0 | every corner, 0 and 200 pA | met |
-| tot_100ke_coarse | at most 4 us | 3.66 us | ss_cold, 200 pA | met |
-| inl_fine (2 ke to 25 ke) | at most 2 % | 1.48 % | ss_cold, 0 pA | met |
-| inl_coarse (2 ke to 100 ke) | at most 2 % | 1.24 % | ss_cold, 0 pA | met |
-| monotonic_fine, monotonic_coarse | 0 reversals | 0 | every corner | met |
-| enc_fine (an estimate from .noise) | at most 180 e rms | 173 e | ff_hot, 70 C | met |
-| enc_fine_stretch | at most 120 e rms | 173 e | ff_hot, 70 C | missed (stretch, gates nothing) |
-| power | at most 24 uW | 23.0 uW | tt | met |
-| csa_phase_margin | at least 60 deg | 60.4 deg | ff_hot, coarse range above the knee | met |
-| startup | at most 1000 us | 322 us | ss_cold | met |
-| trim_spread, walk_residual, model_agreement, trim_cosim, logic rows | see the specification | | | not built yet |
-| knee_leak (design review) | at most 1 % | 0.095 % | ff_hot | met |
-| charge_gain (design review) | within 5 % of 1/Cf | -31.5 % | ff_hot | missed |
-| out_100ke (design review) | at least 0.28 V | 0.21 V | ff_hot | missed |
-| function_noise (design review) | 0 errors | 0 | every corner | met |
-| comp_hysteresis | 4 to 10 mV | 6.9 to 9.8 mV | | met |
-| comp_recovery | one pulse after saturation | met | | met |
-| tdac_monotonic | step at least 0.8 mV | 1.19 mV | ff_hot | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 0.3 ke gives no hit; 10 ke gives exactly one pulse that returns to baseline | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| the same at every corner and at both ends of the leakage range | at most 0 | 0 |  | tt ileak=0 | 0 | 0 | met on the schematic |
+| tot_100ke_coarse | at most 4 | 3.752 | us | ss_cold ileak=200p | 3.1287 | 3.752 | met on the schematic |
+| 2 ke to 25 ke | at most 2 | 1.437 | % of full scale | ff_hot ileak=0 | 1.027 | 1.437 | met on the schematic |
+| 2 ke to 100 ke | at most 2 | 2.096 | % of full scale | ss_cold ileak=0 | 0.987 | 2.096 | missed on the schematic |
+| monotonic_fine | at most 0 | 0 |  | tt ileak=0 | 0 | 0 | met on the schematic |
+| monotonic_coarse | at most 0 | 0 |  | tt ileak=0 | 0 | 0 | met on the schematic |
+| estimate from .noise, with the leakage shot noise | at most 180 | 158.57 | e rms | ff_hot ileak=0 temp=70 | 133.77 | 158.57 | met on the schematic |
+| enc_fine_stretch | at most 120 | 158.57 | e rms | ff_hot ileak=0 temp=70 | 133.77 | 158.57 | missed on the schematic (stretch) |
+| fine range; the model's search over transistor mismatch samples | at most 40 |  | e rms |  |  |  | not measured |
+| printed; fine range, before the search | no limit |  | e rms |  |  |  | not measured (stretch) |
+| 1.5 ke to 100 ke, noise-free, after the exponential correction | at most 2 |  | ns rms |  |  |  | not measured |
+| walk_residual_stretch | at most 1 |  | ns rms |  |  |  | not measured (stretch) |
+| printed; at 1.5 ke | no limit |  | ns rms |  |  |  | not measured (stretch) |
+| model against transistors, ToT at 10 ke, fine range | at least -3, at most 3 |  | % |  |  |  | not measured |
+| power | at most 24 | 23.009 | uW | tt | 23.009 | 23.009 | met on the schematic |
+| csa_phase_margin | at least 60 | 66.42 | deg | ss_cold | 66.42 | 73.28 | met on the schematic |
+| startup | at most 1000 | 303.43 | us | tt | 245.62 | 303.43 | met on the schematic |
+| trim_cosim | at most 0 |  |  |  |  |  | not measured |
+| logic_bench | at most 0 |  |  |  |  |  | not measured |
+| logic_reset | at most 0 |  |  |  |  |  | not measured |
+| logic_route | at most 0 |  |  |  |  |  | not measured |
+| logic_setup_slack | at least 0 |  | ns |  |  |  | not measured |
+| logic_hold_slack | at least 0 |  | ns |  |  |  | not measured |
+| share of the knee follower current in the out device at the baseline | at most 1 | 0.17746 | % | ff_hot | 0.077823 | 0.17746 | met on the schematic |
+| charge gain at 2 ke against 1/Cf | at least -5, at most 5 | -34.79 | % | ff_hot | -34.79 | -23.28 | missed on the schematic |
+| out at 100 ke, charge transfer with the Krummenacher off | at least 0.28 | 0.1765 | V | ff_hot | 0.1765 | 0.2558 | missed on the schematic |
+| eight 10 ke hits on 180 e rms of injected noise give one pulse each | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| comp_hysteresis | at least 4, at most 10 | 8.4083 | mV | ff_hot | 7.526 | 8.4083 | met on the schematic |
+| one clean pulse after sfo sat at 0.05 V for 4 us | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
+| spread of the trip point over fixed-seed mismatch, of which the 24 mV DAC span at sfo must hold 3 sigma besides the corner spread and the 6 mV leakage shift | at most 1.5 | 1.1916 | mV | tt, sigma of 20 samples | 1.1916 | 1.1916 | met on the schematic |
+| every mismatch sample | at least 4, at most 10 | 8.7544 | mV | tt sample 18 | 7.4434 | 8.7544 | met on the schematic |
+| one clean pulse after saturation in every mismatch sample | at least 2, at most 2 | 2 |  | tt sample 1 | 2 | 2 | met on the schematic |
+| smallest DAC step in either range, at least half an LSB | at least 0.8 | 1.1235 | mV | ss_cold | 1.1235 | 1.5453 | met on the schematic |
+| code-0 threshold 90 us after a 10 us ramp of every supply, against the operating point | at most 1 | 0.00021159 | % | ff_hot | 0 | 0.00021159 | met on the schematic |
+| 1 where 900 e lies below code 0 or above code 15 | at most 0 |  |  |  |  |  | not measured |
+| largest excursion of sfo above its rest within 10 us after a full-scale pulse; negative only if sfo has not come back | at least -2, at most 2 | 17.482 | mV | ss_cold ileak=0 range=1 | 2.616 | 17.482 | missed on the schematic |
+| ToT of 10 ke 10 us after a full-scale pulse against the same hit alone | at least -1, at most 1 | -7.652 | % | ss_cold ileak=200p range=0 | -7.652 | -4.471 | missed on the schematic |
 
-At tt, `make run` gives the 10 ke hit 18.3 ns after the injection edge (the
-leading edge includes the comparator delay) and a ToT of 1.62 us; 0.3 ke gives
-no hit.
-
-Rows not met yet, and every part of the specification that is not built yet,
-are listed in `signoff/pending`, which CI prints.
+The six drawn blocks pass the kit's KLayout DRC and match their schematics in LVS
+in the same run of `signoff run signoff/channel_layout.toml`. Rows not met yet, and
+every part of the specification that is not built yet, are listed in
+`signoff/pending`, which CI prints.
 
 ## Using it
 
