@@ -121,7 +121,9 @@ the results table of the README.
      - The DAC currents are fixed while Rth follows the resistor corner, so the
        span moves with the corners and the leakage.
      - row missed
-     - See the DAC entry in the design notes.
+     - A self-biased reference sets the unit current with Iref x Rref near
+       UT ln 2, Rref and Rth cut from one rhigh segment, so the threshold
+       voltage is a ratio of segment counts times UT ln 2.
      - ``trim`` at three corners and 0 and 200 pA (rows ``trim_spread``,
        ``trim_in_span``); ``make crossings`` with the trim samples.
    * - F3
