@@ -10,10 +10,10 @@ xreplica vdd vref bl vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 * The 0.1 uA from the bias block tops up the replica current and feeds the
 * start-up taps. Every DAC unit draws from bl in every state, through thr or
 * straight, so the replica carries the DAC total plus this sink at every code.
-* diode, 0.1 uA at 25 nA/um, low enough for the 0.15u tap below
-xibias ibias ibias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* about 0.17 uA, so the replica carries 0.5 uA at tt
-xfixed bl ibias vss vss sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* diode, 0.1 uA at 50 nA/sq, low enough for the 0.15u taps below
+xibias ibias ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* about 0.15 uA, so the replica carries 0.49 uA at tt
+xfixed bl ibias vss vss sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 
 * Reference current
 * Two NMOS at a density ratio of 2, the wide one on Rref, under a PMOS mirror.
@@ -21,17 +21,17 @@ xfixed bl ibias vss vss sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u 
 * every DAC unit is a copy of one unit of xm1. Rth and Rref are strips of the same
 * rhigh segment, so the threshold voltage is UT ln 2 times a ratio of segment
 * counts and does not carry the resistor spread.
-* mirror, two 0.5u/5u units each, gm/ID 15 at 81 nA
-xp2 pg pg vdd vdd sg13_lv_pmos w=1u l=5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
-xp1 ncas pg vdd vdd sg13_lv_pmos w=1u l=5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+* mirror, two 0.3u/3u units each, gm/ID 15 at 77 nA
+xp2 pg pg vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+xp1 ncas pg vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 * six DAC units, 16 nA/um, gm/ID 30, deep in weak inversion at every corner
 xm1 nbank nbank vss vss sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
 * twelve units, density ratio 2
 xm2 m2d nbank rs vss sg13_lv_nmos w=12u l=2u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
 * Cascodes hold both at the same drain voltage. Without them the 0.5 V
 * between the two drains moved Iref by tens of percent.
-xm1cas ncas ncas nbank vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm2cas pg ncas m2d vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm1cas ncas ncas nbank vss sg13_lv_nmos w=3u l=0.5u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xm2cas pg ncas m2d vss sg13_lv_nmos w=3u l=0.5u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
 * Rref, 18 segments
 * 0.5u/3.78u rhigh, 12.6 kOhm each, 227 kOhm at tt
@@ -55,14 +55,15 @@ xrref17 ref16 ref17 vss rhigh w=0.5u l=3.78u
 xrref18 ref17 vss vss rhigh w=0.5u l=3.78u
 
 * Start-up
-* A few nA from ibias go into each NMOS leg. With no current in the mirror they
+* About 10 nA from ibias go into each NMOS leg. With no current in the mirror they
 * turn xm2 on, so the loop has no state at zero current. Running, both legs
 * carry Iref plus the same extra current, which drops out of Iref x Rref; only
 * the mismatch between the two taps remains. A switched start-up with a
 * detector stalled the operating point of the channel at some corners.
-* about 4 nA at tt
-xinj pinj ibias vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* one 0.3u/3u unit, diode
+* about 5 nA at tt, two 5u lengths in series
+xinj1 pinj ibias inj vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinj2 inj ibias vss vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* one mirror unit, diode
 xpinj pinj pinj vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * two units into each leg
 xe1 nbank pinj vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
@@ -71,10 +72,10 @@ xe2 m2d pinj vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u 
 * DAC units
 * One instance a bit, each unit a 1u/2u finger with 0.5u/0.5u of cascode, so
 * every bit draws its own mismatch (8.5 % a unit). The units run at the
-* density of xm1, which keeps nbank at 85 mV or more at ff_hot.
+* density of xm1, which keeps nbank at 86 mV or more at ff_hot.
 * I0, eight units into thr, 13.3 mV across Rth at tt
 xi0 ci0 nbank vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xi0cas thr ncas ci0 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xi0cas thr ncas ci0 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * LSB, one unit, 1.66 mV across Rth at tt
 xb0 cb0 nbank vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb0cas bit0 ncas cb0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -83,7 +84,7 @@ xb1cas bit1 ncas cb1 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=
 xb2 cb2 nbank vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 xb2cas bit2 ncas cb2 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xb3 cb3 nbank vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xb3cas bit3 ncas cb3 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xb3cas bit3 ncas cb3 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * steering switches, full gate drive; the off side sits at negative VGS
 xon0 thr trim0p bit0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -118,21 +119,21 @@ xcthr thr vss cap_cmim w=8.2u l=8.2u
 * off a high output. Its off current (about 3.5 nA at ff_hot) then does not
 * change with the code.
 * minimum size, static load only
-xinvn0 trim0n trim0 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xinvp0 trim0n trim0 vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xbufn0 trim0p trim0n vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xbufp0 trim0p trim0n vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xinvn1 trim1n trim1 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xinvp1 trim1n trim1 vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xbufn1 trim1p trim1n vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xbufp1 trim1p trim1n vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xinvn2 trim2n trim2 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xinvp2 trim2n trim2 vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xbufn2 trim2p trim2n vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xbufp2 trim2p trim2n vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xinvn3 trim3n trim3 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xinvp3 trim3n trim3 vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xbufn3 trim3p trim3n vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xbufp3 trim3p trim3n vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvn0 trim0n trim0 vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvp0 trim0n trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbufn0 trim0p trim0n vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbufp0 trim0p trim0n vdd vdd sg13_lv_pmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvn1 trim1n trim1 vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvp1 trim1n trim1 vdd vdd sg13_lv_pmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbufn1 trim1p trim1n vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbufp1 trim1p trim1n vdd vdd sg13_lv_pmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvn2 trim2n trim2 vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvp2 trim2n trim2 vdd vdd sg13_lv_pmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbufn2 trim2p trim2n vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbufp2 trim2p trim2n vdd vdd sg13_lv_pmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvn3 trim3n trim3 vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvp3 trim3n trim3 vdd vdd sg13_lv_pmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbufn3 trim3p trim3n vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbufp3 trim3p trim3n vdd vdd sg13_lv_pmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends tdac
