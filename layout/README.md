@@ -26,7 +26,8 @@ the top cell's to meet. Signal ports end on Metal2 (Metal3 for `in` and `fb`) at
 block edge, so that a straight path from outside reaches them. Inside a block the
 wiring is on Metal1 and Metal2. `agfb` and `csa` also use Metal3 to TopMetal1 for
 their MIM capacitors and via stacks, and `csa` and `bias` run a few long nets on
-Metal3.
+Metal3. `tdac` runs its array columns on Metal3 and one net (the coarse-range tap)
+on Metal4.
 
 ## Cells
 
@@ -36,6 +37,7 @@ Metal3.
 | `agfb` | 9.80 x 13.01 um | 127.5 um2 | current source 10u/4u in four fingers, knee follower pair 4u/0.3u, Cadd 80 fF |
 | `csa` | 22.30 x 18.70 um | 417.0 um2 | input device 10u/0.4u in a vdd tap ring and a substrate ring, sink 4.8u/2u and its diode, cascodes 8u/0.5u, load 10u/4u, sink gate filter, Cf 4 fF and Cc 32 fF |
 | `bias` | 49.10 x 44.34 um | 2176.8 um2 | iref diode and eight copies, twenty filter devices 0.15u/20u, seven gate capacitors 5u/6u, level and cascode diodes |
+| `tdac` | 28.80 x 24.30 um | 699.8 um2 | unit array of 41 fingers 1u/2u with ten dummies, seven cascodes, PMOS mirror rows, four bit slices, 29 rhigh strips 0.5u/3.78u, replica and ibias devices, Cthr 100 fF above |
 
 The sink mirror of `follower` is set by width with one finger each, so its two
 devices are placed one above the other with one poly gate between them. Its
@@ -68,6 +70,24 @@ the upper node of its device, so the twenty wells stand in two columns 1.8 um ap
 the 20.74 um diffusion more than 20 um from a tie (LU.a). The level diodes lie in the
 gaps between the wells, and the nets that leave the columns run on Metal3 in the gap
 between them.
+
+In `tdac` every matched NMOS is a 1u/2u finger of one unit array: xm1 (six
+fingers), xm2 (twelve, split into two rows of six above and below xm1) and the DAC
+bits and I0. The array has five rows, the second row of each pair mirrored so that
+the two share one gate bar, and a dummy finger at each row end. The dummies of a
+pair line up and get a bar of their own, tied to vss, so lvs drops them. Each row
+carries two Metal2 tracks over its fingers, sources on the lower and drains on the
+upper, and Metal3 columns take each net to its cascode in the row above. Rref (18
+strips) and Rth (9 strips) are one row of rhigh strips of the same width and length,
+side by side with a dummy strip at each end, linked in series on their heads.
+Rth's tap for the coarse range reaches the range switch on Metal4. Each trim bit has
+a slice of its own above its bit cascode: the two switches share the bit node, and
+the inverter and buffer are an NMOS pair and a PMOS pair whose gates are joined
+between the rows. Cthr lies over the unit array, with thr on TopMetal1.
+
+The cell is about 2.8 times its planned 250 um2. Most of it is the unit array
+(82 um2 of gate in 41 matched fingers with dummies) and the 27 resistor strips,
+which the matching of Iref x Rth needs.
 
 A gate of 60 um is longer than the pixel and the DRC deck refuses bent gates (Gat.f),
 so each of the three 0.15u/60u diodes of `bias` is drawn as three 0.15u/20u segments
@@ -113,3 +133,14 @@ Positions are the label points in the cell's own coordinates.
 | `bias` | vcasp | Metal2 | right | (49.0, 5.55) |
 | `bias` | vknee | Metal2 | right | (49.0, 17.65) |
 | `bias` | vbp | Metal2 | right | (49.0, 18.15) |
+| `tdac` | vss | Metal2 | bottom rail | y 0 to 0.6 |
+| `tdac` | vdd | Metal2 | bottom rail | y 0.85 to 1.35 |
+| `tdac` | thr | Metal2 | right | (28.7, 12.85) |
+| `tdac` | trim3 | Metal2 | right | (28.7, 15.0) |
+| `tdac` | trim2 | Metal2 | right | (28.7, 15.45) |
+| `tdac` | trim1 | Metal2 | right | (28.7, 15.9) |
+| `tdac` | trim0 | Metal2 | right | (28.7, 16.35) |
+| `tdac` | ibias | Metal2 | right | (28.7, 20.0) |
+| `tdac` | vref | Metal2 | right | (28.7, 21.25) |
+| `tdac` | range | Metal2 | right | (28.7, 21.9) |
+| `tdac` | bl | Metal2 | top | (13.47, 24.2) |
