@@ -73,9 +73,9 @@ xe2 m2d pinj vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u 
 * One instance a bit, each unit a 1u/2u finger with 0.5u/0.5u of cascode, so
 * every bit draws its own mismatch (8.5 % a unit). The units run at the
 * density of xm1, which keeps nbank at 86 mV or more at ff_hot.
-* I0, eight units into thr, 13.3 mV across Rth at tt
-xi0 ci0 nbank vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xi0cas thr ncas ci0 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* I0, nine units into thr, 15 mV across Rth at tt
+xi0 ci0 nbank vss vss sg13_lv_nmos w=9u l=2u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u
+xi0cas thr ncas ci0 vss sg13_lv_nmos w=4.5u l=0.5u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 * LSB, one unit, 1.66 mV across Rth at tt
 xb0 cb0 nbank vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb0cas bit0 ncas cb0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -37,7 +37,7 @@ on Metal4.
 | `agfb` | 9.80 x 13.01 um | 127.5 um2 | current source 10u/4u in four fingers, knee follower pair 4u/0.3u, Cadd 80 fF |
 | `csa` | 22.30 x 18.70 um | 417.0 um2 | input device 10u/0.4u in a vdd tap ring and a substrate ring, sink 4.8u/2u and its diode, cascodes 8u/0.5u, load 10u/4u, sink gate filter, Cf 4 fF and Cc 32 fF |
 | `bias` | 49.10 x 44.34 um | 2176.8 um2 | iref diode and eight copies, twenty filter devices 0.15u/20u, seven gate capacitors 5u/6u, level and cascode diodes |
-| `tdac` | 28.80 x 24.30 um | 699.8 um2 | unit array of 41 fingers 1u/2u with ten dummies, seven cascodes, PMOS mirror rows, four bit slices, 29 rhigh strips 0.5u/3.78u, replica and ibias devices, Cthr 100 fF above |
+| `tdac` | 28.80 x 24.30 um | 699.8 um2 | unit array of 42 fingers 1u/2u with ten dummies, seven cascodes, PMOS mirror rows, four bit slices, 29 rhigh strips 0.5u/3.78u, replica and ibias devices, Cthr 100 fF above |
 
 The sink mirror of `follower` is set by width with one finger each, so its two
 devices are placed one above the other with one poly gate between them. Its
@@ -86,7 +86,7 @@ the inverter and buffer are an NMOS pair and a PMOS pair whose gates are joined
 between the rows. Cthr lies over the unit array, with thr on TopMetal1.
 
 The cell is about 2.8 times its planned 250 um2. Most of it is the unit array
-(82 um2 of gate in 41 matched fingers with dummies) and the 27 resistor strips,
+(84 um2 of gate in 42 matched fingers with dummies) and the 27 resistor strips,
 which the matching of Iref x Rth needs.
 
 A gate of 60 um is longer than the pixel and the DRC deck refuses bent gates (Gat.f),
