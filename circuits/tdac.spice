@@ -79,6 +79,7 @@ xi0cas thr ncas ci0 vss sg13_lv_nmos w=4.5u l=0.5u ng=2 as=1.53p ad=0.855p ps=10
 * LSB, one unit, 1.66 mV across Rth at tt
 xb0 cb0 nbank vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb0cas bit0 ncas cb0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* bits 1 to 3, two, four and eight units
 xb1 cb1 nbank vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xb1cas bit1 ncas cb1 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb2 cb2 nbank vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
@@ -118,7 +119,8 @@ xcthr thr vss cap_cmim w=8.2u l=8.2u
 * Each bit passes two inverters, so in either state exactly one NMOS holds
 * off a high output. Its off current (about 3.5 nA at ff_hot) then does not
 * change with the code.
-* minimum size, static load only
+* 0.15u wide and 0.8u long, which fits four slices over the bit cascodes;
+* static load only
 xinvn0 trim0n trim0 vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xinvp0 trim0n trim0 vdd vdd sg13_lv_pmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xbufn0 trim0p trim0n vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
