@@ -55,7 +55,7 @@ xrref17 ref16 ref17 vss rhigh w=0.5u l=3.78u
 xrref18 ref17 vss vss rhigh w=0.5u l=3.78u
 
 * Start-up
-* About 10 nA from ibias go into each NMOS leg. With no current in the mirror they
+* About 5 nA from ibias go into each NMOS leg. With no current in the mirror they
 * turn xm2 on, so the loop has no state at zero current. Running, both legs
 * carry Iref plus the same extra current, which drops out of Iref x Rref; only
 * the mismatch between the two taps remains. A switched start-up with a
@@ -65,9 +65,9 @@ xinj1 pinj ibias inj vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u 
 xinj2 inj ibias vss vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * one mirror unit, diode
 xpinj pinj pinj vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* two units into each leg
-xe1 nbank pinj vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-xe2 m2d pinj vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+* one unit into each leg
+xe1 nbank pinj vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xe2 m2d pinj vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * DAC units
 * One instance a bit, each unit a 1u/2u finger with 0.5u/0.5u of cascode, so

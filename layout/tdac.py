@@ -21,6 +21,7 @@ DEVICES = {
     "tdac_cas05": ("nmos", {"w": "0.5u", "l": "0.5u", "ng": 1}),
     "tdac_mirror": ("pmos", {"w": "1.2u", "l": "3u", "ng": 4}),
     "tdac_pinj": ("pmos", {"w": "0.3u", "l": "3u", "ng": 1}),
+    "tdac_taps": ("pmos", {"w": "0.6u", "l": "3u", "ng": 2}),
     "tdac_swpair": ("nmos", {"w": "1u", "l": "0.5u", "ng": 2}),
     "tdac_npair": ("nmos", {"w": "0.3u", "l": "0.8u", "ng": 2}),
     "tdac_ppair": ("pmos", {"w": "0.3u", "l": "0.8u", "ng": 2}),
@@ -356,7 +357,7 @@ def pmos_block(block):
 
     # place the mirror, the taps and the injection diode in one well
     mirror = block.device("tdac_mirror", x, MIRROR_Y)
-    taps = block.device("tdac_mirror", x, TAPS_Y)
+    taps = block.device("tdac_taps", x + 3.38, TAPS_Y)
     diode = block.device("tdac_pinj", x, PINJ_Y)
     box(cell, "NWell", x - 0.31, MIRROR_Y - 0.31, x + 14.13, PINJ_Y + 0.61)
 
@@ -381,11 +382,12 @@ def pmos_block(block):
     block.hline("Metal1", contact_x, drain + 0.08, pinj_y, 0.16)
 
     # strap the sources of each row to vdd on Metal2 and down the vdd column
-    for row, y in ((mirror, MIRROR_Y + 0.15), (taps, TAPS_Y + 0.15), (diode, PINJ_Y + 0.18)):
-        for centre in row.centres()[::2]:
+    for row, sources, y in ((mirror, mirror.centres()[::2], MIRROR_Y + 0.15), (taps, taps.centres()[1:2], TAPS_Y + 0.15),
+                            (diode, diode.centres()[:1], PINJ_Y + 0.18)):
+        for centre in sources:
             block.via1(centre, y)
             pad(cell, "Metal1", centre, y, M1_PAD)
-        right = row.centres()[-1] + 0.145 if row is not diode else x + 13.4
+        right = {mirror: mirror.centres()[-1] + 0.145, taps: taps.centres()[1] + 0.145, diode: x + 13.4}[row]
         block.hline("Metal2", VDD_COLUMN - 0.2, right, y)
         block.via2(VDD_COLUMN, y, pad=False)
     for tap_x in (x + 5.0, x + 9.0, x + 13.0):
@@ -411,7 +413,7 @@ def pmos_block(block):
 
     # nbank and m2d: tap drains down to their columns
     tap_strips = taps.centres()
-    for strip, net, y in ((tap_strips[1], "nbank", 15.1), (tap_strips[3], "m2d", 14.6)):
+    for strip, net, y in ((tap_strips[0], "nbank", 15.1), (tap_strips[2], "m2d", 14.6)):
         column = COLUMNS[net][0][0]
         block.via1(strip, y)
         block.vline("Metal1", strip, y - 0.1, TAPS_Y, 0.16)
