@@ -28,8 +28,8 @@ xp1 ncas pg vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u p
 xm1 nbank nbank vss vss sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
 * twelve units, density ratio 2
 xm2 m2d nbank rs vss sg13_lv_nmos w=12u l=2u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
-* Cascodes hold both at the same drain voltage. Without them the 0.5 V
-* between the two drains moved Iref by tens of percent.
+* Cascodes hold both at the same drain voltage. At gm/gds near 40 for 2u,
+* the 0.5 V between the bare drains would move Iref by tens of percent.
 xm1cas ncas ncas nbank vss sg13_lv_nmos w=3u l=0.5u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xm2cas pg ncas m2d vss sg13_lv_nmos w=3u l=0.5u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
