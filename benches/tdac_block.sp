@@ -41,6 +41,7 @@ xtdac vref bl thr ibias range trim0 trim1 trim2 trim3 vdd 0 tdac
 .option method=gear reltol=1e-4
 
 .control
+set num_threads=1
 let failed = 0
 
 * Keep period equal to tstate above
