@@ -28,6 +28,7 @@ block edge, so that a straight path from outside reaches them. Inside a block th
 wiring is on Metal1 and Metal2. `agfb` and `csa` also use Metal3 to TopMetal1 for
 their MIM capacitors and via stacks, `csa` runs a few long nets on Metal3, and `bias`
 runs its long nets on Metal3 and vbp on Metal4.
+`tdac` runs its array columns on Metal3 and the coarse-range tap on Metal4.
 
 ## Cells
 
@@ -39,6 +40,7 @@ runs its long nets on Metal3 and vbp on Metal4.
 | `bias` | 50.00 x 15.29 um | 764.5 um2 | iref diode and eight copies, twenty filter devices 0.15u/20u in three wells, seven gate capacitors 5u/6u, level diodes as 20u segments, vcasp diode |
 | `comp` | 21.40 x 16.75 um | 358.5 um2 | input pair 12u/1u in one row of six fingers A B B A A B, sinks and references as 0.25u/16u stripes under one gate sheet with the sinks interleaved, mirror array of 0.5u/2u fingers on vdd, diode loads 0.5u/4u each in its own well |
 | `krum` | 34.58 x 25.59 um | 884.9 um2 | unit mirror of forty 0.4u/10u fingers in upright columns, interleaved with the tail finger in the middle and an ibias dummy at each end, pair 2u/8u, hold capacitor of six 5u/10u PMOS in one well on vss, range switches and inverter, PMOS mirror 1u/10u |
+| `tdac` | 28.80 x 24.30 um | 699.8 um2 | unit array of 42 fingers 1u/2u with ten dummies, seven cascodes, PMOS mirror rows, four bit slices, 29 rhigh strips 0.5u/3.78u, replica and ibias devices, Cthr 100 fF above |
 
 The sink mirror of `follower` is set by width with one finger each, so its two
 devices are placed one above the other with one poly gate between them. Its
@@ -160,6 +162,24 @@ neighbouring port strips. Where a lane lands on an existing Metal3 column of bia
 via sits on the column alone, because a wider pad over the end of the column leaves a
 notch (M3.b).
 
+In `tdac` every matched NMOS is a 1u/2u finger of one unit array: xm1 (six
+fingers), xm2 (twelve, split into two rows of six above and below xm1) and the DAC
+bits and I0. The array has five rows, the second row of each pair mirrored so that
+the two share one gate bar, and a dummy finger at each row end. The dummies of a
+pair line up and get a bar of their own, tied to vss, so lvs drops them. Each row
+carries two Metal2 tracks over its fingers, sources on the lower and drains on the
+upper, and Metal3 columns take each net to its cascode in the row above. Rref (18
+strips) and Rth (9 strips) are one row of rhigh strips of the same width and length,
+side by side with a dummy strip at each end, linked in series on their heads.
+Rth's tap for the coarse range reaches the range switch on Metal4. Each trim bit has
+a slice of its own above its bit cascode: the two switches share the bit node, and
+the inverter and buffer are an NMOS pair and a PMOS pair whose gates are joined
+between the rows. Cthr lies over the unit array, with thr on TopMetal1.
+
+The cell is about 2.8 times its planned 250 um2. Most of it is the unit array
+(84 um2 of gate in 42 matched fingers with dummies) and the 27 resistor strips,
+which the matching of Iref x Rth needs.
+
 ## Ports
 
 Positions are the label points in the cell's own coordinates.
@@ -212,3 +232,14 @@ Positions are the label points in the cell's own coordinates.
 | `krum` | sfo | Metal2 | right | (34.48, 9.55) |
 | `krum` | bl | Metal2 | right | (34.48, 17.55) |
 | `krum` | in | Metal3 | top | (16.33, 25.49) |
+| `tdac` | vss | Metal2 | bottom rail | y 0 to 0.6 |
+| `tdac` | vdd | Metal2 | bottom rail | y 0.85 to 1.35 |
+| `tdac` | thr | Metal2 | right | (28.7, 12.85) |
+| `tdac` | trim3 | Metal2 | right | (28.7, 15.0) |
+| `tdac` | trim2 | Metal2 | right | (28.7, 15.45) |
+| `tdac` | trim1 | Metal2 | right | (28.7, 15.9) |
+| `tdac` | trim0 | Metal2 | right | (28.7, 16.35) |
+| `tdac` | ibias | Metal2 | right | (28.7, 20.0) |
+| `tdac` | vref | Metal2 | right | (28.7, 21.25) |
+| `tdac` | range | Metal2 | right | (28.7, 21.9) |
+| `tdac` | bl | Metal2 | top | (13.47, 24.2) |
