@@ -48,12 +48,14 @@ xload hit_buffered hit vdd 0 sg13g2_inv_1
 .nodeset v(xchannel.thr)=0.38 v(xchannel.vref)=0.7 v(xchannel.vknee)=0.46
 .nodeset v(iref)=0.58 v(xchannel.vbp)=0.58 v(xchannel.vcasp)=0.48
 .nodeset v(xchannel.vcasn)=0.55 v(xchannel.ib_csa)=0.45 v(xchannel.ib_fol)=0.36
-.nodeset v(xchannel.ib_krum)=0.2 v(xchannel.ib_comp)=0.38 v(xchannel.ib_tdac)=0.49
+.nodeset v(xchannel.ib_krum)=0.2 v(xchannel.ib_comp)=0.38 v(xchannel.ib_tdac)=0.19
 .nodeset v(xchannel.xcsa.sinkgate)=0.45 v(xchannel.xcsa.fold)=0.2 v(xchannel.xcsa.load)=0.98
 .nodeset v(xchannel.xkrum.hold)=0.86 v(xchannel.xkrum.tail)=0.22 v(xchannel.xagfb.x)=1.01
 .nodeset v(hit)=0 v(xchannel.xcomp.hitb)=1.2 v(xchannel.xcomp.out)=0
 .nodeset v(xchannel.xbias.cnd1)=0.12 v(xchannel.xbias.cnd2)=0.05 v(xchannel.xbias.cpn1)=0.12 v(xchannel.xbias.cpn2)=0.05
 .nodeset v(xchannel.xbias.refdio1)=0.17 v(xchannel.xbias.refdio2)=0.08
 .nodeset v(xchannel.xcomp.left)=0.4 v(xchannel.xcomp.right)=0.58 v(xchannel.xcomp.tail)=0.79
+.nodeset v(xchannel.xtdac.pg)=0.8 v(xchannel.xtdac.pinj)=0.88 v(xchannel.xtdac.ncas)=0.34
+.nodeset v(xchannel.xtdac.nbank)=0.14 v(xchannel.xtdac.m2d)=0.16 v(xchannel.xtdac.rs)=0.018
 
 .ends dut

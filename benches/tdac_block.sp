@@ -55,7 +55,7 @@ if threshold_op < 1
   echo "tdac_block: code-0 threshold of $&threshold_op mV at the operating point"
   let failed = 1
 end
-save v(bl) v(thr) i(vdd) i(vibias) @n.xtdac.xreplica.nsg13_lv_nmos[ids]
+save v(bl) v(thr) i(vdd) i(vibias)
 
 echo "tdac_block: transient over 32 states"
 tran 5n 64u 0 20n
@@ -64,7 +64,6 @@ tran 5n 64u 0 20n
 let offset = vector(32) * 0
 let baseline = vector(32) * 0
 let supply = vector(32) * 0
-let replica = vector(32) * 0
 let state = 0
 while state < 32
   let tsample = (state + 0.95) * period
@@ -73,20 +72,17 @@ while state < 32
   let blvalue = -1e30
   let iddvalue = -1e30
   let ibvalue = -1e30
-  let repvalue = -1e30
   meas tran thrvalue find v(thr) at=$&tsample
   meas tran blvalue find v(bl) at=$&tsample
   meas tran iddvalue avg i(vdd) from=$&tstart to=$&tsample
   meas tran ibvalue avg i(vibias) from=$&tstart to=$&tsample
-  meas tran repvalue find @n.xtdac.xreplica.nsg13_lv_nmos[ids] at=$&tsample
-  if thrvalue < -1e29 or blvalue < -1e29 or iddvalue < -1e29 or ibvalue < -1e29 or repvalue < -1e29
+  if thrvalue < -1e29 or blvalue < -1e29 or iddvalue < -1e29 or ibvalue < -1e29
     echo "tdac_block: state $&state not measured"
     let failed = 1
   end
   let offset[state] = (thrvalue - blvalue) * 1e3
   let baseline[state] = blvalue * 1e3
   let supply[state] = (-iddvalue + ibvalue) * 1e6
-  let replica[state] = repvalue * 1e6
   let state = state + 1
 end
 
@@ -128,7 +124,7 @@ echo "step_max_mv = $&stepmax"
 echo "span_mv = $&span"
 echo "range_ratio = $&ratio"
 
-* Report supply and replica currents
+* Report supply currents
 let idd0 = supply[0]
 let idd15 = supply[15]
 let finesupply = supply[0,15]
@@ -139,15 +135,9 @@ let change = finechange
 if coarsechange > change
   let change = coarsechange
 end
-let replica0 = replica[0]
-let replicaspread = vecmax(replica) - vecmin(replica)
-let refidd = idd0 - replica0
 echo "idd_ua = $&idd0"
 echo "idd_code15_ua = $&idd15"
 echo "idd_change_pct = $&change"
-echo "replica_ua = $&replica0"
-echo "replica_spread_ua = $&replicaspread"
-echo "ref_idd_ua = $&refidd"
 
 * Report baseline movement
 let fineline = baseline[0,15]

@@ -25,7 +25,6 @@ RAMP_TOP = 2.2e-9
 DECK = """gamutpixel trim thresholds
 .include {header}
 .include {netlist}
-.include {root}/circuits/channel.spice
 .include {root}/benches/dut.spice
 
 .param cinj={{cap_carea*3.6*3.6 + 40e-18*4*3.6}}
@@ -84,6 +83,8 @@ BELOW_VDD = {
     "xdut.xchannel.xagfb.x": 0.19,
     "xdut.xchannel.xcomp.hitb": 0.0,
     "xdut.xchannel.xcomp.tail": 0.41,
+    "xdut.xchannel.xtdac.pg": 0.40,
+    "xdut.xchannel.xtdac.pinj": 0.32,
 }
 
 

@@ -17,11 +17,5 @@ xcomp sfo thr hit ib_comp vdd vss comp
 * 20 fF, 1 ke per 8 mV of step on inj
 xcinj inj in cap_cmim w=3.6u l=3.6u
 
-* estimated wire loads
-cw_in in vss 10f
-cw_out out vss 5f
-cw_sfo sfo vss 5f
-cw_bl bl vss 3f
-cw_thr thr vss 3f
 
 .ends channel

@@ -6,11 +6,24 @@ from kit import ROOT, box, extent, kit_cells, port
 
 GDS = ROOT / "build" / "gds"
 
-# rows from the bottom: krum, then agfb and the follower, then comp and csa, then bias
+# rows from the bottom: krum, then agfb and the follower, then comp and csa, then bias, then tdac
 ROW1_Y = 25.4
 ROW2_Y = ROW1_Y + 13.5
 BIAS_Y = ROW2_Y + 18.7 + 1.7
 CSA_TOP = ROW2_Y + 18.7
+TDAC_Y = BIAS_Y + 15.29 + 0.8
+
+# DAC row: its origin, the supply column through bias, and its lanes
+TDAC_X = 2.0
+TDAC_TIE_X = 35.0
+EDGE_M3_X = 0.3
+EDGE_M4_X = 0.35
+EDGE_M5_X = 0.5
+DROP_X = 1.3
+THR_X = 19.5
+BL_X = 48.9
+SMALL_PAD = 0.29
+LONG_PAD = 0.52
 
 # leaf origins in the channel; a mirrored leaf is flipped left to right within its own width
 PLACES = {
@@ -20,10 +33,8 @@ PLACES = {
     "comp": (0.0, ROW2_Y, True),
     "csa": (24.3, ROW2_Y, False),
     "bias": (0.0, BIAS_Y, False),
+    "tdac": (TDAC_X, TDAC_Y, True),
 }
-
-# leaves without a place yet
-PENDING = ("tdac",)
 
 # Cinj corner, below comp beside the in spine
 CINJ = (16.8, ROW1_Y + 9.5)
@@ -345,6 +356,92 @@ def krum(channel):
     port(cell, "range", "Metal2", x, y)
 
 
+def threshold(channel):
+    """DAC bias, reference, range, threshold and baseline."""
+    cell = channel.cell
+    _, _, width, _, _ = channel.frames["tdac"]
+    right = TDAC_X + width
+
+    # rails of the DAC row, tied to the bias rails through a Metal3 column that bias leaves free
+    box(cell, "Metal2", right - 1.0, TDAC_Y, TDAC_TIE_X + 1.5, TDAC_Y + 0.6)
+    box(cell, "Metal2", right - 1.0, TDAC_Y + 0.85, TDAC_TIE_X + 1.5, TDAC_Y + 1.35)
+    box(cell, "Metal3", TDAC_TIE_X - 0.15, BIAS_Y + 0.15, TDAC_TIE_X + 0.15, TDAC_Y + 0.45)
+    box(cell, "Metal3", TDAC_TIE_X + 1.05, BIAS_Y + 0.95, TDAC_TIE_X + 1.35, TDAC_Y + 1.25)
+    for y in (BIAS_Y, TDAC_Y):
+        via(cell, "Via2", TDAC_TIE_X, y + 0.3)
+        via(cell, "Via2", TDAC_TIE_X + 1.2, y + 1.1)
+
+    # ib_tdac up the left edge on Metal4, clear of the bias strip that starts at 0.76 um
+    x, y = channel.pin("bias", "ib_tdac")
+    target = channel.pin("tdac", "ibias")
+    segment(cell, "Metal2", x, y, EDGE_M4_X, y)
+    small_stack(cell, EDGE_M4_X, y, "Metal2", "Metal4")
+    path(cell, "Metal4", [(EDGE_M4_X, y), (EDGE_M4_X, target[1]), (DROP_X, target[1])])
+    small_stack(cell, DROP_X, target[1], "Metal2", "Metal4")
+    segment(cell, "Metal2", DROP_X, target[1], target[0], target[1])
+
+    # vref up the left edge on Metal3
+    x, y = channel.pin("bias", "vref")
+    target = channel.pin("tdac", "vref")
+    segment(cell, "Metal2", x, y, EDGE_M3_X, y)
+    small_stack(cell, EDGE_M3_X, y, "Metal2", "Metal3")
+    segment(cell, "Metal3", EDGE_M3_X, y, EDGE_M3_X, target[1])
+    small_stack(cell, EDGE_M3_X, target[1], "Metal2", "Metal3")
+    segment(cell, "Metal2", EDGE_M3_X, target[1], target[0], target[1])
+
+    # range from the krum edge up the left edge on Metal5
+    start = channel.pin("krum", "range")
+    target = channel.pin("tdac", "range")
+    segment(cell, "Metal2", EDGE_M5_X, start[1], start[0], start[1])
+    small_stack(cell, EDGE_M5_X, start[1], "Metal2", "Metal5")
+    segment(cell, "Metal5", EDGE_M5_X, start[1], EDGE_M5_X, target[1])
+    small_stack(cell, EDGE_M5_X, target[1], "Metal2", "Metal5", wide=True)
+    segment(cell, "Metal2", EDGE_M5_X, target[1], target[0], target[1])
+
+    # thr over the DAC and bias on Metal5, down to the comp port
+    x, y = channel.pin("tdac", "thr")
+    target = channel.pin("comp", "thr")
+    land_x = target[0] - 0.4
+    segment(cell, "Metal2", DROP_X, y, x, y)
+    small_stack(cell, DROP_X, y, "Metal2", "Metal5")
+    path(cell, "Metal5", [(DROP_X, y), (THR_X, y), (THR_X, target[1]), (land_x, target[1])])
+    small_stack(cell, land_x, target[1], "Metal2", "Metal5")
+    segment(cell, "Metal2", land_x, target[1], target[0], target[1])
+
+    # bl over the top of the DAC, down the right edge on Metal5 and into the krum side
+    x, y = channel.pin("tdac", "bl")
+    target = channel.pin("krum", "bl")
+    top_y = TDAC_Y + 24.3 + 0.5
+    land_x = target[0] + 0.52
+    segment(cell, "Metal2", x, y, x, top_y)
+    small_stack(cell, x, top_y, "Metal2", "Metal5")
+    path(cell, "Metal5", [(x, top_y), (BL_X, top_y), (BL_X, target[1])])
+    small_stack(cell, BL_X, target[1], "Metal4", "Metal5", wide=True)
+    segment(cell, "Metal4", BL_X, target[1], land_x, target[1])
+    small_stack(cell, land_x, target[1], "Metal2", "Metal4")
+    segment(cell, "Metal2", target[0], target[1], land_x, target[1])
+
+    # trim lines out to the left edge, far from in and out
+    for net in ("trim0", "trim1", "trim2", "trim3"):
+        x, y = channel.pin("tdac", net)
+        segment(cell, "Metal2", 0.1, y, x, y)
+        port(cell, net, "Metal2", 0.1, y)
+
+
+def small_stack(cell, x, y, low, high, wide=False):
+    """Vias from one metal up to another with narrow pads, for lanes that run closer than a
+    full pad allows. Above Metal2 a pad is 0.29 um by 0.52 um, upright unless wide, to meet
+    the minimum area of 0.144 um2."""
+    first, last = METALS.index(low), METALS.index(high)
+    for lower, upper in zip(METALS[first:last], METALS[first + 1:last + 1]):
+        via(cell, VIAS[(lower, upper)], x, y)
+    for metal in METALS[first:last + 1]:
+        across, along = (SMALL_PAD, SMALL_PAD) if metal == "Metal2" else (SMALL_PAD, LONG_PAD)
+        if wide:
+            across, along = along, across
+        box(cell, metal, x - across / 2, y - along / 2, x + across / 2, y + along / 2)
+
+
 def injection(channel, cmim):
     """Cinj below comp, bottom plate on in, top plate labelled inj."""
     channel.cell.add(gdstk.Reference(cmim, CINJ))
@@ -370,9 +467,6 @@ def main():
     channel = Channel()
     for name, (x, y, mirror) in PLACES.items():
         channel.place(name, x, y, mirror)
-    for name in PENDING:
-        state = "drawn but not placed yet" if (GDS / f"{name}.gds").exists() else "not drawn"
-        print(f"channel: {name} {state}, its nets stay open and the channel cannot match lvs")
 
     # draw Cinj from the kit's cmim PCell
     cmim = kit_cells({"channel_cinj": ("cmim", {"w": "3.6u", "l": "3.6u"})})["channel_cinj"]
@@ -383,6 +477,7 @@ def main():
     bias_right(channel)
     signal(channel)
     krum(channel)
+    threshold(channel)
     ports(channel)
     channel.write()
 
