@@ -57,5 +57,15 @@ xload hit_buffered hit vdd 0 sg13g2_inv_1
 .nodeset v(xchannel.xcomp.left)=0.4 v(xchannel.xcomp.right)=0.58 v(xchannel.xcomp.tail)=0.79
 .nodeset v(xchannel.xtdac.pg)=0.8 v(xchannel.xtdac.pinj)=0.88 v(xchannel.xtdac.ncas)=0.34
 .nodeset v(xchannel.xtdac.nbank)=0.14 v(xchannel.xtdac.m2d)=0.16 v(xchannel.xtdac.rs)=0.018
+* the same inner nets under the flat extraction's names, which join the block and
+* the net with an underscore; ngspice skips the names that a netlist lacks
+.nodeset v(xchannel.xcsa_sinkgate)=0.45 v(xchannel.xcsa_fold)=0.2 v(xchannel.xcsa_load)=0.98
+.nodeset v(xchannel.xkrum_hold)=0.86 v(xchannel.xkrum_tail)=0.22 v(xchannel.xagfb_x)=1.01
+.nodeset v(hit)=0 v(xchannel.xcomp_hitb)=1.2 v(xchannel.xcomp_out)=0
+.nodeset v(xchannel.xbias_cnd1)=0.12 v(xchannel.xbias_cnd2)=0.05 v(xchannel.xbias_cpn1)=0.12 v(xchannel.xbias_cpn2)=0.05
+.nodeset v(xchannel.xbias_refdio1)=0.17 v(xchannel.xbias_refdio2)=0.08
+.nodeset v(xchannel.xcomp_left)=0.4 v(xchannel.xcomp_right)=0.58 v(xchannel.xcomp_tail)=0.79
+.nodeset v(xchannel.xtdac_pg)=0.8 v(xchannel.xtdac_pinj)=0.88 v(xchannel.xtdac_ncas)=0.34
+.nodeset v(xchannel.xtdac_nbank)=0.14 v(xchannel.xtdac_m2d)=0.16 v(xchannel.xtdac_rs)=0.018
 
 .ends dut

@@ -25,8 +25,9 @@ let out_v = v(xdut.xchannel.out)
 let knee_gap_v = v(xdut.xchannel.out) - v(xdut.xchannel.vknee)
 let headroom_v = v(vdd) - v(xdut.xchannel.out)
 let sfo_v = v(xdut.xchannel.sfo)
-let fold_v = v(xdut.xchannel.xcsa.fold)
-let x_v = v(xdut.xchannel.xagfb.x)
+* the extracted channel is flat, so inner nets carry their block's name with an underscore
+let fold_v = v(xdut.xchannel.xcsa_fold)
+let x_v = v(xdut.xchannel.xagfb_x)
 echo "out_v = $&out_v"
 echo "knee_gap_v = $&knee_gap_v"
 echo "headroom_v = $&headroom_v"
@@ -39,7 +40,7 @@ echo "x_v = $&x_v"
 * device's share of the current; the drawn block's devices have no schematic names,
 * so the share is read from that ratio at 1 kHz.
 ac lin 1 1k 1k
-let knee_leak_pct = 100*mag(v(xdut.xchannel.xagfb.x)/v(xdut.xchannel.out))
+let knee_leak_pct = 100*mag(v(xdut.xchannel.xagfb_x)/v(xdut.xchannel.out))
 echo "knee_leak_pct = $&knee_leak_pct"
 setplot op1
 

@@ -2,13 +2,15 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
 
 from gamutpixel.charge import read_capacitance, step_electrons
 from gamutpixel.errors import NoiseError
-from gamutpixel.noise import contributions, device_spectra, enc_electrons, grouped_spectra
+from gamutpixel.noise import (contributions, device_spectra, enc_electrons, extracted_spectra, flat_groups,
+                              grouped_spectra)
 from gamutpixel.rawfile import read_ascii_raw
 from gamutpixel.waveform import read_wrdata
 
@@ -24,6 +26,9 @@ GROUPS = {
     "comparator": ".xcomp.",
     "leakage": "rshot",
 }
+
+# the same groups on a flat extraction, whose devices are renamed with their group
+EXTRACTED_GROUPS = {name: "rshot" if name == "leakage" else f"@{name}" for name in GROUPS}
 
 
 def main():
@@ -43,7 +48,15 @@ def main():
     channel = read_ascii_raw(os.path.join(run, "noise_channel.txt"))
     freq = channel["frequency"]
     line = enc_electrons(freq, channel["onoise_spectrum"], gain)
-    parts, summed = contributions(freq, grouped_spectra(device_spectra(channel), GROUPS), gain)
+    devices = device_spectra(channel)
+    netlist = open(os.path.join(run, "cells.spice")).read()
+    if re.search(r"^\* channel, extracted", netlist, re.MULTILINE):
+        print("devices grouped by their nets in the flat extraction of the channel")
+        groups = flat_groups(netlist)
+        grouped = grouped_spectra(extracted_spectra(devices, groups), EXTRACTED_GROUPS)
+    else:
+        grouped = grouped_spectra(devices, GROUPS)
+    parts, summed = contributions(freq, grouped, gain)
     if not math.isclose(summed, line, rel_tol=1e-3):
         raise NoiseError(f"device parts add up to {summed:.2f} e, the total is {line:.2f} e")
 

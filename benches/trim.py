@@ -89,7 +89,16 @@ BELOW_VDD = {
 
 
 def nodesets(vdd):
-    return "\n".join(f".nodeset v({node})={vdd - drop:.3f}" for node, drop in BELOW_VDD.items())
+    """Starts under both names of an inner net: the schematic's and the flat extraction's,
+    which joins the block and the net with an underscore. ngspice skips the absent one."""
+    lines = []
+    for node, drop in BELOW_VDD.items():
+        lines.append(f".nodeset v({node})={vdd - drop:.3f}")
+        parts = node.split(".")
+        if len(parts) == 4:
+            flat = ".".join(parts[:2]) + "." + "_".join(parts[2:])
+            lines.append(f".nodeset v({flat})={vdd - drop:.3f}")
+    return "\n".join(lines)
 
 
 def staircase():

@@ -1,6 +1,7 @@
 """ENC tests."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +9,8 @@ import pytest
 from gamutpixel.errors import NoiseError
 from gamutpixel import noise
 from gamutpixel.noise import ELEMENTARY_CHARGE, contributions, enc_electrons
+
+CASES = Path(__file__).parent / "cases"
 
 F_LOW = 1e3
 F_HIGH = 1e6
@@ -146,3 +149,38 @@ def test_grouped_spectra_reject_double_match_and_shape():
         noise.grouped_spectra({"n.xkrum.xmin": np.ones(2)}, {"input": ".xmin", "krum": ".xkrum."})
     with pytest.raises(NoiseError):
         noise.grouped_spectra({"n.a": np.ones(2), "n.b": np.ones(3)}, {"a": "n.a"})
+
+
+def test_flat_groups_by_nets():
+    print("flat extraction: each device to its noise group")
+    groups = noise.flat_groups((CASES / "flat_channel.spice").read_text())
+    assert groups["x0"] == "input"
+    assert groups["x1"] == "sink_filter"
+    assert groups["x2"] == "sink_reference"
+    assert groups["x3"] == "krummenacher"
+    assert groups["x4"] == "krummenacher"
+    assert groups["x5"] == "threshold"
+    assert groups["x6"] == "threshold"
+    assert groups["x7"] == "bias"
+    assert groups["x8"] == "rest"
+    assert groups["x9"] == "comparator"
+    assert groups["cw0"] == "rest" and groups["rfloat0"] == "rest"
+
+
+def test_flat_groups_reject_missing_subckt_and_mixed_blocks():
+    print("flat extraction: no channel, or a device across two blocks, must fail")
+    with pytest.raises(NoiseError):
+        noise.flat_groups(".subckt other a b\nX0 a b a a sg13_lv_nmos\n.ends\n")
+    with pytest.raises(NoiseError):
+        noise.flat_groups(".subckt channel a b\nX0 xcsa_fold xkrum_tail a a sg13_lv_nmos\n.ends\n")
+    with pytest.raises(NoiseError):
+        noise.flat_groups(".subckt channel a b\nX0 a b a a sg13_lv_nmos\n")
+
+
+def test_extracted_spectra_rename_and_reject_unknown():
+    print("flat extraction: spectra renamed with their group, unknown devices fail")
+    devices = {"n.xdut.xchannel.x3.nsg13_lv_nmos": np.ones(2), "r.xdut.rshot": 2 * np.ones(2)}
+    renamed = noise.extracted_spectra(devices, {"x3": "krummenacher"})
+    assert set(renamed) == {"n.xdut.xchannel.x3.nsg13_lv_nmos@krummenacher", "r.xdut.rshot"}
+    with pytest.raises(NoiseError):
+        noise.extracted_spectra(devices, {"x4": "bias"})
