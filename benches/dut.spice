@@ -57,6 +57,15 @@ xload hit_buffered hit vdd 0 sg13g2_inv_1
 .nodeset v(xchannel.xcomp.left)=0.4 v(xchannel.xcomp.right)=0.58 v(xchannel.xcomp.tail)=0.79
 .nodeset v(xchannel.xtdac.pg)=0.8 v(xchannel.xtdac.pinj)=0.88 v(xchannel.xtdac.ncas)=0.34
 .nodeset v(xchannel.xtdac.nbank)=0.14 v(xchannel.xtdac.m2d)=0.16 v(xchannel.xtdac.rs)=0.018
+* the bias filter chains, the CSA sink filter, the DAC branches and the comparator bias
+.nodeset v(xchannel.xbias.ref1)=0.696 v(xchannel.xbias.ref2)=0.696 v(xchannel.xbias.ref3)=0.695 v(xchannel.xbias.ref4)=0.695
+.nodeset v(xchannel.xbias.ref5)=0.695 v(xchannel.xbias.ref6)=0.695 v(xchannel.xbias.ref7)=0.694 v(xchannel.xbias.refdiode)=0.696
+.nodeset v(xchannel.xbias.knee1)=0.41 v(xchannel.xbias.knee2)=0.41 v(xchannel.xbias.knee3)=0.41 v(xchannel.xbias.knee4)=0.41
+.nodeset v(xchannel.xbias.knee5)=0.41 v(xchannel.xbias.knee6)=0.41 v(xchannel.xbias.knee7)=0.409 v(xchannel.xbias.kneediode)=0.41
+.nodeset v(xchannel.xbias.vbp1)=0.657 v(xchannel.xbias.vbp2)=0.657 v(xchannel.xbias.vbp3)=0.658 v(xchannel.xcsa.r1)=0.388
+.nodeset v(xchannel.xcsa.r2)=0.388 v(xchannel.xcsa.r3)=0.388 v(xchannel.xtdac.tap)=0.398 v(xchannel.xtdac.ci0)=0.155
+.nodeset v(xchannel.xtdac.cb0)=0.149 v(xchannel.xtdac.cb1)=0.149 v(xchannel.xtdac.cb2)=0.153 v(xchannel.xtdac.cb3)=0.155
+.nodeset v(xchannel.xtdac.inj)=0.0262 v(xchannel.xcomp.pbias)=0.818 v(xchannel.xcomp.tail2)=0.745 v(xchannel.xcomp.mirror)=0.36
 * the same inner nets under the flat extraction's names, which join the block and
 * the net with an underscore; ngspice skips the names that a netlist lacks
 .nodeset v(xchannel.xcsa_sinkgate)=0.45 v(xchannel.xcsa_fold)=0.2 v(xchannel.xcsa_load)=0.98
@@ -68,4 +77,12 @@ xload hit_buffered hit vdd 0 sg13g2_inv_1
 .nodeset v(xchannel.xtdac_pg)=0.8 v(xchannel.xtdac_pinj)=0.88 v(xchannel.xtdac_ncas)=0.34
 .nodeset v(xchannel.xtdac_nbank)=0.14 v(xchannel.xtdac_m2d)=0.16 v(xchannel.xtdac_rs)=0.018
 
+.nodeset v(xchannel.xbias_ref1)=0.696 v(xchannel.xbias_ref2)=0.696 v(xchannel.xbias_ref3)=0.695 v(xchannel.xbias_ref4)=0.695
+.nodeset v(xchannel.xbias_ref5)=0.695 v(xchannel.xbias_ref6)=0.695 v(xchannel.xbias_ref7)=0.694 v(xchannel.xbias_refdiode)=0.696
+.nodeset v(xchannel.xbias_knee1)=0.41 v(xchannel.xbias_knee2)=0.41 v(xchannel.xbias_knee3)=0.41 v(xchannel.xbias_knee4)=0.41
+.nodeset v(xchannel.xbias_knee5)=0.41 v(xchannel.xbias_knee6)=0.41 v(xchannel.xbias_knee7)=0.409 v(xchannel.xbias_kneediode)=0.41
+.nodeset v(xchannel.xbias_vbp1)=0.657 v(xchannel.xbias_vbp2)=0.657 v(xchannel.xbias_vbp3)=0.658 v(xchannel.xcsa_r1)=0.388
+.nodeset v(xchannel.xcsa_r2)=0.388 v(xchannel.xcsa_r3)=0.388 v(xchannel.xtdac_tap)=0.398 v(xchannel.xtdac_ci0)=0.155
+.nodeset v(xchannel.xtdac_cb0)=0.149 v(xchannel.xtdac_cb1)=0.149 v(xchannel.xtdac_cb2)=0.153 v(xchannel.xtdac_cb3)=0.155
+.nodeset v(xchannel.xtdac_inj)=0.0262 v(xchannel.xcomp_pbias)=0.818 v(xchannel.xcomp_tail2)=0.745 v(xchannel.xcomp_mirror)=0.36
 .ends dut

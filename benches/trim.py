@@ -22,7 +22,7 @@ RAMP_START = STAIRCASE_AT + (CODES + 1) * CODE_TIME
 RAMP_TIME = 40e-6
 RAMP_TOP = 2.2e-9
 
-DECK = """gamutpixel trim thresholds
+CIRCUIT = """gamutpixel trim thresholds
 .include {header}
 .include {netlist}
 .include {root}/benches/dut.spice
@@ -51,7 +51,9 @@ iramp 0 xdut.in dc 0 pwl(0 0 {ramp_start} 0 {ramp_end} {ramp_top})
 * they come after the fixture, whose own starts they replace
 {nodesets}
 
-.option method=gear reltol=1e-4
+"""
+
+CONTROL = """.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
@@ -67,6 +69,22 @@ setplot const
 save v(xdut.xchannel.sfo) v(xdut.xchannel.thr) v(xdut.hit) v(xdut.inj) v(xdut.in) v(code)
 tran 10n {ramp_end}
 wrdata trim.txt v(xdut.xchannel.sfo) v(xdut.xchannel.thr) v(xdut.hit) v(xdut.inj) v(xdut.in) v(code)
+quit 0
+.endc
+.end
+"""
+
+# Solve the operating point near room temperature first and start the main run from it,
+# because at 0 C gmin and source stepping fail for some mismatch samples from the
+# fixture's starts, and a dc sweep of temperature fell back to the transient op midway.
+# A sample whose start fails at one temperature is tried at the next.
+START_TEMPS = (27, 35, 10, 50)
+START = """.option method=gear reltol=1e-4
+.control
+set num_threads=1
+option temp={temp}
+op
+wrnodev start.txt
 quit 0
 .endc
 .end
@@ -124,27 +142,63 @@ def trip_offset(t, sfo, thr, hit, vdd):
     return float(sfo[first] - thr[first])
 
 
+def simulate(run, name):
+    with open(run / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, PDK="ihp-sg13g2"))
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode}, see {run / (name + '.log')}")
+    if "Transient op started" in (run / f"{name}.log").read_text():
+        raise MeasurementError(f"an operating point converged only by the transient fallback, see {run / (name + '.log')}")
+
+
+def start_nodesets(path):
+    """Nodesets from the node voltages that wrnodev wrote."""
+    if not path.exists():
+        raise MeasurementError(f"{path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        if not line.startswith(".ic "):
+            continue
+        node, _, value = line[4:].partition(" = ")
+        if not node.startswith("v(") or not value:
+            raise MeasurementError(f"unread line in {path}: {line}")
+        lines.append(f".nodeset {node}={float(value):.6g}")
+    if len(lines) < 10:
+        raise MeasurementError(f"{path} holds {len(lines)} node voltages")
+    return "\n".join(lines)
+
+
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     root = Path.cwd()
 
-    # run the deck
-    print("trim: pulse height, levels at 16 codes and the trip point in one transient")
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root, nodesets=nodesets(vdd),
-                       staircase=staircase(), end=RAMP_START - CODE_TIME, inject=INJECT_AT,
-                       inject_end=INJECT_AT + EDGE, ramp_start=RAMP_START, ramp_end=RAMP_START + RAMP_TIME,
-                       ramp_top=RAMP_TOP)
-    (run / "trim.sp").write_text(deck)
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (run / ".spiceinit").write_text(spiceinit.read_text())
-    with open(run / "trim.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, PDK="ihp-sg13g2"))
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode}, see {run / 'trim.log'}")
-    if "Transient op started" in (run / "trim.log").read_text():
-        raise MeasurementError(f"an operating point converged only by the transient fallback, see {run / 'trim.log'}")
+    circuit = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+                             nodesets=nodesets(vdd), staircase=staircase(), end=RAMP_START - CODE_TIME,
+                             inject=INJECT_AT, inject_end=INJECT_AT + EDGE, ramp_start=RAMP_START,
+                             ramp_end=RAMP_START + RAMP_TIME, ramp_top=RAMP_TOP)
+
+    # start from room temperature
+    for temp in START_TEMPS:
+        print(f"trim: operating point at {temp} C as the start")
+        (run / "start.sp").write_text(circuit + START.format(temp=temp))
+        try:
+            simulate(run, "start")
+            break
+        except MeasurementError as error:
+            print(f"trim: no start at {temp} C: {error}")
+    else:
+        raise MeasurementError(f"no start converged at {START_TEMPS} C")
+    start = start_nodesets(run / "start.txt")
+
+    # run the deck
+    print("trim: pulse height, levels at 16 codes and the trip point in one transient")
+    (run / "trim.sp").write_text(circuit + start + "\n" + CONTROL.format(
+        ramp_end=RAMP_START + RAMP_TIME))
+    simulate(run, "trim")
     wave = read_wrdata(run / "trim.txt")
     t = wave["time"]
     sfo = wave["v(xdut.xchannel.sfo)"]
