@@ -38,6 +38,7 @@ module trim_search #(
     logic                  clear_latch;
     logic                  hit_latch;
     logic [1:0]            hit_sync;
+    logic [1:0]            level_sync;
 
     // Catch hit pulses shorter than a clock period
     wire latch_reset_n = rst_n && !clear_latch;
@@ -51,6 +52,14 @@ module trim_search #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) hit_sync <= 2'b00;
         else hit_sync <= {hit_sync[0], hit_latch};
+    end
+
+    // Synchronise the hit level as well
+    // A comparator that sits above threshold at rest gives no edge once the
+    // latch is released, so the level at the end of the window counts too.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) level_sync <= 2'b00;
+        else level_sync <= {level_sync[0], hit};
     end
 
     // Restart on every rising edge of start
@@ -113,7 +122,7 @@ module trim_search #(
                         wait_count  <= '0;
                         clear_latch <= 1'b1;
                         injections  <= injections + 1'b1;
-                        if (hit_sync[1]) hits <= hits + 1'b1;
+                        if (hit_sync[1] || level_sync[1]) hits <= hits + 1'b1;
                         if (injections == COUNT_BITS'(INJECTIONS - 1)) state <= DECIDE;
                         else state <= GAP;
                     end else begin
