@@ -14,9 +14,9 @@ read_spef $results/6_final.spef
 set ::clock_tree_built 1
 read_sdc $::env(TRIM_SDC)
 
-# Show the unconstrained and unclocked parts, if any
+# Stop on unclocked registers, unconstrained ports or endpoints and loops
 puts "flow: check_setup"
-check_setup -verbose
+if {![check_setup -verbose]} { error "the constraints leave paths unchecked" }
 
 # Count what the detailed router left; the last count of its log must agree with its report
 set route_log [open $logs/5_2_route.log]
