@@ -147,8 +147,8 @@ flow.hold_slack_ns             0.115 ns     at least 0
 ============================== ============ ===========
 
 The routed block holds 42 flip-flops in 4,345 um2 of standard cells at 38 %
-utilisation. The testbench takes about 35 s, of which about 13 s is the build,
-the reset test about 1 s and the flow about 2 minutes on two cores.
+utilisation. The testbench takes about 30 s, of which about 13 s is the build,
+the reset test about 1 s and the flow under 2 minutes on two cores.
 
 The planted fault ``logic_majority_off_by_one`` keeps a bit when exactly half of
 its injections fired. Applied to a copy, it left every sweep passing and failed
