@@ -255,3 +255,49 @@ thresholds near 10^6 e). The fixture now gives nodesets for the bias lines, the
 sink gate, the fold and load nodes, the hold node, x and the comparator, the levels
 near vdd relative to it, and the DC iteration limit is 1000. The trim bench fails
 when its log shows the transient fallback.
+
+Operating point of the extracted channel
+----------------------------------------
+
+With the whole channel extracted, 8 of 20 trim samples at ss_cold and 200 pA still
+fell back to the transient operating point. The fixture's starts hold tt values, and
+the DAC reference, the bias filter chains and the comparator bias had none. Starts
+for those nodes fixed the tt samples but not ss_cold. A dc sweep of temperature from
+27 C down to 0 C fell back to the transient op at 23 C in one sample. The trim bench
+now solves each sample's operating point at 27 C first (35, 10 and 50 C if that
+fails) and starts the main run from all of its node voltages, which converged
+directly in every sample tried at 0 C.
+
+The flat extraction names a block's inner net BLOCK_NET (``xcsa_fold``), so a probe
+written as ``xcsa.fold`` fails and a nodeset under the schematic name is skipped
+with a warning. The fixture gives its starts under both names, and the levels bench
+reads the flat names. The extraction also renumbers the devices, so the noise bench
+sorts each device into its part by the nets it touches (``gamutpixel.noise.flat_groups``).
+
+Threshold DAC in the layout
+---------------------------
+
+Drawing the DAC shortened the reference mirror units from 0.5u/5u to 0.3u/3u. The
+reference current sets Iref x Rref = UT ln 2 times the mirror ratio, so each percent
+of mirror mismatch moves Iref by 1.4 % (1/ln 2). Over 20 samples at tt the threshold at
+the mid code spread from 751 to 1469 e (about 200 e rms), against about 125 e planned,
+and the span still held every sample at tt. The spread after trim is set by the LSB
+and stays near 20 e.
+
+Channel floorplan
+-----------------
+
+The seven blocks take 3,272 um2 against the 2,500 um2 of the pixel: the Krummenacher
+885 um2 (400 planned), the bias 765 um2 (300), the DAC 700 um2 (250). The top cell
+stacks them in five rows, 50.00 x 100.45 um, so the pitch rows stay open. The DAC
+sits on top, mirrored so that its ports face the left edge, where vref, ib_tdac and
+range run up in lanes of their own. Narrow via pads in those lanes first failed the
+minimum area of Metal3 and Metal4 (0.144 um2) and are now 0.29 x 0.52 um.
+
+Planted Krummenacher fault
+--------------------------
+
+Once the Krummenacher and the channel are simulated from their extraction, a patch
+to ``krum.spice`` reaches no bench of the models configuration. The swapped pair is
+now caught where a schematic slip meets the drawing: lvs of the Krummenacher in the
+layout configuration.
