@@ -1,0 +1,615 @@
+"""Model bench: block runs, the channel model and one transistor hit."""
+
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from gamutpixel import model
+from gamutpixel.charge import read_capacitance, step_electrons
+from gamutpixel.errors import MeasurementError
+from gamutpixel.noise import enc_electrons
+from gamutpixel.rawfile import read_ascii_raw
+from gamutpixel.tot import single_pulse
+from gamutpixel.waveform import read_wrdata
+
+# staircase of the charge run, in electrons after each step
+STAIRCASE = [1000, 1500, 2000, 2500, 3000, 3500, 4000, 5000, 6000, 7000, 8000, 9000, 10000,
+             12000, 14000, 16000, 18000, 20000, 25000, 30000, 35000, 40000, 50000, 60000,
+             70000, 80000, 90000, 100000]
+FIRST_STEP_AT = 1e-6
+FIRST_STEP_TIME = 1.5e-6
+STEP_TIME = 0.4e-6
+EDGE = 5e-9
+DRIFT_WINDOW = 0.1e-6
+
+# comparator steps, mV beyond its trip points, and their spacing
+OVERDRIVES_MV = [3, 6, 12, 25, 50, 150]
+STEP_SPACING = 1.5e-6
+RAMP_RATE = 1e3
+RAMP_TOP = 0.014
+RAMP_BOTTOM = -0.004
+
+# Krummenacher rest search and ramp of sfo below bl
+REST_SPAN = 0.05
+REST_STEP = 0.5e-3
+RAMP_DEPTH = 0.3
+RAMP_AT = 0.2e-6
+RAMP_TIME = 2e-6
+KRUM_STEP = 0.12
+KRUM_STEP_TIME = 4e-6
+
+# channel hit
+HIT_AT = 1e-6
+HIT_CHARGE = 10000
+HIT_STOP = 6e-6
+WALK_CHARGES = np.geomspace(1500, 100000, 48)
+JITTER_CHARGE = 1500
+
+CINJ = ".param cinj={cap_carea*3.6*3.6 + 40e-18*4*3.6}\n.param unit={1.602e-19/cinj}"
+
+CHARGE_DECK = """gamutpixel model: charge on the feedback against the output swing
+.include {header}
+.include {netlist}
+.param ileak={ileak}
+{cinj}
+
+vdd vdd 0 {{vdd}}
+
+* channel blocks with the Krummenacher switched off; a servo far below 1 Hz holds
+* the baseline at vref instead, so nothing discharges the steps
+xbias iref vbp vcasp vcasn vref vknee ib_csa ib_fol ib_krum_unused ib_comp ib_tdac vdd 0 bias
+xcsa in in out vbp vcasp vcasn ib_csa vdd 0 csa
+xagfb in out vknee vbp vdd 0 agfb
+xkrum in sfo bl ib_krum range vdd 0 krum
+xfollower out sfo ib_fol vdd 0 follower
+xtdac vref bl thr ib_tdac range trim0 trim1 trim2 trim3 vdd 0 tdac
+xcomp sfo thr hit ib_comp vdd 0 comp
+xcinj inj in cap_cmim w=3.6u l=3.6u
+cw_in in 0 10f
+cw_out out 0 5f
+cw_sfo sfo 0 5f
+cw_bl bl 0 3f
+cw_thr thr 0 3f
+xload hit_b hit vdd 0 sg13g2_inv_1
+
+* detector, references and digital levels
+cdet in 0 150f
+ileak 0 in {{ileak}}
+iref iref 0 0.5u
+rkrum ib_krum 0 1g
+rdummy ib_krum_unused 0 1meg
+rservo out servo 1g
+cservo servo 0 1
+gservo 0 in servo vref 1u
+vrange range 0 0
+vtrim0 trim0 0 {{vdd}}
+vtrim1 trim1 0 {{vdd}}
+vtrim2 trim2 0 {{vdd}}
+vtrim3 trim3 0 0
+
+* staircase of charges; the first step stands alone long enough for the step response
+rinj inj_source inj 1k
+vinj inj_source 0 dc 0 ac 1 pwl({staircase})
+
+.nodeset v(in)=0.7 v(out)=0.7 v(sfo)=0.4 v(bl)=0.4 v(thr)=0.38 v(vref)=0.7 v(vknee)=0.46
+.nodeset v(xkrum.hold)=0.86 v(xagfb.x)=1.01 v(xcsa.sinkgate)=0.45 v(xcsa.fold)=0.2
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* injection capacitor at 1 MHz
+ac lin 1 1meg 1meg
+let cinj_measured = imag(-i(vinj)/(v(inj) - v(in)))/(2*pi*1e6)
+echo "$&cinj_measured" > cinj.txt
+setplot const
+
+save v(out) v(sfo) v(inj) v(in)
+tran 4n {stop}
+wrdata charge.txt v(out) v(sfo) v(inj) v(in)
+quit 0
+.endc
+.end
+"""
+
+BLOCKS_DECK = """gamutpixel model: threshold, Krummenacher and comparator blocks
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {{vdd}}
+
+* bias, threshold and Krummenacher; in sits at the amplifier's input level
+iref iref 0 0.5u
+xbias iref vbp vcasp vcasn vref vknee ib_csa ib_fol ib_krum ib_comp ib_tdac vdd 0 bias
+rcsa ib_csa 0 1meg
+rfol ib_fol 0 1meg
+xtdac vref bl thr ib_tdac range trim0 trim1 trim2 trim3 vdd 0 tdac
+xkrum in drive bl ib_krum range vdd 0 krum
+vin in 0 {in_level}
+vrange range 0 0
+vtrim0 trim0 0 {{vdd}}
+vtrim1 trim1 0 {{vdd}}
+vtrim2 trim2 0 {{vdd}}
+vtrim3 trim3 0 0
+
+* sfo follows bl plus the sweep; the comparator sees it through the follower's 1/gm
+edrive shifted 0 bl 0 1
+vdelta drive shifted dc 0 pwl(0 0 1u 0)
+rsrc drive sfo 80k
+cw_sfo sfo 0 5f
+xcomp sfo thr hit ib_comp vdd 0 comp
+xload hit_b hit vdd 0 sg13g2_inv_1
+
+.nodeset v(bl)=0.4 v(thr)=0.38 v(vref)=0.7 v(vknee)=0.46 v(xkrum.hold)=0.86
+.nodeset v(hit)=0 v(xcomp.hitb)={vdd_value} v(xcomp.out)=0
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* threshold depth below bl at the mid code, in each range
+op
+let depth_fine = v(bl) - v(thr)
+echo "depth_fine = $&depth_fine"
+alter vrange dc={vdd_value}
+op
+let depth_coarse = v(bl) - v(thr)
+echo "depth_coarse = $&depth_coarse"
+alter vrange dc=0
+
+* Krummenacher in each range: the rest where it takes up the leakage, then a
+* ramp of sfo down from there, fast enough that the hold node stays put
+{krum_fine}
+alter vrange dc={vdd_value}
+{krum_coarse}
+alter vrange dc=0
+alter vdelta dc=0
+alter @vdelta[pwl] = [ 0 0 1u 0 ]
+delete all
+
+* comparator: a slow ramp through both trip points, from the rest depth
+op
+let depth = v(bl) - v(thr)
+set depth_text = "$&depth"
+let top = {ramp_top} - depth
+let bottom = {ramp_bottom} - depth
+let ramp = ({ramp_top} - {ramp_bottom}) / {ramp_rate}
+let t1 = 1u
+let t2 = t1 + 10n
+let t3 = t2 + ramp
+let t4 = t3 + ramp
+let t5 = t4 + 10n
+let t6 = t5 + 1u
+alter @vdelta[pwl] = [ 0 0 $&t1 0 $&t2 $&top $&t3 $&bottom $&t4 $&top $&t5 0 $&t6 0 ]
+save v(sfo) v(thr) v(hit)
+tran 2n $&t6 0 20n
+wrdata comp_ramp.txt v(sfo) v(thr) v(hit)
+
+* trip points from the ramp, sfo - thr where hit crosses half the supply
+let vhalf = {vdd_value} / 2
+let tfall = -1
+let trise = -1
+meas tran tfall when v(hit)=$&vhalf rise=1
+meas tran trise when v(hit)=$&vhalf fall=1
+if tfall < 0 or trise < tfall
+  echo "comparator did not trip and release on the ramp"
+  quit 1
+end
+let sfofall = -1
+let thrfall = -1
+let sforise = -1
+let thrrise = -1
+meas tran sfofall find v(sfo) at=$&tfall
+meas tran thrfall find v(thr) at=$&tfall
+meas tran sforise find v(sfo) at=$&trise
+meas tran thrrise find v(thr) at=$&trise
+if sfofall < 0 or thrfall < 0 or sforise < 0 or thrrise < 0
+  echo "comparator trip levels not measured"
+  quit 1
+end
+let tripfall = sfofall - v(thr)[0]
+let triprise = sforise - v(thr)[0]
+set tripfall_text = "$&tripfall"
+set triprise_text = "$&triprise"
+echo "trip_fall = $&tripfall"
+echo "trip_rise = $&triprise"
+setplot const
+
+* steps from rest beyond the trip point, each followed by a step back past the release
+{steps}
+tran 1n {step_stop} 0 5n
+wrdata comp_steps.txt v(sfo) v(thr) v(hit)
+quit 0
+.endc
+.end
+"""
+
+CHANNEL_DECK = """gamutpixel model: one 10 ke hit on the channel and its noise
+.include {header}
+.include {netlist}
+.include {root}/circuits/channel.spice
+.include {root}/benches/dut.spice
+.param ileak={ileak}
+{cinj}
+
+vdd vdd 0 {{vdd}}
+xdut vdd inj_source range_level trim0_level trim1_level trim2_level trim3_level hit_buffered dut
+
+* injection step with a 5 ns edge, mid code
+vinj inj_source 0 dc 0 ac 1 pwl(0 0 {hit_at} 0 {hit_end} {{{charge}*unit}})
+vrange range_level 0 0
+vtrim0 trim0_level 0 {{vdd}}
+vtrim1 trim1_level 0 {{vdd}}
+vtrim2 trim2_level 0 {{vdd}}
+vtrim3 trim3_level 0 0
+
+* the fixture's starts for the levels that follow the supply, at this corner's vdd
+{nodesets}
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* injection capacitor at 1 MHz
+ac lin 1 1meg 1meg
+let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
+echo "$&cinj_measured" > cinj.txt
+setplot const
+
+* noise of sfo minus thr at rest, 1 Hz to 1 GHz, in each range
+set filetype=ascii
+noise v(xdut.xchannel.sfo, xdut.xchannel.thr) vinj dec 20 1 1g
+setplot noise1
+write noise_fine.txt frequency onoise_spectrum
+setplot const
+alter vrange dc={vdd_value}
+noise v(xdut.xchannel.sfo, xdut.xchannel.thr) vinj dec 20 1 1g
+setplot noise3
+write noise_coarse.txt frequency onoise_spectrum
+setplot const
+alter vrange dc=0
+set filetype=binary
+
+* one hit in the fine range
+save v(xdut.hit) v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
+tran 2n {stop}
+wrdata channel.txt v(xdut.hit) v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
+quit 0
+.endc
+.end
+"""
+
+# levels that sit a fixed drop below vdd at every corner, as in the trim bench
+BELOW_VDD = {
+    "xdut.iref": 0.62,
+    "xdut.xchannel.vbp": 0.62,
+    "xdut.xchannel.vcasp": 0.72,
+    "xdut.xchannel.xcsa.load": 0.22,
+    "xdut.xchannel.xkrum.hold": 0.34,
+    "xdut.xchannel.xagfb.x": 0.19,
+    "xdut.xchannel.xcomp.hitb": 0.0,
+    "xdut.xchannel.xcomp.tail": 0.41,
+}
+
+
+def staircase_source():
+    points = ["0 0", f"{FIRST_STEP_AT:.9g} 0"]
+    previous = 0
+    at = FIRST_STEP_AT
+    for index, charge in enumerate(STAIRCASE):
+        points.append(f"{at + EDGE:.9g} {{{charge}*unit}}")
+        at += FIRST_STEP_TIME if index == 0 else STEP_TIME
+        points.append(f"{at:.9g} {{{charge}*unit}}")
+        previous = charge
+    return " ".join(points), at, previous
+
+
+def step_times():
+    starts = [FIRST_STEP_AT]
+    for index in range(1, len(STAIRCASE)):
+        starts.append(FIRST_STEP_AT + FIRST_STEP_TIME + (index - 1) * STEP_TIME)
+    return np.array(starts)
+
+
+def krummenacher_section(name, ileak):
+    # control lines for one range, with the rest level echoed for the model
+    return "\n".join([
+        f"dc vdelta -{REST_SPAN} {REST_SPAN} {REST_STEP}",
+        "let rest = -1",
+        f"meas dc rest when i(vin)={-ileak:.6g}",
+        "if rest < -0.9",
+        f"  echo \"no rest level of the Krummenacher in the {name} range\"",
+        "  quit 1",
+        "end",
+        f"echo \"rest_{name} = $&rest\"",
+        "set rest_text = \"$&rest\"",
+        "let rest_end = rest - " + f"{RAMP_DEPTH}",
+        f"alter @vdelta[pwl] = [ 0 $&rest {RAMP_AT:.9g} $&rest {RAMP_AT + RAMP_TIME:.9g} $&rest_end ]",
+        "save i(vin) v(drive) v(bl)",
+        f"tran 2n {RAMP_AT + RAMP_TIME:.9g}",
+        f"wrdata krum_{name}.txt i(vin) v(drive) v(bl)",
+        "setplot const",
+        f"let step_end = $rest_text - {KRUM_STEP}",
+        f"alter @vdelta[pwl] = [ 0 $rest_text {RAMP_AT:.9g} $rest_text {RAMP_AT + EDGE:.9g} $&step_end ]",
+        f"tran 2n {RAMP_AT + KRUM_STEP_TIME:.9g}",
+        f"wrdata krum_step_{name}.txt i(vin) v(drive) v(bl)",
+        "setplot const",
+    ])
+
+
+def comparator_steps():
+    # steps as ngspice control lines that place each level from the measured trip points
+    lines = []
+    times = [0.0, 1e-6]
+    values = ["0", "0"]
+    at = 1e-6
+    for overdrive in OVERDRIVES_MV:
+        low = f"$tripfall_text - $depth_text - {overdrive / 1e3:.4g}"
+        high = f"$triprise_text - $depth_text + {overdrive / 1e3:.4g}"
+        times += [at + 10e-9, at + STEP_SPACING, at + STEP_SPACING + 10e-9, at + 2 * STEP_SPACING]
+        values += [low, low, high, high]
+        at += 2 * STEP_SPACING
+    for index, value in enumerate(values):
+        lines.append(f"let level{index} = {value}")
+    pairs = " ".join(f"{time:.9g} $&level{index}" for index, time in enumerate(times))
+    lines.append(f"alter @vdelta[pwl] = [ {pairs} ]")
+    return "\n".join(lines), at
+
+
+def simulate(run, name, deck):
+    """Write one deck into the run folder and run ngspice on it."""
+    (run / f"{name}.sp").write_text(deck)
+    started = time.process_time()
+    with open(run / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, PDK="ihp-sg13g2"))
+    text = (run / f"{name}.log").read_text()
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode} on {name}, see {run / (name + '.log')}")
+    if "Transient op started" in text:
+        raise MeasurementError(f"an operating point of {name} converged only by the transient fallback")
+    for line in text.splitlines():
+        if line.lower().startswith("error"):
+            raise MeasurementError(f"{name}: {line}")
+    print(f"model: {name} deck done")
+
+
+def figures(path):
+    """The `name = number` lines that a deck echoed into its log."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip().isidentifier():
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                raise MeasurementError(f"{path}: {line!r} is not a number") from None
+    return found
+
+
+def feedback_from_staircase(run):
+    """Feedback curve and step response from the charge run."""
+    wave = read_wrdata(run / "charge.txt")
+    t = wave["time"]
+    out = wave["v(out)"]
+    sfo = wave["v(sfo)"]
+    cinj = read_capacitance(run / "cinj.txt")
+    starts = step_times()
+    settle = STEP_TIME - 1e-8
+
+    # each step against the trend before it, summed
+    charges, out_drops, sfo_drops = [], [], []
+    out_total = sfo_total = 0.0
+    for start in starts:
+        before = start - 1e-8
+        for trace, drops in ((out, out_drops), (sfo, sfo_drops)):
+            level = np.interp(before, t, trace)
+            trend = (level - np.interp(before - DRIFT_WINDOW, t, trace)) / DRIFT_WINDOW
+            drops.append(level + trend * (settle + 1e-8) - np.interp(start + settle, t, trace))
+        charges.append(step_electrons(cinj, t, wave["v(inj)"], wave["v(in)"], starts[0] - 1e-8, start + settle))
+    out_curve = np.cumsum(out_drops)
+    sfo_curve = np.cumsum(sfo_drops)
+    feedback = model.feedback_curve(charges, out_curve, sfo_curve)
+
+    # first step alone for the response
+    rest = np.interp(starts[0] - 1e-8, t, sfo)
+    response = model.step_response(t, rest - sfo, starts[0], settle, starts[0] + FIRST_STEP_TIME - 1e-8)
+    in_level = float(wave["v(in)"][0])
+    return feedback, response, in_level, np.array(charges), out_curve
+
+
+def comparator_from_blocks(run, vdd):
+    """Trip points from the ramp and both edge fits from the steps."""
+    ramp = read_wrdata(run / "comp_ramp.txt")
+    t = ramp["time"]
+    u = ramp["v(sfo)"] - ramp["v(thr)"][0]
+    hit = ramp["v(hit)"]
+    rise, fall = single_pulse(t, hit, vdd / 2, after=t[0])
+    trip_fall = float(np.interp(rise, t, u))
+    trip_rise = float(np.interp(fall, t, u))
+
+    # one event an edge, from each step to the next
+    steps = read_wrdata(run / "comp_steps.txt")
+    t = steps["time"]
+    u = steps["v(sfo)"] - steps["v(thr)"][0]
+    hit = steps["v(hit)"]
+    rising_events, falling_events = [], []
+    at = 1e-6
+    for _ in OVERDRIVES_MV:
+        for events in (rising_events, falling_events):
+            window = (t >= at - 0.2e-6) & (t <= at + STEP_SPACING - 0.05e-6)
+            edge = model.first_crossing(t[window], hit[window], vdd / 2, rising=events is rising_events)
+            if edge is None:
+                raise MeasurementError(f"no hit edge after the comparator step at {at * 1e6:.2f} us")
+            events.append((t[window], u[window], edge))
+            at += STEP_SPACING
+    lag_rise, delay_rise, misfit_rise = model.delay_fit(rising_events, trip_fall, rising=False)
+    lag_fall, delay_fall, misfit_fall = model.delay_fit(falling_events, trip_rise, rising=True)
+    comparator = model.Comparator(trip_fall, trip_rise, lag_rise, delay_rise, lag_fall, delay_fall)
+    return comparator, misfit_rise, misfit_fall
+
+
+def krummenacher(run, range_name, ut):
+    """Discharge against the sfo swing from the ramp below the rest level."""
+    wave = read_wrdata(run / f"krum_{range_name}.txt")
+    t = wave["time"]
+    current = wave["i(vin)"]
+    rest = float(np.interp(RAMP_AT - 1e-8, t, current))
+    ramp = t >= RAMP_AT
+    swing = np.interp(RAMP_AT - 1e-8, t, wave["v(drive)"]) - wave["v(drive)"][ramp]
+    fit = model.krummenacher_fit(swing, rest - current[ramp], ut)
+
+    # step of sfo for the pair's own settling
+    wave = read_wrdata(run / f"krum_step_{range_name}.txt")
+    t = wave["time"]
+    current = wave["i(vin)"]
+    rest = float(np.interp(RAMP_AT - 1e-8, t, current))
+    settling = model.step_response(t, rest - current, RAMP_AT, KRUM_STEP_TIME - 1e-8, RAMP_AT + KRUM_STEP_TIME - 1e-8)
+    return fit, settling
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    celsius = float(os.environ["SIGNOFF_TEMP"])
+    ileak = os.environ.get("SIGNOFF_ILEAK", "0")
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    root = Path.cwd()
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (run / ".spiceinit").write_text(spiceinit.read_text())
+    ut = model.thermal_voltage(celsius)
+    leak = float(ileak.replace("p", "e-12").replace("n", "e-9"))
+
+    # charge on the feedback, with the Krummenacher off
+    print("model: charge staircase with the Krummenacher off")
+    source, stop, _ = staircase_source()
+    simulate(run, "charge", CHARGE_DECK.format(header=header, netlist=netlist, ileak=ileak, cinj=CINJ,
+                                               staircase=source, stop=stop + 0.05e-6))
+    feedback, response, in_level, charges, out_curve = feedback_from_staircase(run)
+    cf, cadd, knee, knee_misfit = model.adaptive_fit(charges, out_curve)
+
+    # threshold, Krummenacher and comparator blocks
+    print("model: threshold depth, Krummenacher sweeps and comparator steps")
+    steps, step_stop = comparator_steps()
+    simulate(run, "blocks", BLOCKS_DECK.format(header=header, netlist=netlist, in_level=f"{in_level:.6f}",
+                                               krum_fine=krummenacher_section("fine", leak),
+                                               krum_coarse=krummenacher_section("coarse", leak), ramp_top=RAMP_TOP,
+                                               ramp_bottom=RAMP_BOTTOM, ramp_rate=RAMP_RATE, steps=steps,
+                                               step_stop=step_stop, vdd_value=vdd))
+    levels = figures(run / "blocks.log")
+    for name in ("depth_fine", "depth_coarse"):
+        if not 1e-3 < levels.get(name, 0.0) < 0.2:
+            raise MeasurementError(f"threshold depth {name} is {levels.get(name)!r} V")
+    for name in ("rest_fine", "rest_coarse"):
+        if name not in levels:
+            raise MeasurementError(f"the blocks run printed no {name}")
+    comparator, misfit_rise, misfit_fall = comparator_from_blocks(run, vdd)
+    ranges = {}
+    settlings = {}
+    for name in ("fine", "coarse"):
+        ranges[name], settlings[name] = krummenacher(run, name, ut)
+
+    # transistor hit and noise on the whole channel
+    print("model: 10 ke hit on the channel, noise at the comparator input")
+    nodesets = "\n".join(f".nodeset v({node})={vdd - drop:.3f}" for node, drop in BELOW_VDD.items())
+    simulate(run, "channel", CHANNEL_DECK.format(header=header, netlist=netlist, root=root, ileak=ileak, cinj=CINJ,
+                                                 hit_at=HIT_AT, hit_end=HIT_AT + EDGE, charge=HIT_CHARGE,
+                                                 nodesets=nodesets, stop=HIT_STOP, vdd_value=vdd))
+    wave = read_wrdata(run / "channel.txt")
+    t = wave["time"]
+    cinj = read_capacitance(run / "cinj.txt")
+    hit_charge = step_electrons(cinj, t, wave["v(xdut.inj)"], wave["v(xdut.in)"], HIT_AT - 1e-8, t[-1])
+    rise, fall = single_pulse(t, wave["v(xdut.hit)"], vdd / 2, after=HIT_AT - 1e-8)
+    transistor_tot = fall - rise
+    noise = {}
+    for name in ("fine", "coarse"):
+        spectrum = read_ascii_raw(run / f"noise_{name}.txt")
+        noise[name] = model.rms_noise(spectrum["frequency"], spectrum["onoise_spectrum"])
+
+    # model in each range
+    channels = {}
+    for name in ("fine", "coarse"):
+        ikrum, n, offset, _ = ranges[name]
+        discharge = model.Discharge(ikrum, n, ut, offset, settlings[name])
+        depth = levels[f"depth_{name}"] + levels[f"rest_{name}"]
+        channels[name] = model.Channel(feedback, response, discharge, comparator, depth)
+
+    # ToT at 10 ke against the transistors
+    print("model: ToT at 10 ke, walk over 48 charges, jitter at 1.5 ke")
+    modelled = channels["fine"].pulse(hit_charge)
+    error = 100.0 * (modelled.tot / transistor_tot - 1.0)
+
+    # walk in the coarse range
+    leads, tots = [], []
+    for charge in WALK_CHARGES:
+        pulse = channels["coarse"].pulse(charge)
+        leads.append(pulse.rise)
+        tots.append(pulse.tot)
+    offset, amplitude, scale, walk_rms = model.exponential_fit(tots, leads)
+    jitter = {name: noise[name] / abs(channels[name].pulse(JITTER_CHARGE).slope) for name in channels}
+
+    # figures
+    print(f"charge {hit_charge:.1f} e: ToT {transistor_tot * 1e6:.4f} us on transistors, {modelled.tot * 1e6:.4f} us on the model")
+    for charge, lead, tot in zip(WALK_CHARGES, leads, tots):
+        fitted = offset + amplitude * math.exp(-tot / scale)
+        print(f"coarse {charge:9.0f} e: lead {lead * 1e9:7.2f} ns, ToT {tot * 1e6:7.4f} us, residual {(lead - fitted) * 1e9:6.2f} ns")
+    results = {
+        "walk_rms_ns": walk_rms * 1e9,
+        "jitter_ns": jitter["coarse"] * 1e9,
+        "jitter_fine_ns": jitter["fine"] * 1e9,
+        "tot_10ke_error_pct": error,
+        "tot_10ke_transistor_us": transistor_tot * 1e6,
+        "tot_10ke_model_us": modelled.tot * 1e6,
+        "charge_10ke_e": hit_charge,
+        "walk_offset_ns": offset * 1e9,
+        "walk_amplitude_ns": amplitude * 1e9,
+        "walk_scale_us": scale * 1e6,
+        "walk_span_ns": (max(leads) - min(leads)) * 1e9,
+        "ikrum_fine_na": ranges["fine"][0] * 1e9,
+        "ikrum_coarse_na": ranges["coarse"][0] * 1e9,
+        "n_fine": ranges["fine"][1],
+        "n_coarse": ranges["coarse"][1],
+        "krum_offset_fine_mv": ranges["fine"][2] * 1e3,
+        "krum_offset_coarse_mv": ranges["coarse"][2] * 1e3,
+        "rest_fine_mv": levels["rest_fine"] * 1e3,
+        "rest_coarse_mv": levels["rest_coarse"] * 1e3,
+        "krum_fit_fine_pa": ranges["fine"][3] * 1e12,
+        "krum_fit_coarse_pa": ranges["coarse"][3] * 1e12,
+        "cf_ff": cf * 1e15,
+        "cadd_ff": cadd * 1e15,
+        "knee_mv": knee * 1e3,
+        "knee_fit_e": knee_misfit,
+        "depth_fine_mv": levels["depth_fine"] * 1e3,
+        "depth_coarse_mv": levels["depth_coarse"] * 1e3,
+        "trip_fall_mv": comparator.trip_fall * 1e3,
+        "trip_rise_mv": comparator.trip_rise * 1e3,
+        "comp_lag_rise_ns": comparator.lag_rise * 1e9,
+        "comp_delay_rise_ns": comparator.delay_rise * 1e9,
+        "comp_fit_rise_ns": misfit_rise * 1e9,
+        "comp_lag_fall_ns": comparator.lag_fall * 1e9,
+        "comp_delay_fall_ns": comparator.delay_fall * 1e9,
+        "comp_fit_fall_ns": misfit_fall * 1e9,
+        "noise_fine_mv": noise["fine"] * 1e3,
+        "noise_coarse_mv": noise["coarse"] * 1e3,
+    }
+    for name, value in results.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
