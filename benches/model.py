@@ -62,10 +62,13 @@ vdd vdd 0 {{vdd}}
 
 * channel blocks with the Krummenacher switched off; a servo far below 1 Hz holds
 * the baseline at vref instead, so nothing discharges the steps
+* The pair's gates both sit on bl here. With its tail off and sfo on one gate, the
+* floating tail followed sfo down and recharged through the in side, which took
+* about half of a 1 ke step off the input within 1.5 us at ff_hot.
 xbias iref vbp vcasp vcasn vref vknee ib_csa ib_fol ib_krum_unused ib_comp ib_tdac vdd 0 bias
 xcsa in in out vbp vcasp vcasn ib_csa vdd 0 csa
 xagfb in out vknee vbp vdd 0 agfb
-xkrum in sfo bl ib_krum range vdd 0 krum
+xkrum in bl bl ib_krum range vdd 0 krum
 xfollower out sfo ib_fol vdd 0 follower
 xtdac vref bl thr ib_tdac range trim0 trim1 trim2 trim3 vdd 0 tdac
 xcomp sfo thr hit ib_comp vdd 0 comp
@@ -407,6 +410,8 @@ def feedback_from_staircase(run):
     cinj = read_capacitance(run / "cinj.txt")
     starts = step_times()
     settle = STEP_TIME - 1e-8
+    if t[0] > starts[0] - DRIFT_WINDOW or t[-1] < starts[-1] + settle:
+        raise MeasurementError(f"{run / 'charge.txt'} ends at {t[-1]:.4g} s, before the staircase does")
 
     # each step against the trend before it, summed
     charges, out_drops, sfo_drops = [], [], []
@@ -590,7 +595,7 @@ def main():
         "cf_ff": cf * 1e15,
         "cadd_ff": cadd * 1e15,
         "knee_mv": knee * 1e3,
-        "knee_fit_e": knee_misfit,
+        "knee_fit_pct": 100 * knee_misfit,
         "depth_fine_mv": levels["depth_fine"] * 1e3,
         "depth_coarse_mv": levels["depth_coarse"] * 1e3,
         "trip_fall_mv": comparator.trip_fall * 1e3,

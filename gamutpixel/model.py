@@ -60,17 +60,19 @@ def adaptive_fit(charge, out):
     V is the swing of out below its baseline, Q the charge in electrons. The
     knee is searched on a fine grid, Cf and Cadd follow by least squares for
     each. Returns Cf and Cadd in farads, the knee in volts and the rms misfit
-    in electrons.
+    relative to the charge.
     """
     charge = _finite(charge, "charge")
     out = _finite(out, "out swing")
     if charge.shape != out.shape or charge.size < 4:
         raise MeasurementError("the adaptive fit needs at least 4 points")
+    # weigh each point by its own charge, so the small steps set Cf
     best = None
+    weight = 1.0 / charge
     for knee in np.linspace(out.min(), out.max(), 400)[1:-1]:
         basis = np.column_stack((out, np.maximum(0.0, out - knee)))
-        coefficients, *_ = np.linalg.lstsq(basis, charge, rcond=None)
-        misfit = float(np.sqrt(np.mean((basis @ coefficients - charge) ** 2)))
+        coefficients, *_ = np.linalg.lstsq(basis * weight[:, None], charge * weight, rcond=None)
+        misfit = float(np.sqrt(np.mean(((basis @ coefficients - charge) * weight) ** 2)))
         if best is None or misfit < best[3]:
             best = (coefficients[0] * ELECTRON, coefficients[1] * ELECTRON, float(knee), misfit)
     return best
@@ -147,13 +149,18 @@ def krummenacher_fit(swing, discharge, ut):
             misfit = linear(offset, width)[1]
             if best is None or misfit < best[0]:
                 best = (misfit, offset, width)
-    _, offset, width = best
+    misfit, offset, width = best
     span_offset, span_width = 0.0025, 0.1
-    for _ in range(60):
+    for _ in range(2000):
         trials = [(offset + a * span_offset, width * (1 + b * span_width)) for a in (-1, 0, 1) for b in (-1, 0, 1)]
-        _, offset, width = min((linear(o, w)[1], o, w) for o, w in trials)
-        span_offset *= 0.8
-        span_width *= 0.8
+        trial = min((linear(o, w)[1], o, w) for o, w in trials)
+        if trial[0] < misfit:
+            misfit, offset, width = trial
+        else:
+            span_offset *= 0.5
+            span_width *= 0.5
+            if span_width < 1e-7:
+                break
     ikrum, misfit = linear(offset, width)
     if ikrum <= 0:
         raise MeasurementError(f"Krummenacher current {ikrum:.3g} A is not positive")
