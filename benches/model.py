@@ -4,7 +4,6 @@ import math
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +11,6 @@ import numpy as np
 from gamutpixel import model
 from gamutpixel.charge import read_capacitance, step_electrons
 from gamutpixel.errors import MeasurementError
-from gamutpixel.noise import enc_electrons
 from gamutpixel.rawfile import read_ascii_raw
 from gamutpixel.tot import single_pulse
 from gamutpixel.waveform import read_wrdata
@@ -308,14 +306,12 @@ BELOW_VDD = {
 
 def staircase_source():
     points = ["0 0", f"{FIRST_STEP_AT:.9g} 0"]
-    previous = 0
     at = FIRST_STEP_AT
     for index, charge in enumerate(STAIRCASE):
         points.append(f"{at + EDGE:.9g} {{{charge}*unit}}")
         at += FIRST_STEP_TIME if index == 0 else STEP_TIME
         points.append(f"{at:.9g} {{{charge}*unit}}")
-        previous = charge
-    return " ".join(points), at, previous
+    return " ".join(points), at
 
 
 def step_times():
@@ -373,7 +369,6 @@ def comparator_steps():
 def simulate(run, name, deck):
     """Write one deck into the run folder and run ngspice on it."""
     (run / f"{name}.sp").write_text(deck)
-    started = time.process_time()
     with open(run / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, PDK="ihp-sg13g2"))
@@ -499,7 +494,7 @@ def main():
 
     # charge on the feedback, with the Krummenacher off
     print("model: charge staircase with the Krummenacher off")
-    source, stop, _ = staircase_source()
+    source, stop = staircase_source()
     simulate(run, "charge", CHARGE_DECK.format(header=header, netlist=netlist, ileak=ileak, cinj=CINJ,
                                                staircase=source, stop=stop + 0.05e-6))
     feedback, response, in_level, charges, out_curve = feedback_from_staircase(run)
