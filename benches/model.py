@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.trim import nodesets as supply_nodesets
 from gamutpixel import model
 from gamutpixel.charge import read_capacitance, step_electrons
 from gamutpixel.errors import MeasurementError
@@ -237,7 +238,6 @@ quit 0
 CHANNEL_DECK = """gamutpixel model: one 10 ke hit on the channel and its noise
 .include {header}
 .include {netlist}
-.include {root}/circuits/channel.spice
 .include {root}/benches/dut.spice
 .param ileak={ileak}
 {cinj}
@@ -291,17 +291,6 @@ quit 0
 .end
 """
 
-# levels that sit a fixed drop below vdd at every corner, as in the trim bench
-BELOW_VDD = {
-    "xdut.iref": 0.62,
-    "xdut.xchannel.vbp": 0.62,
-    "xdut.xchannel.vcasp": 0.72,
-    "xdut.xchannel.xcsa.load": 0.22,
-    "xdut.xchannel.xkrum.hold": 0.34,
-    "xdut.xchannel.xagfb.x": 0.19,
-    "xdut.xchannel.xcomp.hitb": 0.0,
-    "xdut.xchannel.xcomp.tail": 0.41,
-}
 
 
 def staircase_source():
@@ -523,7 +512,7 @@ def main():
 
     # transistor hit and noise on the whole channel
     print("model: 10 ke hit on the channel, noise at the comparator input")
-    nodesets = "\n".join(f".nodeset v({node})={vdd - drop:.3f}" for node, drop in BELOW_VDD.items())
+    nodesets = supply_nodesets(vdd)
     simulate(run, "channel", CHANNEL_DECK.format(header=header, netlist=netlist, root=root, ileak=ileak, cinj=CINJ,
                                                  hit_at=HIT_AT, hit_end=HIT_AT + EDGE, charge=HIT_CHARGE,
                                                  nodesets=nodesets, stop=HIT_STOP, vdd_value=vdd))
