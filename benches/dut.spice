@@ -43,46 +43,47 @@ xload hit_buffered hit vdd 0 sg13g2_inv_1
 * runs off at iref, gmin stepping can fail at ss_cold, and ngspice then carries on from
 * a state with the input at vdd; the filtered levels and the hold node sit behind tens
 * of MOhm and need a start too, and so do the inner nodes of the segmented bias diodes,
-* whose own nodesets do not survive extraction. The values are those at tt.
+* whose own nodesets do not survive extraction. The values are those at tt, and levels
+* that hang from vdd are given against it, because at 1.14 V their tt values failed.
 .nodeset v(in)=0.7 v(xchannel.out)=0.7 v(xchannel.bl)=0.4 v(xchannel.sfo)=0.4
 .nodeset v(xchannel.thr)=0.38 v(xchannel.vref)=0.7 v(xchannel.vknee)=0.46
-.nodeset v(iref)=0.58 v(xchannel.vbp)=0.58 v(xchannel.vcasp)=0.48
+.nodeset v(iref)={vdd-0.62} v(xchannel.vbp)={vdd-0.62} v(xchannel.vcasp)={vdd-0.72}
 .nodeset v(xchannel.vcasn)=0.55 v(xchannel.ib_csa)=0.45 v(xchannel.ib_fol)=0.36
 .nodeset v(xchannel.ib_krum)=0.2 v(xchannel.ib_comp)=0.38 v(xchannel.ib_tdac)=0.19
-.nodeset v(xchannel.xcsa.sinkgate)=0.45 v(xchannel.xcsa.fold)=0.2 v(xchannel.xcsa.load)=0.98
-.nodeset v(xchannel.xkrum.hold)=0.86 v(xchannel.xkrum.tail)=0.22 v(xchannel.xagfb.x)=1.01
-.nodeset v(hit)=0 v(xchannel.xcomp.hitb)=1.2 v(xchannel.xcomp.out)=0
+.nodeset v(xchannel.xcsa.sinkgate)=0.45 v(xchannel.xcsa.fold)=0.2 v(xchannel.xcsa.load)={vdd-0.22}
+.nodeset v(xchannel.xkrum.hold)={vdd-0.34} v(xchannel.xkrum.tail)=0.22 v(xchannel.xagfb.x)={vdd-0.19}
+.nodeset v(hit)=0 v(xchannel.xcomp.hitb)={vdd} v(xchannel.xcomp.out)=0
 .nodeset v(xchannel.xbias.cnd1)=0.12 v(xchannel.xbias.cnd2)=0.05 v(xchannel.xbias.cpn1)=0.12 v(xchannel.xbias.cpn2)=0.05
 .nodeset v(xchannel.xbias.refdio1)=0.17 v(xchannel.xbias.refdio2)=0.08
-.nodeset v(xchannel.xcomp.left)=0.4 v(xchannel.xcomp.right)=0.58 v(xchannel.xcomp.tail)=0.79
-.nodeset v(xchannel.xtdac.pg)=0.8 v(xchannel.xtdac.pinj)=0.88 v(xchannel.xtdac.ncas)=0.34
+.nodeset v(xchannel.xcomp.left)=0.4 v(xchannel.xcomp.right)={vdd-0.62} v(xchannel.xcomp.tail)={vdd-0.41}
+.nodeset v(xchannel.xtdac.pg)={vdd-0.4} v(xchannel.xtdac.pinj)={vdd-0.32} v(xchannel.xtdac.ncas)=0.34
 .nodeset v(xchannel.xtdac.nbank)=0.14 v(xchannel.xtdac.m2d)=0.16 v(xchannel.xtdac.rs)=0.018
 * the bias filter chains, the CSA sink filter, the DAC branches and the comparator bias
 .nodeset v(xchannel.xbias.ref1)=0.696 v(xchannel.xbias.ref2)=0.696 v(xchannel.xbias.ref3)=0.695 v(xchannel.xbias.ref4)=0.695
 .nodeset v(xchannel.xbias.ref5)=0.695 v(xchannel.xbias.ref6)=0.695 v(xchannel.xbias.ref7)=0.694 v(xchannel.xbias.refdiode)=0.696
 .nodeset v(xchannel.xbias.knee1)=0.41 v(xchannel.xbias.knee2)=0.41 v(xchannel.xbias.knee3)=0.41 v(xchannel.xbias.knee4)=0.41
 .nodeset v(xchannel.xbias.knee5)=0.41 v(xchannel.xbias.knee6)=0.41 v(xchannel.xbias.knee7)=0.409 v(xchannel.xbias.kneediode)=0.41
-.nodeset v(xchannel.xbias.vbp1)=0.657 v(xchannel.xbias.vbp2)=0.657 v(xchannel.xbias.vbp3)=0.658 v(xchannel.xcsa.r1)=0.388
+.nodeset v(xchannel.xbias.vbp1)={vdd-0.543} v(xchannel.xbias.vbp2)={vdd-0.543} v(xchannel.xbias.vbp3)={vdd-0.542} v(xchannel.xcsa.r1)=0.388
 .nodeset v(xchannel.xcsa.r2)=0.388 v(xchannel.xcsa.r3)=0.388 v(xchannel.xtdac.tap)=0.398 v(xchannel.xtdac.ci0)=0.155
 .nodeset v(xchannel.xtdac.cb0)=0.149 v(xchannel.xtdac.cb1)=0.149 v(xchannel.xtdac.cb2)=0.153 v(xchannel.xtdac.cb3)=0.155
-.nodeset v(xchannel.xtdac.inj)=0.0262 v(xchannel.xcomp.pbias)=0.818 v(xchannel.xcomp.tail2)=0.745 v(xchannel.xcomp.mirror)=0.36
+.nodeset v(xchannel.xtdac.inj)=0.0262 v(xchannel.xcomp.pbias)={vdd-0.382} v(xchannel.xcomp.tail2)={vdd-0.455} v(xchannel.xcomp.mirror)=0.36
 * the same inner nets under the flat extraction's names, which join the block and
 * the net with an underscore; ngspice skips the names that a netlist lacks
-.nodeset v(xchannel.xcsa_sinkgate)=0.45 v(xchannel.xcsa_fold)=0.2 v(xchannel.xcsa_load)=0.98
-.nodeset v(xchannel.xkrum_hold)=0.86 v(xchannel.xkrum_tail)=0.22 v(xchannel.xagfb_x)=1.01
-.nodeset v(hit)=0 v(xchannel.xcomp_hitb)=1.2 v(xchannel.xcomp_out)=0
+.nodeset v(xchannel.xcsa_sinkgate)=0.45 v(xchannel.xcsa_fold)=0.2 v(xchannel.xcsa_load)={vdd-0.22}
+.nodeset v(xchannel.xkrum_hold)={vdd-0.34} v(xchannel.xkrum_tail)=0.22 v(xchannel.xagfb_x)={vdd-0.19}
+.nodeset v(hit)=0 v(xchannel.xcomp_hitb)={vdd} v(xchannel.xcomp_out)=0
 .nodeset v(xchannel.xbias_cnd1)=0.12 v(xchannel.xbias_cnd2)=0.05 v(xchannel.xbias_cpn1)=0.12 v(xchannel.xbias_cpn2)=0.05
 .nodeset v(xchannel.xbias_refdio1)=0.17 v(xchannel.xbias_refdio2)=0.08
-.nodeset v(xchannel.xcomp_left)=0.4 v(xchannel.xcomp_right)=0.58 v(xchannel.xcomp_tail)=0.79
-.nodeset v(xchannel.xtdac_pg)=0.8 v(xchannel.xtdac_pinj)=0.88 v(xchannel.xtdac_ncas)=0.34
+.nodeset v(xchannel.xcomp_left)=0.4 v(xchannel.xcomp_right)={vdd-0.62} v(xchannel.xcomp_tail)={vdd-0.41}
+.nodeset v(xchannel.xtdac_pg)={vdd-0.4} v(xchannel.xtdac_pinj)={vdd-0.32} v(xchannel.xtdac_ncas)=0.34
 .nodeset v(xchannel.xtdac_nbank)=0.14 v(xchannel.xtdac_m2d)=0.16 v(xchannel.xtdac_rs)=0.018
 
 .nodeset v(xchannel.xbias_ref1)=0.696 v(xchannel.xbias_ref2)=0.696 v(xchannel.xbias_ref3)=0.695 v(xchannel.xbias_ref4)=0.695
 .nodeset v(xchannel.xbias_ref5)=0.695 v(xchannel.xbias_ref6)=0.695 v(xchannel.xbias_ref7)=0.694 v(xchannel.xbias_refdiode)=0.696
 .nodeset v(xchannel.xbias_knee1)=0.41 v(xchannel.xbias_knee2)=0.41 v(xchannel.xbias_knee3)=0.41 v(xchannel.xbias_knee4)=0.41
 .nodeset v(xchannel.xbias_knee5)=0.41 v(xchannel.xbias_knee6)=0.41 v(xchannel.xbias_knee7)=0.409 v(xchannel.xbias_kneediode)=0.41
-.nodeset v(xchannel.xbias_vbp1)=0.657 v(xchannel.xbias_vbp2)=0.657 v(xchannel.xbias_vbp3)=0.658 v(xchannel.xcsa_r1)=0.388
+.nodeset v(xchannel.xbias_vbp1)={vdd-0.543} v(xchannel.xbias_vbp2)={vdd-0.543} v(xchannel.xbias_vbp3)={vdd-0.542} v(xchannel.xcsa_r1)=0.388
 .nodeset v(xchannel.xcsa_r2)=0.388 v(xchannel.xcsa_r3)=0.388 v(xchannel.xtdac_tap)=0.398 v(xchannel.xtdac_ci0)=0.155
 .nodeset v(xchannel.xtdac_cb0)=0.149 v(xchannel.xtdac_cb1)=0.149 v(xchannel.xtdac_cb2)=0.153 v(xchannel.xtdac_cb3)=0.155
-.nodeset v(xchannel.xtdac_inj)=0.0262 v(xchannel.xcomp_pbias)=0.818 v(xchannel.xcomp_tail2)=0.745 v(xchannel.xcomp_mirror)=0.36
+.nodeset v(xchannel.xtdac_inj)=0.0262 v(xchannel.xcomp_pbias)={vdd-0.382} v(xchannel.xcomp_tail2)={vdd-0.455} v(xchannel.xcomp_mirror)=0.36
 .ends dut
