@@ -46,7 +46,6 @@ abridge_in [clock reset_n start range_level hit_buffered enable_source]
 .model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
 
 * trim search and code store, built by make cosim
-* A missing library stops ngspice with an error, so the run fails.
 alogic [clock_d reset_d start_d range_d hitn_d] [done_d inj_d trim3_d trim2_d trim1_d trim0_d] null trim_logic
 .model trim_logic d_cosim(simulation="$ROOT/build/cosim/trim_search_cosim.so" delay=10p)
 
@@ -69,6 +68,17 @@ vcheck inj_source inj_search dc 0 ac 1 pwl(0 0 260u 0 260.005u {step_large} 260.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* stop at once without the logic library
+* d_cosim only warns when its library is missing, and the transient then runs
+* for minutes without logic.
+set silent_fileio
+fopen library $ROOT/build/cosim/trim_search_cosim.so
+if $library < 0
+  echo "error: no library $ROOT/build/cosim/trim_search_cosim.so, run make cosim"
+  quit 1
+end
+fclose $library
 
 * injection capacitor at 1 MHz
 ac lin 1 1meg 1meg
