@@ -13,11 +13,11 @@ gamutpixel cosim: trim search through d_cosim inside a transient of the channel
 vdd vdd 0 {vdd}
 xdut vdd inj_source range_level trim0_level trim1_level trim2_level trim3_level hit_buffered dut
 
-* 100 MHz clock, stopped from 30 to 229.5 us
-* The clock runs from a digital oscillator, because a pulse source puts four
-* breakpoints into every period and triples the time points. The bridge input
-* draws no current and the node has no capacitance, so the clock keeps the 1 ns
-* edges of its bridge.
+* clock at 100 MHz, stopped from 30 to 229.5 us
+* A digital oscillator drives the clock bridge, because a pulse source puts four
+* breakpoints into every period and more than doubles the time points. The input
+* bridge draws no current and the node has no capacitance, so the clock keeps the
+* 1 ns edges of its bridge.
 vcontrol control 0 0
 aoscillator control clock_raw oscillator
 .model oscillator d_osc(cntl_array=[-1 1] freq_array=[100meg 100meg] rise_delay=10p fall_delay=10p)
@@ -28,10 +28,10 @@ abridge_clock [clock_gated] [clock_source] clock_edges
 .model clock_edges dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 rclock clock_source clock 1k
 
-* reset until 0.2 us; coarse search from 0.5 us, fine search from 230 us
-* The range moves to fine at 30.5 us, because the baseline needs about 200 us to
-* settle after a change of range, and only the coarse to fine change is needed.
-* At 266 us it moves back to coarse to read the stored coarse code.
+* reset until 0.2 us, coarse search from 0.5 us, fine search from 230 us
+* The coarse search runs first from the operating point and the range changes
+* once, at 30.5 us, because the baseline needs about 200 us to settle after a
+* change of range. At 266 us the range returns to coarse to read the stored code.
 vreset reset_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
 rreset reset_source reset_n 1k
 vstart start_source 0 pwl(0 0 0.5u 0 0.501u {vdd} 0.7u {vdd} 0.701u 0
@@ -53,9 +53,9 @@ alogic [clock_d reset_d start_d range_d hitn_d] [done_d inj_d trim3_d trim2_d tr
 abridge_out [done_d trim3_d trim2_d trim1_d trim0_d] [done trim3_level trim2_level trim1_level trim0_level] levels
 .model levels dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
-* search injection: 5 ns rise, 0.5 us fall
-* The falling edge injects the opposite charge, so it is spread out to keep the
-* amplifier out of saturation and let it settle before the next request.
+* search injection with a 5 ns rise and a 0.5 us fall
+* The falling edge injects the opposite charge. Ramped down slowly, it moves sfo
+* less and lets it come back to rest before the next request.
 abridge_inj [inj_d] [inj_search] injection
 .model injection dac_bridge(out_low=0 out_high={step_search} t_rise=5n t_fall=0.5u)
 

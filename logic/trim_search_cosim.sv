@@ -25,8 +25,8 @@ module trim_search_cosim (
 
     // Search with few injections and short waits
     // The testbench ramps each injection down over 0.5 us after inj_req falls, and sfo
-    // is back within 0.1 mV of its rest about 1.3 us after that ramp, so the next
-    // request follows 2.05 us after the last. The DAC settles within 0.1 mV in 0.8 us.
+    // is back within 0.1 mV of its rest about 1.1 us after that ramp, so the next
+    // request follows 1.3 us after the ramp. The DAC settles within 0.1 mV in 0.8 us.
     trim_search #(
         .INJECTIONS(3),
         .SETTLE_CYCLES(80),
