@@ -10,10 +10,16 @@ leading edge of the pulse is the hit time, and its width, the time over threshol
 current-steering DAC trims each pixel's threshold to 900 e.
 
 The channel is built at transistor level from the kit's devices (sg13_lv_nmos,
-sg13_lv_pmos, cap_cmim, rppd and rhigh) and simulated with ngspice. Six of its
-seven blocks are drawn by gdstk scripts around the kit's PCells, pass the kit's
-KLayout DRC and match their schematics in LVS, and the benches simulate their
-Magic extractions. The threshold DAC and the top cell `channel` are not drawn yet.
+sg13_lv_pmos, cap_cmim and rhigh) and simulated with ngspice. Every block and the
+top cell `channel` are drawn by gdstk scripts around the kit's PCells, pass the
+kit's KLayout DRC and match their schematics in LVS, and the benches simulate the
+Magic extraction of the whole channel. A SystemVerilog binary search (`logic/`)
+sets the trim code from injection hits. It has a Verilator testbench, an Icarus
+reset test and a run of the stock OpenROAD flow, and it runs once inside an ngspice
+transient of the extracted channel through d_cosim. A Python model
+(`gamutpixel/model.py`) takes its parameters from block runs at each corner and
+predicts the walk, the jitter and the ToT. The datasheet for users of the IP is
+`doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -105,6 +111,9 @@ means that everything that failed is on the pending list.
 | `make layout` | draws every finished block into `build/gds/` (GDS is never committed) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and keeps the tables in `records/` |
 | `make mismatch` | runs the trim bench over 40 mismatch samples at the three corners and keeps the tables in `records/` |
+| `make transfer` | records the 64-point ToT transfer curve in each range at tt in `records/` |
+| `make cosim` | builds the trim search as a d_cosim library for ngspice (`build/cosim/`) |
+| `make plots` | draws the datasheet's figures into `doc/figures/` from the records |
 | `make gmid` | rebuilds the gm/ID tables in `gmid/tables/` |
 
 `make test` is the command that CI runs, through `.ci/run`, which also installs
@@ -126,8 +135,8 @@ what the tests use.
 
 Each block is one hand-written SPICE subcircuit in `circuits/`, with the reason
 for each size next to the device, and one layout script in `layout/`.
-`circuits/channel.spice` holds only their instances, Cinj and the estimated
-loads of the wires between the blocks.
+`circuits/channel.spice` holds only their instances and Cinj; the wires between
+the blocks come from the extraction of the drawn channel.
 
 | block | function | supply current at tt | drawn size |
 |---|---|---|---|
@@ -136,12 +145,16 @@ loads of the wires between the blocks.
 | `agfb` | knee follower pair with bodies on x, Cadd 56 fF | 4.5 uA | 9.80 x 13.01 um, 127.5 um2 |
 | `krum` | Krummenacher pair, 2.5 pF hold capacitor, range switch on the reference side | 2.5 nA fine, 10 nA coarse | 34.58 x 25.59 um, 884.9 um2 |
 | `follower` | NMOS source follower, out to sfo | 0.5 uA | 5.00 x 3.95 um, 19.8 um2 |
-| `tdac` | replica follower, self-biased reference current with Iref x Rref near UT ln 2, Rth and Rref from one rhigh segment, cascoded unit DAC with a dump to bl | 0.5 uA in the replica | not drawn yet |
+| `tdac` | replica follower, self-biased reference current with Iref x Rref near UT ln 2, Rth and Rref from one rhigh segment, cascoded unit DAC with a dump to bl | 0.5 uA in the replica | 28.80 x 24.30 um, 699.8 um2 |
 | `comp` | 12 um2 PMOS pair on long NMOS sinks and PMOS diodes, PMOS second stage, 8 mV of switched hysteresis, inverters | 1.1 uA | 21.40 x 16.75 um, 358.5 um2 |
 
-The six drawn blocks take 2,572 um2, more than the 2,500 um2 of the 50 um pitch
-before the DAC and the wiring; the area rows of the layout configuration stay open
-(see `signoff/pending`).
+| `channel` | the seven blocks in five rows with Cinj, wired by explicit paths | 19.2 uA | 50.00 x 100.45 um, 5,022.5 um2 |
+
+The seven blocks take 3,272 um2 against the 2,500 um2 of the 50 um pitch, and the
+top cell is 50.00 um wide and 100.45 um tall, twice the pitch. The width meets the
+pitch and the height does not (rows `pitch_width` and `pitch_height` of the layout
+configuration, the height listed in `signoff/pending`). The sizes are those that
+`make layout` prints.
 
 ## Benches
 
@@ -163,10 +176,15 @@ script hand their waveforms to the measurement code in `gamutpixel/`.
 | `tdac_block` | DAC steps over all codes in both ranges, the thresholds at code 0 and 15, supply and replica current against the code, start-up of the reference |
 | `trim` | a command bench: each mismatch sample's threshold at every code from one transient, and the binary search of the trim logic (`gamutpixel/trim.py`) |
 | `recovery` | a 10 ke hit 10 us after a full-scale pulse against the same hit alone, in each range |
+| `model` | a command bench: charge transfer, Krummenacher, comparator and noise runs at the corner feed the model, which gives the walk residual, the jitter and the ToT at 10 ke against a transistor run (`doc/model.rst`) |
+| `cosim` | the trim search through d_cosim and Verilator inside a transient of the whole channel at tt, in each range, then 1 ke and 0.3 ke on the code found (`doc/cosim.rst`) |
+| `logic`, `reset`, `flow` | the Verilator testbench, the Icarus reset test and the stock OpenROAD flow of the trim search (`doc/trim_logic.rst`) |
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet of the IP.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the benches that cover them.
+- `doc/model.rst`, `doc/trim_logic.rst`, `doc/cosim.rst`: the model, the trim logic and the mixed-signal run.
 - `doc/design_notes.rst`: each design failure met on the way, with its cause and fix.
 - `layout/README.md`: the layout scripts, the floorplan rules of the blocks and their ports.
 - `gmid/`: the gm/ID tables that the devices were sized from, with their generator.
