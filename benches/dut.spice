@@ -67,23 +67,4 @@ xload hit_buffered hit vdd 0 sg13g2_inv_1
 .nodeset v(xchannel.xcsa.r2)=0.388 v(xchannel.xcsa.r3)=0.388 v(xchannel.xtdac.tap)=0.398 v(xchannel.xtdac.ci0)=0.155
 .nodeset v(xchannel.xtdac.cb0)=0.149 v(xchannel.xtdac.cb1)=0.149 v(xchannel.xtdac.cb2)=0.153 v(xchannel.xtdac.cb3)=0.155
 .nodeset v(xchannel.xtdac.inj)=0.0262 v(xchannel.xcomp.pbias)={vdd-0.382} v(xchannel.xcomp.tail2)={vdd-0.455} v(xchannel.xcomp.mirror)=0.36
-* the same inner nets under the flat extraction's names, which join the block and
-* the net with an underscore; ngspice skips the names that a netlist lacks
-.nodeset v(xchannel.xcsa_sinkgate)=0.45 v(xchannel.xcsa_fold)=0.2 v(xchannel.xcsa_load)={vdd-0.22}
-.nodeset v(xchannel.xkrum_hold)={vdd-0.34} v(xchannel.xkrum_tail)=0.22 v(xchannel.xagfb_x)={vdd-0.19}
-.nodeset v(hit)=0 v(xchannel.xcomp_hitb)={vdd} v(xchannel.xcomp_out)=0
-.nodeset v(xchannel.xbias_cnd1)=0.12 v(xchannel.xbias_cnd2)=0.05 v(xchannel.xbias_cpn1)=0.12 v(xchannel.xbias_cpn2)=0.05
-.nodeset v(xchannel.xbias_refdio1)=0.17 v(xchannel.xbias_refdio2)=0.08
-.nodeset v(xchannel.xcomp_left)=0.4 v(xchannel.xcomp_right)={vdd-0.62} v(xchannel.xcomp_tail)={vdd-0.41}
-.nodeset v(xchannel.xtdac_pg)={vdd-0.4} v(xchannel.xtdac_pinj)={vdd-0.32} v(xchannel.xtdac_ncas)=0.34
-.nodeset v(xchannel.xtdac_nbank)=0.14 v(xchannel.xtdac_m2d)=0.16 v(xchannel.xtdac_rs)=0.018
-
-.nodeset v(xchannel.xbias_ref1)=0.696 v(xchannel.xbias_ref2)=0.696 v(xchannel.xbias_ref3)=0.695 v(xchannel.xbias_ref4)=0.695
-.nodeset v(xchannel.xbias_ref5)=0.695 v(xchannel.xbias_ref6)=0.695 v(xchannel.xbias_ref7)=0.694 v(xchannel.xbias_refdiode)=0.696
-.nodeset v(xchannel.xbias_knee1)=0.41 v(xchannel.xbias_knee2)=0.41 v(xchannel.xbias_knee3)=0.41 v(xchannel.xbias_knee4)=0.41
-.nodeset v(xchannel.xbias_knee5)=0.41 v(xchannel.xbias_knee6)=0.41 v(xchannel.xbias_knee7)=0.409 v(xchannel.xbias_kneediode)=0.41
-.nodeset v(xchannel.xbias_vbp1)={vdd-0.543} v(xchannel.xbias_vbp2)={vdd-0.543} v(xchannel.xbias_vbp3)={vdd-0.542} v(xchannel.xcsa_r1)=0.388
-.nodeset v(xchannel.xcsa_r2)=0.388 v(xchannel.xcsa_r3)=0.388 v(xchannel.xtdac_tap)=0.398 v(xchannel.xtdac_ci0)=0.155
-.nodeset v(xchannel.xtdac_cb0)=0.149 v(xchannel.xtdac_cb1)=0.149 v(xchannel.xtdac_cb2)=0.153 v(xchannel.xtdac_cb3)=0.155
-.nodeset v(xchannel.xtdac_inj)=0.0262 v(xchannel.xcomp_pbias)={vdd-0.382} v(xchannel.xcomp_tail2)={vdd-0.455} v(xchannel.xcomp_mirror)=0.36
 .ends dut

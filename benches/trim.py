@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.fixture import write_fixture
 from gamutpixel.charge import read_capacitance, step_electrons
 from gamutpixel.errors import MeasurementError
 from gamutpixel.trim import CODES, outside_span, search
@@ -25,7 +26,7 @@ RAMP_TOP = 2.2e-9
 CIRCUIT = """gamutpixel trim thresholds
 .include {header}
 .include {netlist}
-.include {root}/benches/dut.spice
+.include {fixture}
 
 .param cinj={{cap_carea*3.6*3.6 + 40e-18*4*3.6}}
 .param step={{1000*1.602e-19/cinj}}
@@ -176,7 +177,8 @@ def main():
 
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (run / ".spiceinit").write_text(spiceinit.read_text())
-    circuit = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+    fixture = write_fixture(run, root, os.environ["SIGNOFF_NETLIST"])
+    circuit = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], fixture=fixture,
                              nodesets=nodesets(vdd), staircase=staircase(), end=RAMP_START - CODE_TIME,
                              inject=INJECT_AT, inject_end=INJECT_AT + EDGE, ramp_start=RAMP_START,
                              ramp_end=RAMP_START + RAMP_TIME, ramp_top=RAMP_TOP)
