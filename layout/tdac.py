@@ -12,8 +12,8 @@ DEVICES = {
     "tdac_unit2": ("nmos", {"w": "2u", "l": "2u", "ng": 2}),
     "tdac_unit6": ("nmos", {"w": "6u", "l": "2u", "ng": 6}),
     "tdac_unit8": ("nmos", {"w": "8u", "l": "2u", "ng": 8}),
-    "tdac_unit9": ("nmos", {"w": "9u", "l": "2u", "ng": 9}),
-    "tdac_cas45": ("nmos", {"w": "4.5u", "l": "0.5u", "ng": 2}),
+    "tdac_unit3": ("nmos", {"w": "3u", "l": "2u", "ng": 3}),
+    "tdac_cas15": ("nmos", {"w": "1.5u", "l": "0.5u", "ng": 1}),
     "tdac_cas4": ("nmos", {"w": "4u", "l": "0.5u", "ng": 2}),
     "tdac_cas3": ("nmos", {"w": "3u", "l": "0.5u", "ng": 2}),
     "tdac_cas2": ("nmos", {"w": "2u", "l": "0.5u", "ng": 1}),
@@ -50,7 +50,7 @@ GAP = 0.5
 # cascode row: kit device, x, and the nets of its source and drain strips
 CASCODE_Y = 10.6
 CASCODES = [
-    ("tdac_cas45", 4.6, "ci0", "thr"),
+    ("tdac_cas15", 4.6, "ci0", "thr"),
     ("tdac_cas3", 7.2, "m2d", "pg"),
     ("tdac_cas3", 11.11, "nbank", "ncas"),
     ("tdac_cas4", 14.9, "cb3", "bit3"),
@@ -190,9 +190,10 @@ ROWS = [
      ("tdac_unit1", "vss", "vss")],
     [("tdac_unit1", "vss", "vss"), ("gap", 0.5), ("tdac_unit6", "rs", "m2d"), ("gap", 0.5),
      ("tdac_unit2", "vss", "cb2"), ("tdac_unit1", "vss", "vss")],
-    [("tdac_unit1", "vss", "vss"), ("tdac_unit9", "vss", "ci0"), ("gap", 0.5), ("tdac_unit1", "vss", "vss")],
+    [("tdac_unit1", "vss", "vss")] * 2 + [("tdac_unit3", "vss", "ci0"), ("gap", 0.5)]
+    + [("tdac_unit1", "vss", "vss")] * 6,
 ]
-FINGERS = {"tdac_unit1": 1, "tdac_unit2": 2, "tdac_unit6": 6, "tdac_unit8": 8, "tdac_unit9": 9}
+FINGERS = {"tdac_unit1": 1, "tdac_unit2": 2, "tdac_unit3": 3, "tdac_unit6": 6, "tdac_unit8": 8}
 
 # Metal3 columns that leave the array: x and the rows whose segment of the net
 # each one drops onto
@@ -511,7 +512,7 @@ def slices(block):
 
     # buses: thr from the I0 cascode and out to the right edge, bl under the switches
     i0 = CASCODES[0][1] + 1.03
-    block.vline("Metal1", i0, CASCODE_Y + 2.25, THR_Y + 0.1, 0.16)
+    block.vline("Metal1", i0, CASCODE_Y + 1.0, THR_Y + 0.1, 0.16)
     block.via1(i0, THR_Y)
     block.hline("Metal2", i0 - 0.145, WIDTH, THR_Y)
     port(cell, "thr", "Metal2", WIDTH - 0.1, THR_Y)
