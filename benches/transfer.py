@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.fixture import write_fixture
 from gamutpixel.charge import read_capacitance, step_electrons
 from gamutpixel.errors import MeasurementError
 from gamutpixel.linearity import inl_percent, reversals
@@ -28,7 +29,7 @@ COLUMNS = ["range", "nominal_e", "charge_e", "tot_us", "leading_edge_ns", "note"
 DECK = """gamutpixel ToT transfer, {range_name} range
 .include {header}
 .include {netlist}
-.include {root}/benches/dut.spice
+.include {fixture}
 
 .param ileak=0 charge={lowest}
 .param cinj={{cap_carea*3.6*3.6 + 40e-18*4*3.6}}
@@ -137,7 +138,8 @@ def run_bench():
     # write the deck
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (run / ".spiceinit").write_text(spiceinit.read_text())
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=Path.cwd(),
+    fixture = write_fixture(run, Path.cwd(), os.environ["SIGNOFF_NETLIST"])
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], fixture=fixture,
                        range_name=RANGE_NAMES[range_code], lowest=LOWEST, step_at=STEP_AT, step_end=STEP_AT + EDGE,
                        range_level="{vdd}" if range_code else "0", stop=STOP,
                        charges=" ".join(f"{q:.1f}" for q in nominal))
