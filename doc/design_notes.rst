@@ -281,8 +281,18 @@ Drawing the DAC shortened the reference mirror units from 0.5u/5u to 0.3u/3u. Th
 reference current sets Iref x Rref = UT ln 2 times the mirror ratio, so each percent
 of mirror mismatch moves Iref by 1.4 % (1/ln 2). Over 20 samples at tt the threshold at
 the mid code spread from 751 to 1469 e (about 200 e rms), against about 125 e planned,
-and the span still held every sample at tt. The spread after trim is set by the LSB
-and stays near 20 e.
+and the LSB in electrons varies with it (80 to 140 e between samples).
+
+On the extracted channel the mid code sat too high. The trim search inside the
+transient of the whole channel (the cosim bench) chose code 1 in both ranges with
+nine units of I0, and the 64-point transfer at code 7 gave no pulse at 1.42 ke. The
+threshold that a real pulse sees lies about 270 e above the static one that the trim
+bench derives from the slow current ramp, because the comparator needs several mV of
+overdrive to fire within the short peak of a small pulse. The ToT benches at code 7
+then start their line 600 e above threshold, and INL read 2.9 % in the fine range at
+tt. I0 is now three units. The cosim search then chose code 7 in both ranges, and the
+fine INL at tt came back to 1.82 %. The trim bench still judges the span on static
+thresholds, so its count of samples outside the span does not see the 270 e.
 
 Channel floorplan
 -----------------
