@@ -5,6 +5,20 @@ from pathlib import Path
 
 FLAT = "* channel, extracted"
 
+# start of a control section that measures the injection capacitor
+MEASURE_CINJ = """.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* injection capacitor at 1 MHz
+ac lin 1 1meg 1meg
+let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
+echo "$&cinj_measured" > cinj.txt
+setplot const
+"""
+
 
 def fixture_text(root, netlist):
     """The fixture, with inner nets under the flat extraction's names when the netlist

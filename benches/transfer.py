@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.fixture import write_fixture
+from benches.fixture import MEASURE_CINJ, write_fixture
 from gamutpixel.charge import read_capacitance, step_electrons
 from gamutpixel.errors import MeasurementError
 from gamutpixel.linearity import inl_percent, reversals
@@ -46,18 +46,7 @@ vtrim1 trim1_level 0 {{vdd}}
 vtrim2 trim2_level 0 {{vdd}}
 vtrim3 trim3_level 0 0
 
-.option method=gear reltol=1e-4
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* injection capacitor at 1 MHz
-ac lin 1 1meg 1meg
-let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
-echo "$&cinj_measured" > cinj.txt
-setplot const
-
+{measure_cinj}
 * one transient a charge
 save v(xdut.hit) v(xdut.inj) v(xdut.in)
 let index = 0
@@ -139,7 +128,7 @@ def run_bench():
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (run / ".spiceinit").write_text(spiceinit.read_text())
     fixture = write_fixture(run, Path.cwd(), os.environ["SIGNOFF_NETLIST"])
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], fixture=fixture,
+    deck = DECK.format(measure_cinj=MEASURE_CINJ, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], fixture=fixture,
                        range_name=RANGE_NAMES[range_code], lowest=LOWEST, step_at=STEP_AT, step_end=STEP_AT + EDGE,
                        range_level="{vdd}" if range_code else "0", stop=STOP,
                        charges=" ".join(f"{q:.1f}" for q in nominal))

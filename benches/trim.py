@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.fixture import write_fixture
+from benches.fixture import MEASURE_CINJ, write_fixture
 from gamutpixel.charge import read_capacitance, step_electrons
 from gamutpixel.errors import MeasurementError
 from gamutpixel.trim import CODES, outside_span, search
@@ -54,18 +54,7 @@ iramp 0 xdut.in dc 0 pwl(0 0 {ramp_start} 0 {ramp_end} {ramp_top})
 
 """
 
-CONTROL = """.option method=gear reltol=1e-4
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* injection capacitor at 1 MHz
-ac lin 1 1meg 1meg
-let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
-echo "$&cinj_measured" > cinj.txt
-setplot const
-
+CONTROL = """{measure_cinj}
 * one transient for the pulse height, the levels at every code and the trip
 save v(xdut.xchannel.sfo) v(xdut.xchannel.thr) v(xdut.hit) v(xdut.inj) v(xdut.in) v(code)
 tran 10n {ramp_end}
@@ -198,8 +187,8 @@ def main():
 
     # run the deck
     print("trim: pulse height, levels at 16 codes and the trip point in one transient")
-    (run / "trim.sp").write_text(circuit + start + "\n" + CONTROL.format(
-        ramp_end=RAMP_START + RAMP_TIME))
+    control = CONTROL.format(measure_cinj=MEASURE_CINJ, ramp_end=RAMP_START + RAMP_TIME)
+    (run / "trim.sp").write_text(circuit + start + "\n" + control)
     simulate(run, "trim")
     wave = read_wrdata(run / "trim.txt")
     t = wave["time"]
