@@ -56,7 +56,7 @@ xload hit_buffered hit vdd 0 sg13g2_inv_1
 .nodeset v(xchannel.xbias.cnd1)=0.12 v(xchannel.xbias.cnd2)=0.05 v(xchannel.xbias.cpn1)=0.12 v(xchannel.xbias.cpn2)=0.05
 .nodeset v(xchannel.xbias.refdio1)=0.17 v(xchannel.xbias.refdio2)=0.08
 .nodeset v(xchannel.xcomp.left)=0.4 v(xchannel.xcomp.right)={vdd-0.62} v(xchannel.xcomp.tail)={vdd-0.41}
-.nodeset v(xchannel.xtdac.pg)={vdd-0.4} v(xchannel.xtdac.pinj)={vdd-0.32} v(xchannel.xtdac.ncas)=0.34
+.nodeset v(xchannel.xtdac.pg)={vdd-0.4} v(xchannel.xtdac.pinj)={vdd-0.32} v(xchannel.xtdac.ncas)=0.38
 .nodeset v(xchannel.xtdac.nbank)=0.14 v(xchannel.xtdac.m2d)=0.16 v(xchannel.xtdac.rs)=0.018
 * the bias filter chains, the CSA sink filter, the DAC branches and the comparator bias
 .nodeset v(xchannel.xbias.ref1)=0.696 v(xchannel.xbias.ref2)=0.696 v(xchannel.xbias.ref3)=0.695 v(xchannel.xbias.ref4)=0.695
@@ -66,5 +66,5 @@ xload hit_buffered hit vdd 0 sg13g2_inv_1
 .nodeset v(xchannel.xbias.vbp1)={vdd-0.543} v(xchannel.xbias.vbp2)={vdd-0.543} v(xchannel.xbias.vbp3)={vdd-0.542} v(xchannel.xcsa.r1)=0.388
 .nodeset v(xchannel.xcsa.r2)=0.388 v(xchannel.xcsa.r3)=0.388 v(xchannel.xtdac.tap)=0.398 v(xchannel.xtdac.ci0)=0.155
 .nodeset v(xchannel.xtdac.cb0)=0.149 v(xchannel.xtdac.cb1)=0.149 v(xchannel.xtdac.cb2)=0.153 v(xchannel.xtdac.cb3)=0.155
-.nodeset v(xchannel.xtdac.inj)=0.0262 v(xchannel.xcomp.pbias)={vdd-0.382} v(xchannel.xcomp.tail2)={vdd-0.455} v(xchannel.xcomp.mirror)=0.36
+.nodeset v(xchannel.xtdac.inj)=0.0262 v(xchannel.xcomp.pbias)={vdd-0.382} v(xchannel.xcomp.mirror)=0.36
 .ends dut
