@@ -172,18 +172,23 @@ def main():
                              inject=INJECT_AT, inject_end=INJECT_AT + EDGE, ramp_start=RAMP_START,
                              ramp_end=RAMP_START + RAMP_TIME, ramp_top=RAMP_TOP)
 
-    # start from room temperature
-    for temp in START_TEMPS:
-        print(f"trim: operating point at {temp} C as the start")
-        (run / "start.sp").write_text(circuit + START.format(temp=temp))
+    # start from an operating point nearer room temperature, and keep the first start
+    # from which the corner's own operating point converges
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    check = ".option method=gear reltol=1e-4\n.control\nset num_threads=1\nop\nquit 0\n.endc\n.end\n"
+    for start_temp in sorted(START_TEMPS, key=lambda value: (abs(value - 27) > 0, abs(value - temp))):
+        print(f"trim: operating point at {start_temp} C as the start")
+        (run / "start.sp").write_text(circuit + START.format(temp=start_temp))
         try:
             simulate(run, "start")
+            start = start_nodesets(run / "start.txt")
+            (run / "check.sp").write_text(circuit + start + "\n" + check)
+            simulate(run, "check")
             break
         except MeasurementError as error:
-            print(f"trim: no start at {temp} C: {error}")
+            print(f"trim: no start from {start_temp} C: {error}")
     else:
-        raise MeasurementError(f"no start converged at {START_TEMPS} C")
-    start = start_nodesets(run / "start.txt")
+        raise MeasurementError(f"no start from {START_TEMPS} C gave the operating point at {temp:g} C")
 
     # run the deck
     print("trim: pulse height, levels at 16 codes and the trip point in one transient")
