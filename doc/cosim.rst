@@ -4,9 +4,8 @@ Trim search in the channel transient
 The ``cosim`` bench runs the threshold trim search (``trim_search``) as compiled
 SystemVerilog inside one ngspice transient of the whole channel at tt. Verilator
 turns the logic into a shared library, and ngspice's d_cosim model runs it between
-XSPICE bridges. The channel is the one of every other bench, with the drawn
-follower, agfb, csa, bias and comparator simulated from their extraction and the
-Krummenacher and the DAC from their schematics.
+XSPICE bridges. The channel is the one of every other bench, the flat Magic
+extraction of the whole drawn channel.
 
 The search runs once in the coarse range and once in the fine range. The code of
 each range is kept in a small store beside the search. The fine code is then
@@ -165,7 +164,9 @@ the logic drove.
 - A 0.3 ke hit with any pulse.
 - A stored code that differs from the one found, read back in each range.
 
-The figures of the run at tt (ngspice 45, 0 pA of leakage) are listed here.
+The figures of one run at tt (ngspice 45, 0 pA of leakage, ``signoff sim
+signoff/channel.toml cosim --corner tt`` on the extracted channel with I0 of three
+units) are listed here.
 
 .. list-table:: Figures at tt
    :header-rows: 1
@@ -177,13 +178,13 @@ The figures of the run at tt (ngspice 45, 0 pA of leakage) are listed here.
      - 0
      - row ``trim_cosim``, at most 0
    * - ``cosim.code_coarse``
-     - 5
-     - trials 8, 4, 6 and 5 fired 0, 3, 0 and 3 times
+     - 7
+     - trials 8, 4, 6 and 7 fired 0, 3, 3 and 3 times
    * - ``cosim.code_fine``
-     - 6
-     - trials 8, 4, 6 and 7 fired 0, 3, 3 and 0 times
+     - 7
+     - trials 8, 4, 6 and 7 fired 0, 3, 3 and 3 times
    * - ``cosim.code_coarse_stored``
-     - 5
+     - 7
      - read from the store after the checks
    * - ``cosim.pulses_1ke``
      - 1
@@ -192,16 +193,16 @@ The figures of the run at tt (ngspice 45, 0 pA of leakage) are listed here.
      - 0
      - on the fine code
    * - ``cosim.tot_1ke_ns``
-     - 358.3
+     - 454.0
      - ToT of the 1 ke hit
    * - ``cosim.stray_pulses``
      - 0
      - hits outside every request window of the searches
    * - ``cosim.q_search_min_e``, ``cosim.q_search_max_e``
-     - 936.1, 941.4
+     - 958.9, 965.0
      - charge of the 24 requests, from Cinj and the step across it
    * - ``cosim.q_1ke_e``, ``cosim.q_300e_e``
-     - 998.5, 299.6
+     - 1022.8, 306.9
      - charge of the checks
 
 Run time
