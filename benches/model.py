@@ -39,6 +39,8 @@ REST_STEP = 0.5e-3
 RAMP_DEPTH = 0.3
 RAMP_AT = 0.2e-6
 RAMP_TIME = 2e-6
+RAMP_AFTER = 0.3e-6
+FIT_STEP = 5e-9
 KRUM_STEP = 0.12
 KRUM_STEP_TIME = 4e-6
 
@@ -49,57 +51,36 @@ HIT_STOP = 6e-6
 WALK_CHARGES = np.geomspace(1500, 100000, 48)
 JITTER_CHARGE = 1500
 
+# model pulses replayed on the comparator block, and their spacing
+REPLAY_CHARGES = {"fine": [1500, 3000, 10000, 25000], "coarse": [1500, 2000, 3000, 10000, 100000]}
+REPLAY_GAP = 1e-6
+REPLAY_TAIL = 0.5e-6
+REPLAY_VOLTS = 0.2e-3
+REPLAY_TIME = 50e-9
+LONGEST_REPLAY = 8e-6
+
 CINJ = ".param cinj={cap_carea*3.6*3.6 + 40e-18*4*3.6}\n.param unit={1.602e-19/cinj}"
 
 CHARGE_DECK = """gamutpixel model: charge on the feedback against the output swing
 .include {header}
-.include {netlist}
+.include {opened}
+.include {root}/benches/dut.spice
 .param ileak={ileak}
 {cinj}
 
 vdd vdd 0 {{vdd}}
-
-* channel blocks with the Krummenacher switched off; a servo far below 1 Hz holds
-* the baseline at vref instead, so nothing discharges the steps
-* The pair's gates both sit on bl here. With its tail off and sfo on one gate, the
-* floating tail followed sfo down and recharged through the in side, which took
-* about half of a 1 ke step off the input within 1.5 us at ff_hot.
-xbias iref vbp vcasp vcasn vref vknee ib_csa ib_fol ib_krum_unused ib_comp ib_tdac vdd 0 bias
-xcsa in in out vbp vcasp vcasn ib_csa vdd 0 csa
-xagfb in out vknee vbp vdd 0 agfb
-xkrum in bl bl ib_krum range vdd 0 krum
-xfollower out sfo ib_fol vdd 0 follower
-xtdac vref bl thr ib_tdac range trim0 trim1 trim2 trim3 vdd 0 tdac
-xcomp sfo thr hit ib_comp vdd 0 comp
-xcinj inj in cap_cmim w=3.6u l=3.6u
-cw_in in 0 10f
-cw_out out 0 5f
-cw_sfo sfo 0 5f
-cw_bl bl 0 3f
-cw_thr thr 0 3f
-xload hit_b hit vdd 0 sg13g2_inv_1
-
-* detector, references and digital levels
-cdet in 0 150f
-ileak 0 in {{ileak}}
-iref iref 0 0.5u
-rkrum ib_krum 0 1g
-rdummy ib_krum_unused 0 1meg
-rservo out servo 1g
-cservo servo 0 1
-gservo 0 in servo vref 1u
-vrange range 0 0
-vtrim0 trim0 0 {{vdd}}
-vtrim1 trim1 0 {{vdd}}
-vtrim2 trim2 0 {{vdd}}
-vtrim3 trim3 0 0
+xdut vdd inj_source range_level trim0_level trim1_level trim2_level trim3_level hit_buffered dut
 
 * staircase of charges; the first step stands alone long enough for the step response
-rinj inj_source inj 1k
 vinj inj_source 0 dc 0 ac 1 pwl({staircase})
+vrange range_level 0 0
+vtrim0 trim0_level 0 {{vdd}}
+vtrim1 trim1_level 0 {{vdd}}
+vtrim2 trim2_level 0 {{vdd}}
+vtrim3 trim3_level 0 0
 
-.nodeset v(in)=0.7 v(out)=0.7 v(sfo)=0.4 v(bl)=0.4 v(thr)=0.38 v(vref)=0.7 v(vknee)=0.46
-.nodeset v(xkrum.hold)=0.86 v(xagfb.x)=1.01 v(xcsa.sinkgate)=0.45 v(xcsa.fold)=0.2
+* the fixture's starts for the levels that follow the supply, at this corner's vdd
+{nodesets}
 
 .option method=gear reltol=1e-4
 .control
@@ -109,13 +90,13 @@ set wr_vecnames
 
 * injection capacitor at 1 MHz
 ac lin 1 1meg 1meg
-let cinj_measured = imag(-i(vinj)/(v(inj) - v(in)))/(2*pi*1e6)
+let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
 echo "$&cinj_measured" > cinj.txt
 setplot const
 
-save v(out) v(sfo) v(inj) v(in)
+save v(xdut.xchannel.out) v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
 tran 4n {stop}
-wrdata charge.txt v(out) v(sfo) v(inj) v(in)
+wrdata charge.txt v(xdut.xchannel.out) v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
 quit 0
 .endc
 .end
@@ -168,8 +149,8 @@ let depth_coarse = v(bl) - v(thr)
 echo "depth_coarse = $&depth_coarse"
 alter vrange dc=0
 
-* Krummenacher in each range: the rest where it takes up the leakage, then a
-* ramp of sfo down from there, fast enough that the hold node stays put
+* Krummenacher in each range: the rest where it takes up the leakage, then sfo
+* down and back up from there, and a step that shows the hold node's drift
 {krum_fine}
 alter vrange dc={vdd_value}
 {krum_coarse}
@@ -235,6 +216,50 @@ quit 0
 .end
 """
 
+REPLAY_DECK = """gamutpixel model: the comparator block on the model's own sfo pulses
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {{vdd}}
+
+* bias and threshold in the {range_name} range
+iref iref 0 0.5u
+xbias iref vbp vcasp vcasn vref vknee ib_csa ib_fol ib_krum ib_comp ib_tdac vdd 0 bias
+rcsa ib_csa 0 1meg
+rfol ib_fol 0 1meg
+rkrum ib_krum 0 1meg
+xtdac vref bl thr ib_tdac range trim0 trim1 trim2 trim3 vdd 0 tdac
+vrange range 0 {range_level}
+vtrim0 trim0 0 {{vdd}}
+vtrim1 trim1 0 {{vdd}}
+vtrim2 trim2 0 {{vdd}}
+vtrim3 trim3 0 0
+
+* sfo is bl plus its rest offset less the modelled swing, as in the blocks run
+edrive shifted 0 bl 0 1
+vdelta drive shifted dc {rest} pwl(
+{pulses} )
+rsrc drive sfo 80k
+cw_sfo sfo 0 5f
+xcomp sfo thr hit ib_comp vdd 0 comp
+xload hit_b hit vdd 0 sg13g2_inv_1
+
+.nodeset v(bl)=0.4 v(thr)=0.38 v(vref)=0.7 v(vknee)=0.46
+.nodeset v(hit)=0 v(xcomp.hitb)={vdd_value} v(xcomp.out)=0
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(sfo) v(thr) v(hit)
+tran 2n {stop} 0 5n
+wrdata replay_{range_name}.txt v(sfo) v(thr) v(hit)
+quit 0
+.endc
+.end
+"""
+
 CHANNEL_DECK = """gamutpixel model: one 10 ke hit on the channel and its noise
 .include {header}
 .include {netlist}
@@ -293,6 +318,50 @@ quit 0
 
 
 
+# servo on the baseline, placed inside the opened channel
+SERVO = ["rmodel_servo out model_servo 1g", "cmodel_servo model_servo vss 1", "gmodel_servo vss in model_servo vref 1u"]
+
+
+def open_krummenacher(text):
+    """The flat channel netlist with its Krummenacher switched off.
+
+    The tail sink's gate goes to vss and the sfo-side gate of the pair to bl,
+    as the charge bench does with the blocks, and a servo far below 1 Hz holds
+    out at vref instead. Every other device and wire of the extraction stays.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    opened, inside, tails, pairs = [], False, 0, 0
+    for line in lines:
+        words = line.split()
+        lower = [word.lower() for word in words]
+        if lower[:2] == [".subckt", "channel"]:
+            inside = True
+            opened.append(line)
+            opened.extend(SERVO)
+            continue
+        if inside and lower and lower[0].startswith(".ends"):
+            inside = False
+        if inside and len(words) > 5 and lower[0].startswith("x") and lower[5] == "sg13_lv_nmos" \
+                and "xkrum_tail" in (lower[1], lower[3]):
+            if lower[2] == "ib_krum":
+                words[2] = "vss"
+                tails += 1
+            elif lower[2] == "sfo":
+                words[2] = "bl"
+                pairs += 1
+            line = " ".join(words)
+        opened.append(line)
+    if tails == 0 or pairs == 0:
+        raise MeasurementError(f"the channel netlist has {tails} Krummenacher tail devices and {pairs} sfo-side pair "
+                               "devices under their flat names; the charge run needs the flat channel extraction")
+    return "\n".join(opened) + "\n"
+
+
 def staircase_source():
     points = ["0 0", f"{FIRST_STEP_AT:.9g} 0"]
     at = FIRST_STEP_AT
@@ -323,9 +392,10 @@ def krummenacher_section(name, ileak):
         f"echo \"rest_{name} = $&rest\"",
         "set rest_text = \"$&rest\"",
         "let rest_end = rest - " + f"{RAMP_DEPTH}",
-        f"alter @vdelta[pwl] = [ 0 $&rest {RAMP_AT:.9g} $&rest {RAMP_AT + RAMP_TIME:.9g} $&rest_end ]",
+        f"alter @vdelta[pwl] = [ 0 $&rest {RAMP_AT:.9g} $&rest {RAMP_AT + RAMP_TIME:.9g} $&rest_end "
+        f"{RAMP_AT + 2 * RAMP_TIME:.9g} $&rest {RAMP_AT + 2 * RAMP_TIME + RAMP_AFTER:.9g} $&rest ]",
         "save i(vin) v(drive) v(bl)",
-        f"tran 2n {RAMP_AT + RAMP_TIME:.9g}",
+        f"tran 2n {RAMP_AT + 2 * RAMP_TIME + RAMP_AFTER:.9g}",
         f"wrdata krum_{name}.txt i(vin) v(drive) v(bl)",
         "setplot const",
         f"let step_end = $rest_text - {KRUM_STEP}",
@@ -353,6 +423,64 @@ def comparator_steps():
     pairs = " ".join(f"{time:.9g} $&level{index}" for index, time in enumerate(times))
     lines.append(f"alter @vdelta[pwl] = [ {pairs} ]")
     return "\n".join(lines), at
+
+
+def replay_source(channel, rest, charges):
+    """PWL points of sfo - bl for each modelled pulse, and where each pulse lies.
+
+    Each pulse is cut where the swing has come back within REPLAY_VOLTS of
+    the rest plus REPLAY_TAIL, and thinned to points REPLAY_VOLTS or
+    REPLAY_TIME apart.
+    """
+    points = [(0.0, rest)]
+    spans = []
+    at = REPLAY_GAP
+    for charge in charges:
+        t, swing = channel.record(charge, LONGEST_REPLAY)
+        peak = int(np.argmax(swing))
+        back = np.nonzero(swing[peak:] < REPLAY_VOLTS)[0]
+        if back.size == 0:
+            raise MeasurementError(f"the modelled sfo has not come back {LONGEST_REPLAY * 1e6:.0f} us after {charge} e")
+        end = t[peak + back[0]] + REPLAY_TAIL
+        keep = t <= end
+        points.append((at, rest))
+        last_time, last_swing = 0.0, 0.0
+        for time, value in zip(t[keep], swing[keep]):
+            if abs(value - last_swing) >= REPLAY_VOLTS or time - last_time >= REPLAY_TIME:
+                points.append((at + time, rest - value))
+                last_time, last_swing = time, value
+        points.append((at + end, rest))
+        spans.append((charge, at, at + end))
+        at += end + REPLAY_GAP
+    lines = []
+    for index in range(0, len(points), 8):
+        lines.append("+ " + " ".join(f"{time:.9g} {value:.6g}" for time, value in points[index:index + 8]))
+    return "\n".join(lines), spans, at
+
+
+def comparator_from_replay(run, range_name, spans, trip_fall, trip_rise, vdd):
+    """Lag and delay of each edge fitted on the replayed model pulses."""
+    wave = read_wrdata(run / f"replay_{range_name}.txt")
+    t = wave["time"]
+    u = wave["v(sfo)"] - wave["v(thr)"][0]
+    hit = wave["v(hit)"]
+    rising_events, falling_events, missed = [], [], []
+    for charge, start, end in spans:
+        window = (t >= start - 0.1e-6) & (t <= end)
+        rise = model.first_crossing(t[window], hit[window], vdd / 2, rising=True)
+        fall = None if rise is None else model.first_crossing(t[window], hit[window], vdd / 2, rising=False, after=rise)
+        if fall is None:
+            missed.append(charge)
+            continue
+        rising_events.append((t[window], u[window], rise))
+        after = window & (t >= rise)
+        falling_events.append((t[after], u[after], fall))
+    if missed:
+        print(f"model: no whole pulse from the comparator block in the {range_name} range at {missed} e")
+    lag_rise, delay_rise, misfit_rise = model.delay_fit(rising_events, trip_fall, rising=False)
+    lag_fall, delay_fall, misfit_fall = model.delay_fit(falling_events, trip_rise, rising=True)
+    comparator = model.Comparator(trip_fall, trip_rise, lag_rise, delay_rise, lag_fall, delay_fall)
+    return comparator, misfit_rise, misfit_fall
 
 
 def simulate(run, name, deck):
@@ -389,8 +517,8 @@ def feedback_from_staircase(run):
     """Feedback curve and step response from the charge run."""
     wave = read_wrdata(run / "charge.txt")
     t = wave["time"]
-    out = wave["v(out)"]
-    sfo = wave["v(sfo)"]
+    out = wave["v(xdut.xchannel.out)"]
+    sfo = wave["v(xdut.xchannel.sfo)"]
     cinj = read_capacitance(run / "cinj.txt")
     starts = step_times()
     settle = STEP_TIME - 1e-8
@@ -406,7 +534,7 @@ def feedback_from_staircase(run):
             level = np.interp(before, t, trace)
             trend = (level - np.interp(before - DRIFT_WINDOW, t, trace)) / DRIFT_WINDOW
             drops.append(level + trend * (settle + 1e-8) - np.interp(start + settle, t, trace))
-        charges.append(step_electrons(cinj, t, wave["v(inj)"], wave["v(in)"], starts[0] - 1e-8, start + settle))
+        charges.append(step_electrons(cinj, t, wave["v(xdut.inj)"], wave["v(xdut.in)"], starts[0] - 1e-8, start + settle))
     out_curve = np.cumsum(out_drops)
     sfo_curve = np.cumsum(sfo_drops)
     feedback = model.feedback_curve(charges, out_curve, sfo_curve)
@@ -414,7 +542,7 @@ def feedback_from_staircase(run):
     # first step alone for the response
     rest = np.interp(starts[0] - 1e-8, t, sfo)
     response = model.step_response(t, rest - sfo, starts[0], settle, starts[0] + FIRST_STEP_TIME - 1e-8)
-    in_level = float(wave["v(in)"][0])
+    in_level = float(wave["v(xdut.in)"][0])
     return feedback, response, in_level, np.array(charges), out_curve
 
 
@@ -450,22 +578,45 @@ def comparator_from_blocks(run, vdd):
 
 
 def krummenacher(run, range_name, ut):
-    """Discharge against the sfo swing from the ramp below the rest level."""
+    """Discharge against the sfo swing from the ramp below the rest level and back."""
     wave = read_wrdata(run / f"krum_{range_name}.txt")
     t = wave["time"]
     current = wave["i(vin)"]
     rest = float(np.interp(RAMP_AT - 1e-8, t, current))
-    ramp = t >= RAMP_AT
-    swing = np.interp(RAMP_AT - 1e-8, t, wave["v(drive)"]) - wave["v(drive)"][ramp]
-    fit = model.krummenacher_fit(swing, rest - current[ramp], ut)
+    swing = np.interp(RAMP_AT - 1e-8, t, wave["v(drive)"]) - wave["v(drive)"]
+    discharge = rest - current
+    turn = RAMP_AT + RAMP_TIME
+    down = (t >= RAMP_AT) & (t <= turn)
+    up = (t >= turn) & (t <= turn + RAMP_TIME)
+    if np.count_nonzero(down) < 8 or np.count_nonzero(up) < 8 or t[-1] < turn + RAMP_TIME:
+        raise MeasurementError(f"{run / f'krum_{range_name}.txt'} does not hold the whole ramp")
 
-    # step of sfo for the pair's own settling
-    wave = read_wrdata(run / f"krum_step_{range_name}.txt")
-    t = wave["time"]
-    current = wave["i(vin)"]
-    rest = float(np.interp(RAMP_AT - 1e-8, t, current))
-    settling = model.step_response(t, rest - current, RAMP_AT, KRUM_STEP_TIME - 1e-8, RAMP_AT + KRUM_STEP_TIME - 1e-8)
-    return fit, settling
+    # hold drift from the late part of the step, per charge withheld from the diode
+    step = read_wrdata(run / f"krum_step_{range_name}.txt")
+    late = (step["time"] >= RAMP_AT + KRUM_STEP_TIME / 2) & (step["time"] <= RAMP_AT + KRUM_STEP_TIME - 1e-8)
+    if np.count_nonzero(late) < 8:
+        raise MeasurementError(f"{run / f'krum_step_{range_name}.txt'} ends before the step has settled")
+    step_rest = float(np.interp(RAMP_AT - 1e-8, step["time"], step["i(vin)"]))
+    step_discharge = step_rest - step["i(vin)"][late]
+    drift = np.polyfit(step["time"][late], step_discharge, 1)[0]
+    hold = drift / float(np.mean(step_discharge))
+
+    # settled curve: take out the drift, then down and up average out the tail's lag
+    # and the gate coupling
+    withheld = np.concatenate(([0.0], np.cumsum(0.5 * (discharge[1:] + discharge[:-1]) * np.diff(t))))
+    withheld -= np.interp(RAMP_AT, t, withheld)
+    corrected = discharge - hold * np.where(t > RAMP_AT, withheld, 0.0)
+    levels = np.linspace(0.01, 0.9, 120) * RAMP_DEPTH
+    falling = np.interp(levels, swing[down], corrected[down])
+    rising = np.interp(levels, swing[up][::-1], corrected[up][::-1])
+    ikrum, n, offset, misfit = model.krummenacher_fit(levels, 0.5 * (falling + rising), ut)
+    settled = model.Discharge(ikrum, n, ut, offset, hold=hold)
+
+    # tail lag and gate coupling from the whole ramp
+    grid = np.arange(RAMP_AT - 0.1e-6, turn + RAMP_TIME, FIT_STEP)
+    discharge_model, tail_misfit = model.tail_fit(settled, grid, np.interp(grid, t, swing),
+                                                  np.interp(grid, t, discharge))
+    return (ikrum, n, offset, misfit), discharge_model, tail_misfit
 
 
 def main():
@@ -482,10 +633,13 @@ def main():
     leak = float(ileak.replace("p", "e-12").replace("n", "e-9"))
 
     # charge on the feedback, with the Krummenacher off
-    print("model: charge staircase with the Krummenacher off")
+    print("model: charge staircase on the channel with its Krummenacher off")
     source, stop = staircase_source()
-    simulate(run, "charge", CHARGE_DECK.format(header=header, netlist=netlist, ileak=ileak, cinj=CINJ,
-                                               staircase=source, stop=stop + 0.05e-6))
+    opened = run / "channel_opened.spice"
+    opened.write_text(open_krummenacher(Path(netlist).read_text()))
+    nodesets = supply_nodesets(vdd)
+    simulate(run, "charge", CHARGE_DECK.format(header=header, opened=opened, root=root, ileak=ileak, cinj=CINJ,
+                                               staircase=source, nodesets=nodesets, stop=stop + 0.05e-6))
     feedback, response, in_level, charges, out_curve = feedback_from_staircase(run)
     cf, cadd, knee, knee_misfit = model.adaptive_fit(charges, out_curve)
 
@@ -505,14 +659,12 @@ def main():
         if name not in levels:
             raise MeasurementError(f"the blocks run printed no {name}")
     comparator, misfit_rise, misfit_fall = comparator_from_blocks(run, vdd)
-    ranges = {}
-    settlings = {}
+    ranges, discharges, tail_misfits = {}, {}, {}
     for name in ("fine", "coarse"):
-        ranges[name], settlings[name] = krummenacher(run, name, ut)
+        ranges[name], discharges[name], tail_misfits[name] = krummenacher(run, name, ut)
 
     # transistor hit and noise on the whole channel
     print("model: 10 ke hit on the channel, noise at the comparator input")
-    nodesets = supply_nodesets(vdd)
     simulate(run, "channel", CHANNEL_DECK.format(header=header, netlist=netlist, root=root, ileak=ileak, cinj=CINJ,
                                                  hit_at=HIT_AT, hit_end=HIT_AT + EDGE, charge=HIT_CHARGE,
                                                  nodesets=nodesets, stop=HIT_STOP, vdd_value=vdd))
@@ -528,12 +680,19 @@ def main():
         noise[name] = model.rms_noise(spectrum["frequency"], spectrum["onoise_spectrum"])
 
     # model in each range
-    channels = {}
+    channels, replayed = {}, {}
     for name in ("fine", "coarse"):
-        ikrum, n, offset, _ = ranges[name]
-        discharge = model.Discharge(ikrum, n, ut, offset, settlings[name])
         depth = levels[f"depth_{name}"] + levels[f"rest_{name}"]
-        channels[name] = model.Channel(feedback, response, discharge, comparator, depth)
+        stepped = model.Channel(feedback, response, discharges[name], comparator, depth)
+
+        # comparator lags from the model's own pulses played on the comparator block
+        print(f"model: {name} range pulses on the comparator block")
+        pulses, spans, replay_stop = replay_source(stepped, levels[f"rest_{name}"], REPLAY_CHARGES[name])
+        simulate(run, f"replay_{name}", REPLAY_DECK.format(
+            header=header, netlist=netlist, range_name=name, range_level=0 if name == "fine" else vdd,
+            rest=f"{levels[f'rest_{name}']:.6g}", pulses=pulses, stop=f"{replay_stop:.9g}", vdd_value=vdd))
+        replayed[name] = comparator_from_replay(run, name, spans, comparator.trip_fall, comparator.trip_rise, vdd)
+        channels[name] = model.Channel(feedback, response, discharges[name], replayed[name][0], depth)
 
     # ToT at 10 ke against the transistors
     print("model: ToT at 10 ke, walk over 48 charges, jitter at 1.5 ke")
@@ -576,6 +735,14 @@ def main():
         "rest_coarse_mv": levels["rest_coarse"] * 1e3,
         "krum_fit_fine_pa": ranges["fine"][3] * 1e12,
         "krum_fit_coarse_pa": ranges["coarse"][3] * 1e12,
+        "krum_tail_fine_ff": discharges["fine"].tail * 1e15,
+        "krum_tail_coarse_ff": discharges["coarse"].tail * 1e15,
+        "krum_coupling_fine_ff": discharges["fine"].coupling * 1e15,
+        "krum_coupling_coarse_ff": discharges["coarse"].coupling * 1e15,
+        "krum_hold_fine_per_us": discharges["fine"].hold * 1e-6,
+        "krum_hold_coarse_per_us": discharges["coarse"].hold * 1e-6,
+        "krum_ramp_fit_fine_pa": tail_misfits["fine"] * 1e12,
+        "krum_ramp_fit_coarse_pa": tail_misfits["coarse"] * 1e12,
         "cf_ff": cf * 1e15,
         "cadd_ff": cadd * 1e15,
         "knee_mv": knee * 1e3,
@@ -590,6 +757,18 @@ def main():
         "comp_lag_fall_ns": comparator.lag_fall * 1e9,
         "comp_delay_fall_ns": comparator.delay_fall * 1e9,
         "comp_fit_fall_ns": misfit_fall * 1e9,
+        "replay_lag_rise_fine_ns": replayed["fine"][0].lag_rise * 1e9,
+        "replay_delay_rise_fine_ns": replayed["fine"][0].delay_rise * 1e9,
+        "replay_lag_fall_fine_ns": replayed["fine"][0].lag_fall * 1e9,
+        "replay_delay_fall_fine_ns": replayed["fine"][0].delay_fall * 1e9,
+        "replay_fit_rise_fine_ns": replayed["fine"][1] * 1e9,
+        "replay_fit_fall_fine_ns": replayed["fine"][2] * 1e9,
+        "replay_lag_rise_coarse_ns": replayed["coarse"][0].lag_rise * 1e9,
+        "replay_delay_rise_coarse_ns": replayed["coarse"][0].delay_rise * 1e9,
+        "replay_lag_fall_coarse_ns": replayed["coarse"][0].lag_fall * 1e9,
+        "replay_delay_fall_coarse_ns": replayed["coarse"][0].delay_fall * 1e9,
+        "replay_fit_rise_coarse_ns": replayed["coarse"][1] * 1e9,
+        "replay_fit_fall_coarse_ns": replayed["coarse"][2] * 1e9,
         "noise_fine_mv": noise["fine"] * 1e3,
         "noise_coarse_mv": noise["coarse"] * 1e3,
     }

@@ -104,22 +104,115 @@ def step_response(t, swing, start, settled, until):
 class Discharge:
     """Krummenacher discharge against the sfo swing dV from the rest level.
 
-    The pair's in side carries Ikrum/2 (1 + tanh((dV - V0)/(2 n UT))) while
-    the mirror holds its rest current, so the discharge is
+    Settled, the pair's in side carries Ikrum/2 (1 + tanh((dV - V0)/(2 n UT)))
+    while the mirror holds its rest current, so the discharge is
     Ikrum/2 (tanh((dV - V0)/(2 n UT)) + tanh(V0/(2 n UT))). The rest offset V0
     is where the pair takes up the leakage, tanh(V0/(2 n UT)) = -Ileak/Ikrum
     for a matched mirror, so at full swing the discharge is (Ikrum - Ileak)/2.
+
+    In a pulse the tail node lags: `tail` is its capacitance and `coupling`
+    the part of it that goes to the sfo gate, which pulls charge through the
+    in side while sfo moves. The mirror current falls by `hold` times the
+    charge withheld from its diode since the pulse began.
     """
 
     ikrum: float
     n: float
     ut: float
     offset: float = 0.0
-    settling: np.ndarray = None
+    tail: float = 0.0
+    coupling: float = 0.0
+    hold: float = 0.0
 
     def current(self, sfo_swing):
         width = 2.0 * self.n * self.ut
         return 0.5 * self.ikrum * (np.tanh((sfo_swing - self.offset) / width) + math.tanh(self.offset / width))
+
+    def start(self):
+        """State at rest: tail deviation, withheld charge, last swing."""
+        return [0.0, 0.0, 0.0]
+
+    def advance(self, state, swing, step):
+        """Discharge after `step` seconds on which sfo moved to `swing`."""
+        slope = self.n * self.ut
+        in_side = 0.5 * self.ikrum * (1.0 + math.tanh(-self.offset / (2.0 * slope)))
+        hold_side = self.ikrum - in_side
+        tail, withheld, last = state
+        if self.tail > 0:
+            # semi-implicit step, so a tail much faster than the step stays stable
+            a = in_side * math.exp(-tail / slope)
+            b = hold_side * math.exp(-(swing + tail) / slope)
+            conductance = (a + b) / slope
+            tail += ((a + b - self.ikrum) * step - self.coupling * (swing - last)) / (self.tail + conductance * step)
+            a = in_side * math.exp(-tail / slope)
+            b = hold_side * math.exp(-(swing + tail) / slope)
+        else:
+            a = self.ikrum * in_side / (in_side + hold_side * math.exp(-swing / slope))
+            b = self.ikrum - a
+        withheld += (hold_side - b) * step
+        state[:] = [tail, withheld, swing]
+        return a - in_side + self.hold * withheld
+
+    def follow(self, t, swing):
+        """Discharge over a record of the sfo swing on its own time grid."""
+        t = _finite(t, "time")
+        swing = _finite(swing, "swing")
+        if t.shape != swing.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+            raise MeasurementError("the swing record needs rising time and one swing a sample")
+        state = self.start()
+        state[2] = float(swing[0])
+        steps = np.diff(t, prepend=t[0])
+        return np.array([self.advance(state, float(v), float(h)) for v, h in zip(swing, steps)])
+
+
+def tail_fit(static, t, swing, discharge):
+    """Krummenacher parameters refined on a ramp record, tail and coupling included.
+
+    `static` is a Discharge with the settled curve and the hold already set.
+    The tail capacitance is searched on a log grid with the coupling as a
+    share of it. Ikrum, n, V0, the tail and the share are then refined
+    together, because the settled curve taken from the ramp still carries
+    part of the tail's lag near the rest. Returns the Discharge and the rms
+    misfit in amperes.
+    """
+    discharge = _finite(discharge, "discharge")
+
+    def trial(ikrum, n, offset, tail, share):
+        fitted = Discharge(ikrum, n, static.ut, offset, tail, share * tail, static.hold)
+        return float(np.sqrt(np.mean((fitted.follow(t, swing) - discharge) ** 2))), fitted
+
+    # search the grid of tail and share
+    best = None
+    for tail in np.geomspace(0.5e-15, 50e-15, 21):
+        for share in np.linspace(0.0, 1.0, 11):
+            misfit = trial(static.ikrum, static.n, static.offset, tail, share)[0]
+            if best is None or misfit < best[0]:
+                best = (misfit, tail, share)
+    misfit, tail, share = best
+
+    # refine every parameter, one at a time, with halving steps
+    values = [static.ikrum, static.n, static.offset, tail, share]
+    spans = [0.05, 0.05, 0.002, 0.25, 0.05]
+    relative = [True, True, False, True, False]
+    while spans[0] > 2e-4:
+        improved = False
+        for index in range(len(values)):
+            for sign in (-1, 1):
+                candidate = list(values)
+                if relative[index]:
+                    candidate[index] *= 1 + sign * spans[index]
+                else:
+                    candidate[index] += sign * spans[index]
+                candidate[4] = min(1.0, max(0.0, candidate[4]))
+                score = trial(*candidate)[0]
+                if score < misfit:
+                    misfit, values, improved = score, candidate, True
+        if not improved:
+            spans = [span * 0.5 for span in spans]
+    misfit, fitted = trial(*values)
+    if fitted.ikrum <= 0 or fitted.n <= 0:
+        raise MeasurementError(f"Krummenacher refit gave Ikrum {fitted.ikrum:.3g} A and n {fitted.n:.3g}")
+    return fitted, misfit
 
 
 def krummenacher_fit(swing, discharge, ut):
@@ -271,14 +364,12 @@ class Channel:
     comparator: Comparator
     depth: float
 
-    def pulse(self, charge, trace=None):
-        """Hit edges for an injected charge in electrons.
+    def swings(self, charge):
+        """sfo swing at every model step after the injection, up to the longest pulse.
 
         The charge left on the input is the injection less the discharge so
         far. out follows it through the measured step response and the
-        feedback curve, the discharge follows sfo, and each comparator edge
-        follows sfo - thr through its lag. A list given as `trace` receives
-        the sfo swing at every step.
+        feedback curve, and the discharge follows sfo.
         """
         if not math.isfinite(charge) or charge <= 0:
             raise MeasurementError(f"charge {charge!r} e is not positive")
@@ -286,24 +377,10 @@ class Channel:
         backwards = response[::-1]
         length = response.size
         tail = float(response[-1])
-        comparator = self.comparator
-        keep_rise = math.exp(-STEP / comparator.lag_rise)
-        keep_fall = math.exp(-STEP / comparator.lag_fall)
         steps = int(LONGEST / STEP)
         removed = np.zeros(steps)
         settled = 0.0
-        settling = self.discharge.settling
-        if settling is None:
-            settling = np.ones(1)
-        settling_length = settling.size
-        settling_backwards = settling[::-1]
-        settling_tail = float(settling[-1])
-        static = np.zeros(steps)
-        u_last = lag_rise = lag_fall = self.depth
-        crossing = slope = rise = None
-        swing_last = 0.0
-
-        # integrate the discharge and follow both comparator edges
+        state = self.discharge.start()
         for n in range(1, steps):
             seen = charge * (response[n] if n < length else tail)
             begin = max(0, n - length)
@@ -312,14 +389,35 @@ class Channel:
             recent = removed[begin:n]
             seen -= settled + float(np.dot(recent, backwards[length - recent.size:]))
             swing = float(self.feedback.sfo_swing(seen))
+            removed[n] = self.discharge.advance(state, swing, STEP) * STEP / ELECTRON
+            yield swing
+
+    def record(self, charge, duration):
+        """Times from the injection and the sfo swing over `duration` seconds."""
+        swings = []
+        for swing in self.swings(charge):
+            swings.append(swing)
+            if len(swings) * STEP >= duration:
+                break
+        return STEP * np.arange(1, len(swings) + 1), np.array(swings)
+
+    def pulse(self, charge, trace=None):
+        """Hit edges for an injected charge in electrons.
+
+        Each comparator edge follows sfo - thr through its lag. A list given
+        as `trace` receives the sfo swing at every step.
+        """
+        comparator = self.comparator
+        keep_rise = math.exp(-STEP / comparator.lag_rise)
+        keep_fall = math.exp(-STEP / comparator.lag_fall)
+        u_last = lag_rise = lag_fall = self.depth
+        crossing = slope = rise = None
+        swing_last = 0.0
+
+        # follow both comparator edges
+        for n, swing in enumerate(self.swings(charge), start=1):
             if trace is not None:
                 trace.append(swing)
-            static[n] = self.discharge.current(swing)
-            low = max(1, n - settling_length + 1)
-            current = settling_tail * static[low - 1]
-            increments = np.diff(static[low - 1:n + 1])
-            current += float(np.dot(increments, settling_backwards[settling_length - increments.size:]))
-            removed[n] = current * STEP / ELECTRON
             u = self.depth - swing
             middle = 0.5 * (u + u_last)
             rise_last, fall_last = lag_rise, lag_fall

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.model import feedback_from_staircase, figures, krummenacher
+from benches.model import feedback_from_staircase, figures, krummenacher, open_krummenacher
 from gamutpixel import model
 from gamutpixel.errors import MeasurementError, WaveformError
 
@@ -166,3 +166,61 @@ def test_garbled_krummenacher_ramp_fails(tmp_path):
 def test_garbled_log_figure_fails():
     with pytest.raises(MeasurementError):
         figures(CASES / "model_blocks_garbled.log")
+
+
+def test_discharge_without_tail_follows_the_settled_curve():
+    discharge = model.Discharge(2.5e-9, 1.3, UT, 0.004)
+    t = np.linspace(0, 2e-6, 401)
+    swing = 0.15 * np.sin(np.pi * t / 2e-6)
+    assert discharge.follow(t, swing) == pytest.approx(discharge.current(swing), abs=1e-15)
+
+
+def test_tail_lag_and_coupling_change_the_ramp_current():
+    # the gate coupling adds C dV/dt once the pair is steered, and the tail lags near the rest
+    t = np.linspace(0, 4e-6, 2001)
+    swing = 0.3 * np.minimum(t, 4e-6 - t) / 2e-6
+    settled = model.Discharge(2.5e-9, 1.3, UT)
+    coupled = model.Discharge(2.5e-9, 1.3, UT, tail=5e-15, coupling=1e-15)
+    steered = (swing > 0.25) & (t < 2e-6)
+    extra = coupled.follow(t, swing)[steered] - settled.follow(t, swing)[steered]
+    assert np.mean(extra) == pytest.approx(1e-15 * 0.15e6, rel=0.1)
+    near = np.argmin(np.abs(swing[:1000] - 0.02))
+    assert coupled.follow(t, swing)[near] < settled.current(swing[near])
+
+
+def test_hold_drift_grows_with_the_withheld_charge():
+    # a held full swing withholds about Ikrum/2 from the diode, so the discharge rises by hold Ikrum/2 t
+    t = np.linspace(0, 4e-6, 801)
+    swing = np.full(t.size, 0.4)
+    discharge = model.Discharge(2.5e-9, 1.3, UT, hold=1e4).follow(t, swing)
+    assert discharge[-1] - discharge[1] == pytest.approx(1e4 * 1.25e-9 * 4e-6, rel=0.02)
+
+
+def test_tail_fit_recovers_tail_and_coupling():
+    print("tail fit of a made-up ramp")
+    t = np.arange(0, 4.2e-6, 5e-9)
+    swing = 0.3 * np.clip(np.minimum(t - 0.1e-6, 4.1e-6 - t) / 2e-6, 0, None)
+    truth = model.Discharge(2.4e-9, 1.2, UT, -0.002, 6e-15, 1e-15, 1.3e4)
+    record = truth.follow(t, swing)
+    start = model.Discharge(2.4e-9, 1.2, UT, -0.002, hold=1.3e4)
+    fitted, misfit = model.tail_fit(start, t, swing, record)
+    assert fitted.tail == pytest.approx(6e-15, rel=0.05)
+    assert fitted.coupling == pytest.approx(1e-15, rel=0.05)
+    assert misfit < 2e-12
+
+
+def test_open_krummenacher_switches_the_tail_off_and_ties_the_gate_to_bl():
+    text = open_krummenacher((CASES / "model_flat_krum.spice").read_text())
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+    assert lines["X0"][2] == "bl"
+    assert lines["X1"][2] == "bl"
+    assert lines["X2"][2] == "vss" and "as=0.136p" in lines["X2"]
+    assert lines["X3"][2] == "ib_krum"
+    assert lines["X4"][2] == "sfo"
+    assert "gmodel_servo vss in model_servo vref 1u" in text
+
+
+def test_open_krummenacher_refuses_a_netlist_without_the_flat_names():
+    # a channel without the sfo-side pair device under its flat name
+    with pytest.raises(MeasurementError):
+        open_krummenacher((CASES / "flat_channel.spice").read_text())
