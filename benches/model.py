@@ -2,12 +2,14 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from benches.trim import BELOW_VDD, START, START_TEMPS, start_nodesets
 from benches.trim import nodesets as supply_nodesets
 from gamutpixel import model
 from gamutpixel.charge import read_capacitance, step_electrons
@@ -130,6 +132,8 @@ cw_sfo sfo 0 5f
 xcomp sfo thr hit ib_comp vdd 0 comp
 xload hit_b hit vdd 0 sg13g2_inv_1
 
+* the fixture's starts, so the bias and the DAC reach their operating point at every corner
+{nodesets}
 .nodeset v(bl)=0.4 v(thr)=0.38 v(vref)=0.7 v(vknee)=0.46 v(xkrum.hold)=0.86
 .nodeset v(hit)=0 v(xcomp.hitb)={vdd_value} v(xcomp.out)=0
 
@@ -244,6 +248,8 @@ cw_sfo sfo 0 5f
 xcomp sfo thr hit ib_comp vdd 0 comp
 xload hit_b hit vdd 0 sg13g2_inv_1
 
+* the fixture's starts, so the bias and the DAC reach their operating point at every corner
+{nodesets}
 .nodeset v(bl)=0.4 v(thr)=0.38 v(vref)=0.7 v(vknee)=0.46
 .nodeset v(hit)=0 v(xcomp.hitb)={vdd_value} v(xcomp.out)=0
 
@@ -360,6 +366,22 @@ def open_krummenacher(text):
         raise MeasurementError(f"the channel netlist has {tails} Krummenacher tail devices and {pairs} sfo-side pair "
                                "devices under their flat names; the charge run needs the flat channel extraction")
     return "\n".join(opened) + "\n"
+
+
+def block_nodesets(root, vdd):
+    """The fixture's starts for the channel's nets, under the names of a deck that
+    places the blocks itself, with the supply-relative ones at this corner's vdd."""
+    starts = {}
+    fixture = (root / "benches" / "dut.spice").read_text()
+    for name, value in re.findall(r"v\(([^)]+)\)=([-+0-9.eE]+)", fixture):
+        if name.startswith("xchannel."):
+            starts[name[len("xchannel."):]] = float(value)
+    for name, drop in BELOW_VDD.items():
+        for prefix in ("xdut.xchannel.", "xdut."):
+            if name.startswith(prefix):
+                starts[name[len(prefix):]] = vdd - drop
+                break
+    return "\n".join(f".nodeset v({name})={value:.4g}" for name, value in starts.items())
 
 
 def staircase_source():
@@ -500,6 +522,25 @@ def simulate(run, name, deck):
     print(f"model: {name} deck done")
 
 
+def started(run, deck):
+    """The deck with starts from its own operating point near room temperature.
+
+    The channel's operating point at 0 C can fall back to the transient op
+    from the fixture's starts alone, as in the trim bench, so it is solved at
+    27 C first (35, 10 and 50 C if that fails).
+    """
+    circuit, control = deck.split(".option method=gear", 1)
+    for temp in START_TEMPS:
+        try:
+            simulate(run, "start", circuit + START.format(temp=temp))
+            break
+        except MeasurementError as error:
+            print(f"model: no start at {temp} C: {error}")
+    else:
+        raise MeasurementError(f"no start converged at {START_TEMPS} C")
+    return circuit + start_nodesets(run / "start.txt") + "\n\n.option method=gear" + control
+
+
 def figures(path):
     """The `name = number` lines that a deck echoed into its log."""
     found = {}
@@ -638,8 +679,9 @@ def main():
     opened = run / "channel_opened.spice"
     opened.write_text(open_krummenacher(Path(netlist).read_text()))
     nodesets = supply_nodesets(vdd)
-    simulate(run, "charge", CHARGE_DECK.format(header=header, opened=opened, root=root, ileak=ileak, cinj=CINJ,
-                                               staircase=source, nodesets=nodesets, stop=stop + 0.05e-6))
+    simulate(run, "charge", started(run, CHARGE_DECK.format(header=header, opened=opened, root=root, ileak=ileak,
+                                                           cinj=CINJ, staircase=source, nodesets=nodesets,
+                                                           stop=stop + 0.05e-6)))
     feedback, response, in_level, charges, out_curve = feedback_from_staircase(run)
     cf, cadd, knee, knee_misfit = model.adaptive_fit(charges, out_curve)
 
@@ -650,6 +692,7 @@ def main():
                                                krum_fine=krummenacher_section("fine", leak),
                                                krum_coarse=krummenacher_section("coarse", leak), ramp_top=RAMP_TOP,
                                                ramp_bottom=RAMP_BOTTOM, ramp_rate=RAMP_RATE, steps=steps,
+                                               nodesets=block_nodesets(root, vdd),
                                                step_stop=step_stop, vdd_value=vdd))
     levels = figures(run / "blocks.log")
     for name in ("depth_fine", "depth_coarse"):
@@ -665,9 +708,10 @@ def main():
 
     # transistor hit and noise on the whole channel
     print("model: 10 ke hit on the channel, noise at the comparator input")
-    simulate(run, "channel", CHANNEL_DECK.format(header=header, netlist=netlist, root=root, ileak=ileak, cinj=CINJ,
-                                                 hit_at=HIT_AT, hit_end=HIT_AT + EDGE, charge=HIT_CHARGE,
-                                                 nodesets=nodesets, stop=HIT_STOP, vdd_value=vdd))
+    simulate(run, "channel", started(run, CHANNEL_DECK.format(header=header, netlist=netlist, root=root, ileak=ileak,
+                                                             cinj=CINJ, hit_at=HIT_AT, hit_end=HIT_AT + EDGE,
+                                                             charge=HIT_CHARGE, nodesets=nodesets, stop=HIT_STOP,
+                                                             vdd_value=vdd)))
     wave = read_wrdata(run / "channel.txt")
     t = wave["time"]
     cinj = read_capacitance(run / "cinj.txt")
@@ -690,7 +734,8 @@ def main():
         pulses, spans, replay_stop = replay_source(stepped, levels[f"rest_{name}"], REPLAY_CHARGES[name])
         simulate(run, f"replay_{name}", REPLAY_DECK.format(
             header=header, netlist=netlist, range_name=name, range_level=0 if name == "fine" else vdd,
-            rest=f"{levels[f'rest_{name}']:.6g}", pulses=pulses, stop=f"{replay_stop:.9g}", vdd_value=vdd))
+            rest=f"{levels[f'rest_{name}']:.6g}", pulses=pulses, stop=f"{replay_stop:.9g}", vdd_value=vdd,
+            nodesets=block_nodesets(root, vdd)))
         replayed[name] = comparator_from_replay(run, name, spans, comparator.trip_fall, comparator.trip_rise, vdd)
         channels[name] = model.Channel(feedback, response, discharges[name], replayed[name][0], depth)
 
