@@ -744,32 +744,49 @@ def main():
     modelled = channels["fine"].pulse(hit_charge)
     error = 100.0 * (modelled.tot / transistor_tot - 1.0)
 
-    # walk in the coarse range
+    # walk in the coarse range; a charge below the threshold leaves the walk and its
+    # figures out, so signoff reports them as not measured while the other rows stand
     leads, tots = [], []
-    for charge in WALK_CHARGES:
-        pulse = channels["coarse"].pulse(charge)
-        leads.append(pulse.rise)
-        tots.append(pulse.tot)
-    offset, amplitude, scale, walk_rms = model.exponential_fit(tots, leads)
-    jitter = {name: noise[name] / abs(channels[name].pulse(JITTER_CHARGE).slope) for name in channels}
+    try:
+        for charge in WALK_CHARGES:
+            pulse = channels["coarse"].pulse(charge)
+            leads.append(pulse.rise)
+            tots.append(pulse.tot)
+        offset, amplitude, scale, walk_rms = model.exponential_fit(tots, leads)
+    except MeasurementError as problem:
+        print(f"model: walk not measured: {problem}")
+        leads = []
+    jitter = {}
+    for name in channels:
+        try:
+            jitter[name] = noise[name] / abs(channels[name].pulse(JITTER_CHARGE).slope)
+        except MeasurementError as problem:
+            print(f"model: jitter in the {name} range not measured: {problem}")
 
     # figures
     print(f"charge {hit_charge:.1f} e: ToT {transistor_tot * 1e6:.4f} us on transistors, {modelled.tot * 1e6:.4f} us on the model")
-    for charge, lead, tot in zip(WALK_CHARGES, leads, tots):
-        fitted = offset + amplitude * math.exp(-tot / scale)
-        print(f"coarse {charge:9.0f} e: lead {lead * 1e9:7.2f} ns, ToT {tot * 1e6:7.4f} us, residual {(lead - fitted) * 1e9:6.2f} ns")
-    results = {
-        "walk_rms_ns": walk_rms * 1e9,
-        "jitter_ns": jitter["coarse"] * 1e9,
-        "jitter_fine_ns": jitter["fine"] * 1e9,
+    results = {}
+    if leads:
+        for charge, lead, tot in zip(WALK_CHARGES, leads, tots):
+            fitted = offset + amplitude * math.exp(-tot / scale)
+            print(f"coarse {charge:9.0f} e: lead {lead * 1e9:7.2f} ns, ToT {tot * 1e6:7.4f} us, "
+                  f"residual {(lead - fitted) * 1e9:6.2f} ns")
+        results.update({
+            "walk_rms_ns": walk_rms * 1e9,
+            "walk_offset_ns": offset * 1e9,
+            "walk_amplitude_ns": amplitude * 1e9,
+            "walk_scale_us": scale * 1e6,
+            "walk_span_ns": (max(leads) - min(leads)) * 1e9,
+        })
+    if "coarse" in jitter:
+        results["jitter_ns"] = jitter["coarse"] * 1e9
+    if "fine" in jitter:
+        results["jitter_fine_ns"] = jitter["fine"] * 1e9
+    results.update({
         "tot_10ke_error_pct": error,
         "tot_10ke_transistor_us": transistor_tot * 1e6,
         "tot_10ke_model_us": modelled.tot * 1e6,
         "charge_10ke_e": hit_charge,
-        "walk_offset_ns": offset * 1e9,
-        "walk_amplitude_ns": amplitude * 1e9,
-        "walk_scale_us": scale * 1e6,
-        "walk_span_ns": (max(leads) - min(leads)) * 1e9,
         "ikrum_fine_na": ranges["fine"][0] * 1e9,
         "ikrum_coarse_na": ranges["coarse"][0] * 1e9,
         "n_fine": ranges["fine"][1],
@@ -816,7 +833,7 @@ def main():
         "replay_fit_fall_coarse_ns": replayed["coarse"][2] * 1e9,
         "noise_fine_mv": noise["fine"] * 1e3,
         "noise_coarse_mv": noise["coarse"] * 1e3,
-    }
+    })
     for name, value in results.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
