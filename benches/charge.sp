@@ -8,12 +8,15 @@ gamutpixel charge transfer of the amplifier and the adaptive feedback
 
 vdd vdd 0 {vdd}
 
-* channel blocks with the Krummenacher switched off; a servo far below 1 Hz holds
-* the baseline at vref instead, so nothing discharges the steps
+* the channel's wiring with the Krummenacher switched off; a servo far below 1 Hz
+* holds the baseline at vref instead, so nothing discharges the steps
+* The pair's gates both sit on bl. With the tail off and sfo on one gate, the floating
+* tail follows sfo down and recharges through the in side, which takes charge off the
+* input within the settling time.
 xbias iref vbp vcasp vcasn vref vknee ib_csa ib_fol ib_krum_unused ib_comp ib_tdac vdd 0 bias
 xcsa in in out vbp vcasp vcasn ib_csa vdd 0 csa
 xagfb in out vknee vbp vdd 0 agfb
-xkrum in sfo bl ib_krum range vdd 0 krum
+xkrum in bl bl ib_krum range vdd 0 krum
 xfollower out sfo ib_fol vdd 0 follower
 xtdac vref bl thr ib_tdac range trim0 trim1 trim2 trim3 vdd 0 tdac
 xcomp sfo thr hit ib_comp vdd 0 comp
@@ -53,6 +56,13 @@ vinj inj_source 0 dc 0 ac 1 pwl(0 0
 + 6u {10000*unit} 6.005u {25000*unit}
 + 7u {25000*unit} 7.005u {50000*unit}
 + 8u {50000*unit} 8.005u {100000*unit})
+
+* starts near the operating point, so the bias and the amplifier do not settle on the rail
+.nodeset v(in)=0.7 v(out)=0.7 v(sfo)=0.4 v(bl)=0.4 v(thr)=0.38 v(vref)=0.7 v(vknee)=0.46
+.nodeset v(iref)={vdd-0.62} v(vbp)={vdd-0.62} v(vcasp)={vdd-0.72} v(vcasn)=0.55
+.nodeset v(ib_csa)=0.45 v(ib_fol)=0.36 v(ib_comp)=0.38 v(ib_tdac)=0.19
+.nodeset v(xcsa.sinkgate)=0.45 v(xcsa.fold)=0.2 v(xcsa.load)={vdd-0.22} v(xagfb.x)={vdd-0.19}
+.nodeset v(hit)=0 v(xcomp.hitb)={vdd} v(xcomp.tail)={vdd-0.41} v(xtdac.pg)={vdd-0.4} v(xtdac.pinj)={vdd-0.32}
 
 .control
 set wr_singlescale
