@@ -17,25 +17,33 @@ r(t) of sfo, and the swing of out is the inverse of the feedback curve Q(V) at
 that charge. The swing of sfo follows from the swing of out through the
 follower's own curve.
 
-The Krummenacher pair compares sfo with bl. While a pulse lasts, the mirror
-keeps its rest current and the in side of the pair takes
-Ikrum/2 (1 + tanh((dV - V0)/(2 n UT))), where dV is the sfo swing below its rest.
-The discharge is therefore
+The Krummenacher pair compares sfo with bl. Settled, with the mirror at its rest
+current, the in side of the pair takes Ikrum/2 (1 + tanh((dV - V0)/(2 n UT))), where
+dV is the sfo swing below its rest. The settled discharge is therefore
 
-    dQ/dt = -Ikrum/2 (tanh((dV - V0)/(2 n UT)) + tanh(V0/(2 n UT)))
+    I(dV) = Ikrum/2 (tanh((dV - V0)/(2 n UT)) + tanh(V0/(2 n UT)))
 
 where V0 is the offset at which the pair takes up the leakage and any imbalance
 of its mirror at rest. With a matched mirror, tanh(V0/(2 n UT)) = -Ileak/Ikrum,
-so the discharge at full swing is (Ikrum - Ileak)/2, and the equation reduces to
--(Ikrum - Ileak)/2 tanh(dV/(2 n UT)) near the rest point. The pair's tail and
-hold nodes settle in microseconds at nA, so the discharge follows this static
-current through the pair's own normalised step response.
+so the discharge at full swing is (Ikrum - Ileak)/2.
+
+In a pulse the pair is not settled. The model carries the tail voltage as a state:
+each side of the pair conducts exponentially in its gate-to-tail voltage, and the
+tail capacitance Ct is charged by both sides, discharged by Ikrum and pulled by a
+share Cg of it that goes to the sfo gate. The tail lags near the rest, and once the
+pair is steered the gate share draws Cg dV/dt through the in side, about 0.15 nA at 150 mV/us
+against 1.2 nA in the fine range. The mirror current falls slowly while sfo is
+low, because its diode gets less than its rest current, by a gain times the
+charge withheld from the diode. Every step of the model advances the tail by a
+semi-implicit Euler step.
 
 The comparator input is u = sfo - thr. At rest u is the threshold depth bl - thr
 at the mid code plus the rest offset of sfo against bl. Each edge of ``hit``
 follows u through a first-order lag and a fixed delay: ``hit`` rises when the
 lagged u falls through the lower trip point and falls when it rises through the
-upper one, so the hysteresis is part of the ToT. The leading edge is the time
+upper one, so the hysteresis is part of the ToT. The lag and the delay of each
+edge are fitted on the model's own sfo pulses played on the comparator block, so
+they hold for the shapes that a hit gives. The leading edge is the time
 from the start of the injection edge to the rise of ``hit``, taken from the
 analog comparator edge before any 10 ns clock quantisation.
 
@@ -60,9 +68,10 @@ The ``model`` bench runs three decks at the corner that signoff gives.
      - What it simulates
      - Parameters taken
    * - ``charge``
-     - bias, csa, agfb, follower, tdac and comp with the Krummenacher off and
-       a servo below 1 Hz on the baseline; a 1 ke step that stands 1.5 us, then
-       a staircase to 100 ke in 0.4 us steps
+     - the flat extraction of the whole channel in the test fixture, with its
+       Krummenacher opened in a copy of the netlist (tail sink gate on vss, the
+       sfo-side gate on bl) and a servo below 1 Hz that holds out at vref; a 1 ke
+       step that stands 1.5 us, then a staircase to 100 ke in 0.4 us steps
      - Q(V) and sfo against out from the level 0.39 us after each step, each
        step taken against the trend before it; r(t) from the first step; the
        input level; Cf, Cadd and the knee as a fit of
@@ -71,20 +80,36 @@ The ``model`` bench runs three decks at the corner that signoff gives.
      - bias, tdac, krum and comp, with in held at the input level and sfo
        driven as bl plus a source
      - threshold depth at the mid code in each range; rest offset where the
-       pair takes up the leakage; Ikrum, n and V0 from a 2 us ramp of sfo
-       0.3 V below the rest; the pair's step response from a 0.12 V step;
-       both trip points from a 1 mV/us ramp; lag and delay of each edge from
-       six steps of 3 to 150 mV beyond the trip points
+       pair takes up the leakage; in each range a ramp of sfo 0.3 V down from
+       the rest in 2 us and back up in 2 us, and a 0.12 V step held 4 us; both
+       trip points from a 1 mV/us ramp; lag and delay of each edge from six
+       steps of 3 to 150 mV beyond the trip points, printed only
+   * - ``replay_fine``, ``replay_coarse``
+     - bias, tdac and comp, with sfo driven as bl plus its rest offset less the
+       modelled swing of 1.5 to 25 ke (fine) and 1.5 to 100 ke (coarse)
+     - lag and delay of each edge of ``hit`` in each range
    * - ``channel``
-     - the whole channel in the test fixture
+     - the flat extraction of the whole channel in the test fixture
      - ``.noise`` of sfo - thr in each range; one 10 ke hit in the fine range,
        whose ToT is compared with the model's ToT at the same measured charge
        (``tot_10ke_error_pct``)
 
-The pair's gates both sit on bl in the charge deck. With the tail off and sfo
-on one gate, the floating tail followed sfo down and recharged through the in
-side, which took about half of a 1 ke step off the input within 1.5 us at
-ff_hot and spoiled the feedback curve.
+The Krummenacher parameters come from the ramp. The drift of the mirror is the
+slope of the step's last 2 us over its discharge. With the drift taken off, the
+mean of the falling and the rising branch at each swing cancels the tail's lag and
+the gate coupling to first order and gives Ikrum, n and V0. The tail capacitance
+and its gate share are then searched on a grid, and all five are refined together
+on the whole ramp with the state model above.
+
+The charge and channel decks start from an operating point solved at 27 C first,
+because at 0 C the flat channel fell back to the transient operating point from
+the fixture's starts alone. The block decks take the fixture's starts under the
+names of their own blocks.
+
+The pair's gates both sit on bl in the charge deck. With the tail off and sfo on
+one gate, the floating tail followed sfo down and recharged through the in side,
+which took about half of a 1 ke step off the input within 1.5 us at ff_hot and
+spoiled the feedback curve.
 
 Every deck must finish without error and reach its operating point without
 ngspice's transient fallback, every measure is checked before it is used, and
@@ -94,9 +119,8 @@ Figures
 -------
 
 The table holds the figures that ``signoff sim signoff/channel.toml model``
-printed at each corner, with the drawn follower, agfb, csa, bias and comparator
-simulated from their extractions and the Krummenacher and DAC from their
-schematics, at 0 pA of leakage. Walk and jitter are model figures, and the ToT
+printed at each corner, with the whole channel and every leaf simulated from its
+extraction, at 0 pA of leakage. Walk and jitter are model figures, and the ToT
 error compares the model with the transistor run.
 
 .. list-table::
@@ -108,120 +132,99 @@ error compares the model with the transistor run.
      - ss_cold
      - ff_hot
    * - walk residual, coarse, 1.5 to 100 ke (ns rms, model)
-     - 1.7192
-     - 1.6927
-     - 1.6811
+     - 2.3538
+     - 2.1735
+     - not measured
    * - jitter at 1.5 ke, coarse (ns rms, model)
-     - 3.9074
-     - 2.9599
-     - 4.9454
+     - 5.9900
+     - 3.7044
+     - not measured
    * - jitter at 1.5 ke, fine (ns rms, model)
-     - 4.5224
-     - 3.5626
-     - 4.8799
+     - 11.005
+     - 6.2731
+     - 9.7387
    * - model ToT at 10 ke against transistors (%)
-     - -1.2127
-     - 1.3749
-     - -0.81291
+     - 1.1206
+     - 1.1413
+     - 1.5835
    * - ToT at 10 ke on transistors (us)
-     - 1.7446
-     - 1.9106
-     - 1.5231
+     - 1.7663
+     - 1.9499
+     - 1.4846
    * - ToT at 10 ke on the model (us)
-     - 1.7235
-     - 1.9369
-     - 1.5107
-   * - walk from 1.5 to 100 ke (ns, model)
-     - 59.411
-     - 57.989
-     - 60.063
-   * - walk fit a (ns)
-     - 20.066
-     - 21.303
-     - 19.525
-   * - walk fit b (ns)
-     - 195.64
-     - 228.17
-     - 170.98
-   * - walk fit c (us)
-     - 0.19132
-     - 0.19957
-     - 0.18761
+     - 1.7861
+     - 1.9721
+     - 1.5081
    * - Ikrum, fine (nA)
-     - 2.0687
-     - 1.8836
-     - 2.7501
+     - 2.4270
+     - 2.1799
+     - 3.1494
    * - Ikrum, coarse (nA)
-     - 10.14
-     - 10.624
-     - 10.856
+     - 10.207
+     - 10.165
+     - 10.996
    * - n, fine
-     - 1.1344
-     - 1.171
-     - 1.1342
+     - 1.2472
+     - 1.2692
+     - 1.2003
    * - n, coarse
-     - 1.3996
-     - 1.5643
-     - 1.3125
+     - 1.2498
+     - 1.3002
+     - 1.2121
    * - V0, fine (mV)
-     - 21.166
-     - 20.762
-     - 14.381
+     - -0.717
+     - -0.538
+     - -3.546
    * - V0, coarse (mV)
-     - 0.31031
-     - -8.1373
-     - 2.5658
+     - -5.249
+     - -9.609
+     - -3.324
+   * - tail capacitance, fine (fF)
+     - 5.688
+     - 5.882
+     - 5.571
+   * - gate share of it, fine (fF)
+     - 1.022
+     - 1.006
+     - 1.029
+   * - mirror drift, fine (per us)
+     - 0.0133
+     - 0.0181
+     - 0.0128
    * - Cf of the adaptive fit (fF)
-     - 5.8617
-     - 6.3721
-     - 5.3948
-   * - Cadd of the adaptive fit (fF)
-     - 34.573
-     - 37.581
-     - 36.027
-   * - knee of the adaptive fit, out swing (mV)
-     - 208.9
-     - 184.37
-     - 259.64
-   * - rms misfit of the adaptive fit (% of Q)
-     - 12.138
-     - 12.321
-     - 12.58
-   * - bl - thr at the mid code, fine (mV)
-     - 23.176
-     - 20.367
-     - 28.028
-   * - lower trip point, sfo - thr (mV)
-     - 1.9128
-     - 1.5331
-     - 2.7134
-   * - upper trip point, sfo - thr (mV)
-     - 8.415
-     - 7.7697
-     - 9.9178
-   * - comparator lag, rising hit (ns)
-     - 69.603
-     - 76.445
-     - 61.48
+     - 7.763
+     - 8.364
+     - 7.173
 
-At ff_hot the comparator fit gave a delay of 5.7 ns after a lag of 61.5 ns for
-the rising edge of ``hit`` and 28.3 ns after 83.5 ns for the falling edge, with
-misfits of 2.6 and 3.1 ns over the six steps. The piecewise fit of Q(V) misses by
-about 12 % rms because the knee of the drawn agfb is soft, so the model uses the
-measured curve and prints Cf, Cadd and the knee only as a summary. The fitted V0
-of 14 to 21 mV in the fine range is larger than the rest offset alone, because V0
-and n also take up the departure of the pair's current from a pure tanh.
+At ff_hot 1.5 ke in the coarse range gives no hit at the mid code, on the model and
+on a transistor run of the channel alike (sfo - thr dipped to -2.1 mV, past the
+2.7 mV trip point for too short a time), so the bench prints no walk and no coarse
+jitter there and the walk rows are not measured. At tt and ss_cold the walk
+residual misses the 2 ns limit. The threshold of the mid code in the coarse range
+lies just below 1.5 ke at tt (1.5 ke fires 115 ns after the injection on the
+model and 128 ns on a transistor run), so the leading edge climbs steeply over the
+lowest charges and the exponential does not follow it. The model runs at
+the mid code and not at the code that a trim to 900 e in the coarse range would
+give, which is not built yet.
 
-One corner takes 54 to 84 s of CPU time (tt 84 s, ss_cold 81 s, ff_hot 54 s,
-extraction included), most of it in ngspice.
+The flat extraction gives about 25 % less gain at small charge than the leaf
+extractions with the wire estimates that the charge deck used before (Cf of the fit
+7.76 against 6.02 fF at tt). The extraction's coupling capacitances point to two
+causes. The top-level wires between in, out and sfo add about 0.7 fF. out couples
+6.3 fF onto vknee, whose filter holds it only through GOhm, so at small charges,
+where x follows vknee, x moves with out a little and Cadd joins the feedback. The fine
+range falling edge fits a lag at the grid's lower end (0.2 ns) with a delay near
+140 ns, which means the edge is a fixed delay on these pulses.
+
+One corner takes about 3 minutes of CPU time, most of it in ngspice.
 
 Planted fault
 -------------
 
-The fault ``channel_sfo_load_unit`` types the estimated wire load on sfo in
-``channel.spice`` as 5 pF instead of 5 fF. The model's decks place the blocks
-themselves and keep the 5 fF estimate, so only the transistor run sees the
-fault. On a patched copy run at tt, the transistor ToT at 10 ke rose from 1.745 to 1.957 us, and
-``tot_10ke_error_pct`` moved from -1.2 % to -11.9 %, which fails the model row.
-The other corners were not run with the fault outside sign-off, which reruns the
-row at all three.
+The fault ``krum_range_tied_high`` straps the Krummenacher's range input to the vdd
+rail in ``channel.spice`` and in the channel's drawing alike, so the extraction
+still matches. The discharge of the channel then runs at the coarse current in the
+fine range, while the model's block run drives the range pin itself and keeps the
+fine current. On a patched copy with its layout rebuilt, the transistor ToT at
+10 ke fell from 1.766 to 0.547 us at tt and ``tot_10ke_error_pct`` rose to +227 %
+(+220 % at ss_cold), which fails the model row.
