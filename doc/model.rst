@@ -227,4 +227,4 @@ still matches. The discharge of the channel then runs at the coarse current in t
 fine range, while the model's block run drives the range pin itself and keeps the
 fine current. On a patched copy with its layout rebuilt, the transistor ToT at
 10 ke fell from 1.766 to 0.547 us at tt and ``tot_10ke_error_pct`` rose to +227 %
-(+220 % at ss_cold), which fails the model row.
+(+220 % at ss_cold, +212 % at ff_hot), which fails the model row at every corner.
