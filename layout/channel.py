@@ -221,16 +221,18 @@ def bias_right(channel):
     segment(cell, "Metal4", lane, y, lane, target[1])
     side(channel, "vcasn", lane)
 
-    # vknee from beside the bias Metal3 column, then along the agfb row
+    # vknee from beside the bias Metal3 column, then along the agfb row on Metal5; on
+    # Metal4 beside the out lane it took 6.3 fF from out, which pulled Cadd into the
+    # feedback of small charges through the filtered knee level
     x, y = channel.pin("bias", "vknee")
     tap_x = RIGHT_X["out"] + 0.05
     lane = RIGHT_X["vknee"]
-    stack(cell, tap_x, y, "Metal2", "Metal4")
+    stack(cell, tap_x, y, "Metal2", "Metal5")
     target = channel.pin("agfb", "vknee")
-    track_y = ROW1_Y + 2.6
-    path(cell, "Metal4", [(tap_x, y), (lane, y), (lane, track_y), (VKNEE_X, track_y), (VKNEE_X, target[1])])
-    stack(cell, VKNEE_X, target[1], "Metal2", "Metal4", pads=("Metal3",))
-    box(cell, "Metal4", VKNEE_X - 0.1, target[1] - 0.15, VKNEE_X + 0.1, track_y)
+    track_y = ROW1_Y + 1.9
+    path(cell, "Metal5", [(tap_x, y), (lane, y), (lane, track_y), (VKNEE_X, track_y), (VKNEE_X, target[1])])
+    stack(cell, VKNEE_X, target[1], "Metal2", "Metal5")
+    box(cell, "Metal5", VKNEE_X - PAD / 2, track_y - WIRE / 2, VKNEE_X + PAD / 2, target[1] + PAD / 2)
     segment(cell, "Metal2", VKNEE_X - 0.15, target[1], target[0], target[1])
 
     # vcasp from its bias column, along the gap below bias
