@@ -73,10 +73,11 @@ xe2 m2d pinj vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.
 * One instance a bit, each unit a 1u/2u finger with 0.5u/0.5u of cascode, so
 * every bit draws its own mismatch (8.5 % a unit). The units run at the
 * density of xm1, which keeps nbank at 86 mV or more at ff_hot.
-* I0, three units into thr, 5 mV across Rth at tt; nine units put the mid code
-* near 1.3 ke for a real pulse on the extracted channel
-xi0 ci0 nbank vss vss sg13_lv_nmos w=3u l=2u ng=3 as=0.53p ad=0.53p ps=3.06u pd=3.06u
-xi0cas thr ncas ci0 vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* I0, five units into thr, 8.3 mV across Rth at tt. Nine units put the mid code near
+* 1.3 ke for a real pulse on the extracted channel; three left the rest level inside
+* the comparator's hysteresis at 200 pA, ss_cold and ff_hot.
+xi0 ci0 nbank vss vss sg13_lv_nmos w=5u l=2u ng=5 as=0.87p ad=0.87p ps=5.34u pd=5.34u
+xi0cas thr ncas ci0 vss sg13_lv_nmos w=2.5u l=0.5u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 * LSB, one unit, 1.66 mV across Rth at tt
 xb0 cb0 nbank vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb0cas bit0 ncas cb0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
