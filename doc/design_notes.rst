@@ -290,9 +290,25 @@ threshold that a real pulse sees lies about 270 e above the static one that the 
 bench derives from the slow current ramp, because the comparator needs several mV of
 overdrive to fire within the short peak of a small pulse. The ToT benches at code 7
 then start their line 600 e above threshold, and INL read 2.9 % in the fine range at
-tt. I0 is now three units. The cosim search then chose code 7 in both ranges, and the
-fine INL at tt came back to 1.82 %. The trim bench still judges the span on static
-thresholds, so its count of samples outside the span does not see the 270 e.
+tt. With three units the cosim search chose code 7 and the fine INL at tt fell to
+1.82 %, but at 200 pA, ss_cold and ff_hot the rest level at code 7 then lay inside the
+comparator's 8 mV hysteresis, the operating point came up with hit high, and the
+function bench counted two errors (one code higher was clean). I0 is now five units:
+the function bench is clean at both corners at 200 pA, the fine INL at tt is 1.42 %,
+and the cosim search chose code 6 (coarse) and 7 (fine). The trim bench still judges
+the span on static thresholds, so its count of samples outside the span does not see
+the 270 e.
+
+Knee level beside the out lane
+------------------------------
+
+In the first channel drawing the vknee lane ran on Metal4 beside the out lane for
+about 60 um, 0.4 um apart, and took 6.3 fF from out. vknee sits behind a GOhm
+filter, so it followed out and pulled part of Cadd into the feedback of small
+charges: the effective Cf of the drawn channel measured 7.76 fF against 6.02 fF for
+the blocks alone (the model bench's charge run on the flat extraction). The knee
+level now runs on Metal5 with its track 1.3 um from the out track, and the coupling
+is 1.26 fF. The fine INL at tt went from 1.82 to 1.14 % with it (three units of I0).
 
 Channel floorplan
 -----------------
