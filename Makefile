@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup run test pytest signoff gmid layout cosim crossings mismatch transfer noise-parts plots clean
+.PHONY: setup run test pytest signoff gmid layout cosim crossings mismatch transfer noise-parts walk plots clean
 
 # Python packages of the measurement code, the tests and the layout scripts
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
@@ -100,6 +100,14 @@ noise-parts: layout
 	echo "noise-parts: wrote records/noise_parts.csv"; exit $$status
 
 # figures of the datasheet from the records, drawn into doc/figures/
+# walk of the coarse range from the model bench at tt
+WALK_COMMAND = signoff sim signoff/channel.toml model --corner tt --out build/signoff/walk
+
+walk: layout
+	@$(WALK_COMMAND) > build/walk.log 2>&1; status=$$?; tail -n 3 build/walk.log; \
+	python3 -m benches.walk_record build/signoff/walk/spec/model/tt/command.log records/walk.csv "$(WALK_COMMAND)" || status=1; \
+	exit $$status
+
 plots: layout
 	python3 -m pip install --quiet --disable-pip-version-check "matplotlib>=3.8"
 	python3 doc/plots.py

@@ -154,6 +154,33 @@ def plot_spread(pyplot):
     save(figure, "trim_spread.png")
 
 
+def plot_walk(pyplot):
+    path = RECORDS / "walk.csv"
+    header, rows = read_record(path, "make walk")
+    netlist = "extracted layout" if any("extracted" in line for line in header) else "schematic"
+    charge = [float(row["charge_e"]) / 1e3 for row in rows]
+    lead = [float(row["lead_ns"]) for row in rows]
+    residual = [float(row["residual_ns"]) for row in rows]
+    rms = math.sqrt(sum(value * value for value in residual) / len(residual))
+
+    figure, (before, after) = pyplot.subplots(1, 2, figsize=SIZE)
+    before.semilogx(charge, lead, ".", color="tab:blue")
+    before.set_xlabel("charge (ke)")
+    before.set_ylabel("leading edge after injection (ns)")
+    before.set_title("before correction", fontsize=8)
+    after.semilogx(charge, residual, ".", color="tab:green")
+    after.axhline(0, color="black", linewidth=0.5)
+    after.set_xlabel("charge (ke)")
+    after.set_ylabel("residual after the exponential fit (ns)")
+    after.set_title(f"after correction, {rms:.2f} ns rms", fontsize=8)
+    for axis in (before, after):
+        axis.grid(linewidth=0.3)
+    figure.suptitle(f"Walk of the coarse range on the model, tt, fed by runs of the {netlist} (make walk)",
+                    fontsize=9)
+    figure.tight_layout()
+    save(figure, "walk.png")
+
+
 def plot_noise(pyplot):
     path = RECORDS / "noise_parts.csv"
     header, rows = read_record(path, "make noise-parts")
@@ -251,7 +278,7 @@ def main():
     # draw each figure, and name the ones whose input is missing
     FIGURES.mkdir(parents=True, exist_ok=True)
     failed = []
-    for plot in (plot_transfer, plot_spread, plot_noise, plot_layout):
+    for plot in (plot_transfer, plot_spread, plot_walk, plot_noise, plot_layout):
         print(f"plots: {plot.__name__}")
         try:
             plot(pyplot)
