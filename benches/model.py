@@ -11,6 +11,7 @@ import numpy as np
 
 from benches.trim import BELOW_VDD, START, START_TEMPS, start_nodesets
 from benches.trim import nodesets as supply_nodesets
+from benches.fixture import write_fixture
 from gamutpixel import model
 from gamutpixel.charge import read_capacitance, step_electrons
 from gamutpixel.errors import MeasurementError
@@ -66,7 +67,7 @@ CINJ = ".param cinj={cap_carea*3.6*3.6 + 40e-18*4*3.6}\n.param unit={1.602e-19/c
 CHARGE_DECK = """gamutpixel model: charge on the feedback against the output swing
 .include {header}
 .include {opened}
-.include {root}/benches/dut.spice
+.include {fixture}
 .param ileak={ileak}
 {cinj}
 
@@ -269,7 +270,7 @@ quit 0
 CHANNEL_DECK = """gamutpixel model: one 10 ke hit on the channel and its noise
 .include {header}
 .include {netlist}
-.include {root}/benches/dut.spice
+.include {fixture}
 .param ileak={ileak}
 {cinj}
 
@@ -373,9 +374,10 @@ def block_nodesets(root, vdd):
     places the blocks itself, with the supply-relative ones at this corner's vdd."""
     starts = {}
     fixture = (root / "benches" / "dut.spice").read_text()
-    for name, value in re.findall(r"v\(([^)]+)\)=([-+0-9.eE]+)", fixture):
+    for name, value in re.findall(r"v\(([^)]+)\)=(\{vdd(?:-[0-9.]+)?\}|[-+0-9.eE]+)", fixture):
         if name.startswith("xchannel."):
-            starts[name[len("xchannel."):]] = float(value)
+            drop = value.strip("{}").partition("-")[2] if value.startswith("{") else None
+            starts[name[len("xchannel."):]] = (vdd - float(drop or 0)) if value.startswith("{") else float(value)
     for name, drop in BELOW_VDD.items():
         for prefix in ("xdut.xchannel.", "xdut."):
             if name.startswith(prefix):
@@ -679,7 +681,8 @@ def main():
     opened = run / "channel_opened.spice"
     opened.write_text(open_krummenacher(Path(netlist).read_text()))
     nodesets = supply_nodesets(vdd)
-    simulate(run, "charge", started(run, CHARGE_DECK.format(header=header, opened=opened, root=root, ileak=ileak,
+    fixture = write_fixture(run, root, netlist)
+    simulate(run, "charge", started(run, CHARGE_DECK.format(header=header, opened=opened, fixture=fixture, ileak=ileak,
                                                            cinj=CINJ, staircase=source, nodesets=nodesets,
                                                            stop=stop + 0.05e-6)))
     feedback, response, in_level, charges, out_curve = feedback_from_staircase(run)
@@ -708,7 +711,7 @@ def main():
 
     # transistor hit and noise on the whole channel
     print("model: 10 ke hit on the channel, noise at the comparator input")
-    simulate(run, "channel", started(run, CHANNEL_DECK.format(header=header, netlist=netlist, root=root, ileak=ileak,
+    simulate(run, "channel", started(run, CHANNEL_DECK.format(header=header, netlist=netlist, fixture=fixture, ileak=ileak,
                                                              cinj=CINJ, hit_at=HIT_AT, hit_end=HIT_AT + EDGE,
                                                              charge=HIT_CHARGE, nodesets=nodesets, stop=HIT_STOP,
                                                              vdd_value=vdd)))
