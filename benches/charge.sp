@@ -58,11 +58,27 @@ vinj inj_source 0 dc 0 ac 1 pwl(0 0
 + 8u {50000*unit} 8.005u {100000*unit})
 
 * starts near the operating point, so the bias and the amplifier do not settle on the rail
-.nodeset v(in)=0.7 v(out)=0.7 v(sfo)=0.4 v(bl)=0.4 v(thr)=0.38 v(vref)=0.7 v(vknee)=0.46
-.nodeset v(iref)={vdd-0.62} v(vbp)={vdd-0.62} v(vcasp)={vdd-0.72} v(vcasn)=0.55
-.nodeset v(ib_csa)=0.45 v(ib_fol)=0.36 v(ib_comp)=0.38 v(ib_tdac)=0.19
-.nodeset v(xcsa.sinkgate)=0.45 v(xcsa.fold)=0.2 v(xcsa.load)={vdd-0.22} v(xagfb.x)={vdd-0.19}
-.nodeset v(hit)=0 v(xcomp.hitb)={vdd} v(xcomp.tail)={vdd-0.41} v(xtdac.pg)={vdd-0.4} v(xtdac.pinj)={vdd-0.32}
+.nodeset v(in)=0.7 v(out)=0.7 v(bl)=0.4 v(sfo)=0.4
+.nodeset v(thr)=0.38 v(vref)=0.7 v(vknee)=0.46
+.nodeset v(iref)={vdd-0.62} v(vbp)={vdd-0.62} v(vcasp)={vdd-0.72}
+.nodeset v(vcasn)=0.55 v(ib_csa)=0.45 v(ib_fol)=0.36
+.nodeset v(ib_krum)=0.2 v(ib_comp)=0.38 v(ib_tdac)=0.19
+.nodeset v(xcsa.sinkgate)=0.45 v(xcsa.fold)=0.2 v(xcsa.load)={vdd-0.22}
+.nodeset v(xkrum.hold)={vdd-0.34} v(xkrum.tail)=0.22 v(xagfb.x)={vdd-0.19}
+.nodeset v(hit)=0 v(xcomp.hitb)={vdd} v(xcomp.out)=0
+.nodeset v(xbias.cnd1)=0.12 v(xbias.cnd2)=0.05 v(xbias.cpn1)=0.12 v(xbias.cpn2)=0.05
+.nodeset v(xbias.refdio1)=0.17 v(xbias.refdio2)=0.08
+.nodeset v(xcomp.left)=0.4 v(xcomp.right)={vdd-0.62} v(xcomp.tail)={vdd-0.41}
+.nodeset v(xtdac.pg)={vdd-0.4} v(xtdac.pinj)={vdd-0.32} v(xtdac.ncas)=0.38
+.nodeset v(xtdac.nbank)=0.14 v(xtdac.m2d)=0.16 v(xtdac.rs)=0.018
+.nodeset v(xbias.ref1)=0.696 v(xbias.ref2)=0.696 v(xbias.ref3)=0.695 v(xbias.ref4)=0.695
+.nodeset v(xbias.ref5)=0.695 v(xbias.ref6)=0.695 v(xbias.ref7)=0.694 v(xbias.refdiode)=0.696
+.nodeset v(xbias.knee1)=0.41 v(xbias.knee2)=0.41 v(xbias.knee3)=0.41 v(xbias.knee4)=0.41
+.nodeset v(xbias.knee5)=0.41 v(xbias.knee6)=0.41 v(xbias.knee7)=0.409 v(xbias.kneediode)=0.41
+.nodeset v(xbias.vbp1)={vdd-0.543} v(xbias.vbp2)={vdd-0.543} v(xbias.vbp3)={vdd-0.542} v(xcsa.r1)=0.388
+.nodeset v(xcsa.r2)=0.388 v(xcsa.r3)=0.388 v(xtdac.tap)=0.398 v(xtdac.ci0)=0.155
+.nodeset v(xtdac.cb0)=0.149 v(xtdac.cb1)=0.149 v(xtdac.cb2)=0.153 v(xtdac.cb3)=0.155
+.nodeset v(xtdac.inj)=0.0262 v(xcomp.pbias)={vdd-0.382} v(xcomp.mirror)=0.36
 
 .control
 set wr_singlescale
