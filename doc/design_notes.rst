@@ -327,3 +327,25 @@ Once the Krummenacher and the channel are simulated from their extraction, a pat
 to ``krum.spice`` reaches no bench of the models configuration. The swapped pair is
 now caught where a schematic slip meets the drawing: lvs of the Krummenacher in the
 layout configuration.
+
+Charge bench with a floating Krummenacher tail
+----------------------------------------------
+
+The charge bench switched the Krummenacher off by sinking its bias into 1 GOhm while
+sfo stayed on one gate of the pair. The floating tail then drew charge back from
+``in``, half of a 1 ke step within 1.5 us at ff_hot in the model's charge run, and
+at ss_cold the bench's operating point sat on the rail. Both gates of the pair now
+sit on bl, and the bench takes the fixture's starts. The charge gain stays about
+-24 % at every corner, so the row is still open.
+
+Model against the drawn channel
+-------------------------------
+
+Once the channel was simulated as one flat extraction, the model read 3.9 % short of
+the transistors at tt. Two errors pulled in opposite directions. The gain from the
+blocks alone was 25 % too high, because the top-level wires (mostly out beside the
+knee lane) add feedback capacitance that no block run sees, and the Krummenacher
+current taken from a one-way ramp mixed the pair's gate coupling and tail lag into
+the static curve (a 27 mV offset that measures -0.7 mV on a down-and-up ramp). The
+model now takes its feedback curve from the flat extraction with the Krummenacher
+opened in a copy of the netlist, and carries the tail as a state (``doc/model.rst``).
