@@ -41,61 +41,68 @@ predicts the walk, the jitter and the ToT. The datasheet for users of the IP is
 
 ## Results
 
-The table below is the one that `signoff run signoff/channel.toml` wrote in the
-`.ci/run` of a clean clone on 2026-12-21 (`make test`). The channel runs from its
-schematic with the drawn follower, agfb, csa, bias and comparator simulated from
-their Magic extractions, and with the Krummenacher and the DAC from their
-schematics (the planted Krummenacher fault patches its schematic, and the DAC is not
-drawn yet); no figure comes from an extracted channel yet. The corners are tt
-(1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), with 0 and
-200 pA of detector leakage where the row asks for it; each figure is the worst over
-them. ENC is an estimate from `.noise`.
+The table below is the one that `signoff run signoff/channel.toml` wrote on
+2026-12-21 (03:25 to 03:54 UTC) with every bench on the flat Magic extraction of
+the drawn channel; the stability and charge benches, which open the loop at block
+ports, ran on the extracted blocks. Each figure is the worst over tt (1.20 V,
+27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), with 0 and 200 pA of
+detector leakage where the row asks for it. ENC is an estimate from `.noise`. Three
+benches failed in that run and were mended afterwards: the stability and charge
+benches lost their operating point at ss_cold (the phase margin there then read
+66.5 deg, and the charge gain -23.3 % and out at 100 ke 0.255 V), and the model
+bench could not read the fixture (walk residual 1.77 ns at tt and 1.49 ns at
+ss_cold, model against transistors +0.79 % at tt and +1.28 % at ss_cold, each from
+`signoff sim` of that bench alone). The table still calls its figures "on the
+schematic" because the kit inverters of the testbench have no layout, while the
+channel itself is the extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 0.3 ke gives no hit; 10 ke gives exactly one pulse that returns to baseline | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | the same at every corner and at both ends of the leakage range | at most 0 | 0 |  | tt ileak=0 | 0 | 0 | met on the schematic |
-| tot_100ke_coarse | at most 4 | 3.752 | us | ss_cold ileak=200p | 3.1287 | 3.752 | met on the schematic |
-| 2 ke to 25 ke | at most 2 | 1.437 | % of full scale | ff_hot ileak=0 | 1.027 | 1.437 | met on the schematic |
-| 2 ke to 100 ke | at most 2 | 2.096 | % of full scale | ss_cold ileak=0 | 0.987 | 2.096 | missed on the schematic |
+| tot_100ke_coarse | at most 4 | 3.8165 | us | ss_cold ileak=200p | 3.163 | 3.8165 | met on the schematic |
+| 2 ke to 25 ke | at most 2 | 1.423 | % of full scale | tt ileak=0 | 0.544 | 1.423 | met on the schematic |
+| 2 ke to 100 ke | at most 2 | 1.786 | % of full scale | ss_cold ileak=0 | 0.815 | 1.786 | met on the schematic |
 | monotonic_fine | at most 0 | 0 |  | tt ileak=0 | 0 | 0 | met on the schematic |
 | monotonic_coarse | at most 0 | 0 |  | tt ileak=0 | 0 | 0 | met on the schematic |
-| estimate from .noise, with the leakage shot noise | at most 180 | 158.57 | e rms | ff_hot ileak=0 temp=70 | 133.77 | 158.57 | met on the schematic |
-| enc_fine_stretch | at most 120 | 158.57 | e rms | ff_hot ileak=0 temp=70 | 133.77 | 158.57 | missed on the schematic (stretch) |
-| fine range; the model's search over transistor mismatch samples | at most 40 |  | e rms |  |  |  | not measured |
-| printed; fine range, before the search | no limit |  | e rms |  |  |  | not measured (stretch) |
+| estimate from .noise, with the leakage shot noise | at most 180 | 163.87 | e rms | ff_hot ileak=0 temp=70 | 136.1 | 163.87 | met on the schematic |
+| enc_fine_stretch | at most 120 | 163.87 | e rms | ff_hot ileak=0 temp=70 | 136.1 | 163.87 | missed on the schematic (stretch) |
+| fine range; the model's search over transistor mismatch samples | at most 40 | 32.77 | e rms | ss_cold ileak=200p, sigma of 20 samples | 19.312 | 32.77 | met on the schematic |
+| printed; fine range, before the search | no limit | 168.05 | e rms | tt ileak=0, sigma of 20 samples | 148.19 | 172.89 | measured on the schematic (stretch) |
 | 1.5 ke to 100 ke, noise-free, after the exponential correction | at most 2 |  | ns rms |  |  |  | not measured |
 | walk_residual_stretch | at most 1 |  | ns rms |  |  |  | not measured (stretch) |
 | printed; at 1.5 ke | no limit |  | ns rms |  |  |  | not measured (stretch) |
 | model against transistors, ToT at 10 ke, fine range | at least -3, at most 3 |  | % |  |  |  | not measured |
-| power | at most 24 | 23.009 | uW | tt | 23.009 | 23.009 | met on the schematic |
-| csa_phase_margin | at least 60 | 66.42 | deg | ss_cold | 66.42 | 73.28 | met on the schematic |
-| startup | at most 1000 | 303.43 | us | tt | 245.62 | 303.43 | met on the schematic |
-| trim_cosim | at most 0 |  |  |  |  |  | not measured |
-| logic_bench | at most 0 |  |  |  |  |  | not measured |
-| logic_reset | at most 0 |  |  |  |  |  | not measured |
-| logic_route | at most 0 |  |  |  |  |  | not measured |
-| logic_setup_slack | at least 0 |  | ns |  |  |  | not measured |
-| logic_hold_slack | at least 0 |  | ns |  |  |  | not measured |
-| share of the knee follower current in the out device at the baseline | at most 1 | 0.17746 | % | ff_hot | 0.077823 | 0.17746 | met on the schematic |
-| charge gain at 2 ke against 1/Cf | at least -5, at most 5 | -34.79 | % | ff_hot | -34.79 | -23.28 | missed on the schematic |
-| out at 100 ke, charge transfer with the Krummenacher off | at least 0.28 | 0.1765 | V | ff_hot | 0.1765 | 0.2558 | missed on the schematic |
+| power | at most 24 | 22.951 | uW | tt | 22.951 | 22.951 | met on the schematic |
+| csa_phase_margin | at least 60 |  | deg |  |  |  | not measured |
+| startup | at most 1000 | 303.74 | us | tt | 245.54 | 303.74 | met on the schematic |
+| trim_cosim | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| logic_reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| logic_route | at most 0 | 0 |  | tt | 0 | 0 | met |
+| logic_setup_slack | at least 0 | 4.932 | ns | tt | 4.932 | 4.932 | met |
+| logic_hold_slack | at least 0 | 0.115 | ns | tt | 0.115 | 0.115 | met |
+| share of the knee follower current in the out device at the baseline | at most 1 | 0.16893 | % | ff_hot | 0.11506 | 0.16893 | met on the schematic |
+| charge gain at 2 ke against 1/Cf | at least -5, at most 5 | -100 | % | ss_cold | -100 | -24.47 | missed on the schematic |
+| out at 100 ke, charge transfer with the Krummenacher off | at least 0.28 | 0.1507 | V | ff_hot | 0.1507 | 1.1399 | missed on the schematic |
 | eight 10 ke hits on 180 e rms of injected noise give one pulse each | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | comp_hysteresis | at least 4, at most 10 | 8.4083 | mV | ff_hot | 7.526 | 8.4083 | met on the schematic |
 | one clean pulse after sfo sat at 0.05 V for 4 us | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | spread of the trip point over fixed-seed mismatch, of which the 24 mV DAC span at sfo must hold 3 sigma besides the corner spread and the 6 mV leakage shift | at most 1.5 | 1.1916 | mV | tt, sigma of 20 samples | 1.1916 | 1.1916 | met on the schematic |
 | every mismatch sample | at least 4, at most 10 | 8.7544 | mV | tt sample 18 | 7.4434 | 8.7544 | met on the schematic |
 | one clean pulse after saturation in every mismatch sample | at least 2, at most 2 | 2 |  | tt sample 1 | 2 | 2 | met on the schematic |
-| smallest DAC step in either range, at least half an LSB | at least 0.8 | 1.1235 | mV | ss_cold | 1.1235 | 1.5453 | met on the schematic |
-| code-0 threshold 90 us after a 10 us ramp of every supply, against the operating point | at most 1 | 0.00021159 | % | ff_hot | 0 | 0.00021159 | met on the schematic |
-| 1 where 900 e lies below code 0 or above code 15 | at most 0 |  |  |  |  |  | not measured |
-| largest excursion of sfo above its rest within 10 us after a full-scale pulse; negative only if sfo has not come back | at least -2, at most 2 | 17.482 | mV | ss_cold ileak=0 range=1 | 2.616 | 17.482 | missed on the schematic |
-| ToT of 10 ke 10 us after a full-scale pulse against the same hit alone | at least -1, at most 1 | -7.652 | % | ss_cold ileak=200p range=0 | -7.652 | -4.471 | missed on the schematic |
+| smallest DAC step in either range, at least half an LSB | at least 0.8 | 1.1357 | mV | ss_cold | 1.1357 | 1.5762 | met on the schematic |
+| code-0 threshold 90 us after a 10 us ramp of every supply, against the operating point | at most 1 | 0.00039385 | % | ff_hot | 1.199e-05 | 0.00039385 | met on the schematic |
+| 1 where 900 e lies below code 0 or above code 15 | at most 0 | 1 |  | ss_cold ileak=200p sample 11 | 0 | 1 | missed on the schematic |
+| largest excursion of sfo above its rest within 10 us after a full-scale pulse; negative only if sfo has not come back | at least -2, at most 2 | 17.107 | mV | ss_cold ileak=0 range=1 | 2.686 | 17.107 | missed on the schematic |
+| ToT of 10 ke 10 us after a full-scale pulse against the same hit alone | at least -1, at most 1 | -9.437 | % | ss_cold ileak=200p range=0 | -9.437 | -4.812 | missed on the schematic |
 
-The six drawn blocks pass the kit's KLayout DRC and match their schematics in LVS
-in the same run of `signoff run signoff/channel_layout.toml`. Rows not met yet, and
-every part of the specification that is not built yet, are listed in
-`signoff/pending`, which CI prints.
+`signoff run signoff/channel_layout.toml` checks drc, lvs and pex of the seven blocks
+and the channel, catches the planted layout fault and the Krummenacher fault by lvs,
+and runs the function and ENC rows on the extracted channel (ENC 167.8 e rms at worst,
+at ss_cold, 70 C and 0 pA, in its run of 03:07 UTC). Rows not met yet, and every part
+of the specification that is not built yet, are listed in `signoff/pending`, which
+CI prints.
 
 ## Using it
 
