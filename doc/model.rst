@@ -119,8 +119,9 @@ Figures
 -------
 
 The table holds the figures that ``signoff sim signoff/channel.toml model``
-printed at each corner, with the whole channel and every leaf simulated from its
-extraction, at 0 pA of leakage. Walk and jitter are model figures, and the ToT
+printed at each corner on 2026-12-21 (I0 of five units, the knee lane on Metal5),
+with the whole channel and every leaf simulated from its extraction, at 0 pA of
+leakage. Walk and jitter are model figures, and the ToT
 error compares the model with the transistor run.
 
 .. list-table::
@@ -132,89 +133,86 @@ error compares the model with the transistor run.
      - ss_cold
      - ff_hot
    * - walk residual, coarse, 1.5 to 100 ke (ns rms, model)
-     - 2.3538
-     - 2.1735
-     - not measured
+     - 1.767
+     - 1.492
+     - 2.023
    * - jitter at 1.5 ke, coarse (ns rms, model)
-     - 5.9900
-     - 3.7044
-     - not measured
+     - 3.315
+     - 2.479
+     - 4.379
    * - jitter at 1.5 ke, fine (ns rms, model)
-     - 11.005
-     - 6.2731
-     - 9.7387
+     - 3.83
+     - 2.933
+     - 4.323
    * - model ToT at 10 ke against transistors (%)
-     - 1.1206
-     - 1.1413
-     - 1.5835
+     - 0.7914
+     - 1.277
+     - 0.7706
    * - ToT at 10 ke on transistors (us)
-     - 1.7663
-     - 1.9499
-     - 1.4846
+     - 1.861
+     - 2.047
+     - 1.595
    * - ToT at 10 ke on the model (us)
-     - 1.7861
-     - 1.9721
-     - 1.5081
+     - 1.876
+     - 2.073
+     - 1.608
    * - Ikrum, fine (nA)
-     - 2.4270
-     - 2.1799
-     - 3.1494
+     - 2.447
+     - 2.197
+     - 3.156
    * - Ikrum, coarse (nA)
-     - 10.207
-     - 10.165
-     - 10.996
+     - 10.24
+     - 10.14
+     - 11.06
    * - n, fine
-     - 1.2472
-     - 1.2692
-     - 1.2003
+     - 1.252
+     - 1.273
+     - 1.202
    * - n, coarse
-     - 1.2498
-     - 1.3002
-     - 1.2121
+     - 1.252
+     - 1.3
+     - 1.215
    * - V0, fine (mV)
-     - -0.717
-     - -0.538
-     - -3.546
+     - -1.114
+     - -0.9128
+     - -3.545
    * - V0, coarse (mV)
-     - -5.249
-     - -9.609
-     - -3.324
+     - -5.381
+     - -9.414
+     - -3.626
    * - tail capacitance, fine (fF)
-     - 5.688
-     - 5.882
-     - 5.571
+     - 5.768
+     - 5.94
+     - 5.626
    * - gate share of it, fine (fF)
-     - 1.022
-     - 1.006
-     - 1.029
+     - 1.023
+     - 1.007
+     - 1.031
    * - mirror drift, fine (per us)
-     - 0.0133
-     - 0.0181
-     - 0.0128
+     - 0.01334
+     - 0.01813
+     - 0.01278
    * - Cf of the adaptive fit (fF)
-     - 7.763
-     - 8.364
-     - 7.173
+     - 6.619
+     - 7.16
+     - 6.127
 
-At ff_hot 1.5 ke in the coarse range gives no hit at the mid code, on the model and
-on a transistor run of the channel alike (sfo - thr dipped to -2.1 mV, past the
-2.7 mV trip point for too short a time), so the bench prints no walk and no coarse
-jitter there and the walk rows are not measured. At tt and ss_cold the walk
-residual misses the 2 ns limit. The threshold of the mid code in the coarse range
-lies just below 1.5 ke at tt (1.5 ke fires 115 ns after the injection on the
-model and 128 ns on a transistor run), so the leading edge climbs steeply over the
-lowest charges and the exponential does not follow it. The model runs at
-the mid code and not at the code that a trim to 900 e in the coarse range would
-give, which is not built yet.
+With I0 of nine units, 1.5 ke in the coarse range gave no hit at the mid code at
+ff_hot, and the walk residual missed 2 ns at tt and ss_cold, because the threshold
+lay just below 1.5 ke and the leading edge climbed steeply over the lowest charges.
+With five units every coarse charge from 1.5 ke fires, and the residual is 1.77 ns
+at tt and 1.49 ns at ss_cold. At ff_hot it is 2.02 ns, just over the limit. The
+model runs at the mid code, not at the code that a trim to 900 e in the coarse
+range would give.
 
-The flat extraction gives about 25 % less gain at small charge than the leaf
-extractions with the wire estimates that the charge deck used before (Cf of the fit
-7.76 against 6.02 fF at tt). The extraction's coupling capacitances point to two
-causes. The top-level wires between in, out and sfo add about 0.7 fF. out couples
-6.3 fF onto vknee, whose filter holds it only through GOhm, so at small charges,
-where x follows vknee, x moves with out a little and Cadd joins the feedback. The fine
-range falling edge fits a lag at the grid's lower end (0.2 ns) with a delay near
-140 ns, which means the edge is a fixed delay on these pulses.
+The flat extraction first gave about 25 % less gain at small charge than the leaf
+extractions (Cf of the fit 7.76 against 6.02 fF at tt). out coupled 6.3 fF onto
+vknee, whose filter holds it only through GOhm, so at small charges, where x
+follows vknee, x moved with out a little and Cadd joined the feedback. With the
+knee lane moved to Metal5 that coupling is 1.26 fF, and the fit gives 6.62 fF at tt.
+The top-level wires between in, out and sfo add about 0.7 fF. The fine range
+falling edge fits a lag at the grid's lower end (0.2 ns) with a delay near 140 ns,
+which means the edge is a fixed delay on these pulses.
 
 One corner takes about 3 minutes of CPU time, most of it in ngspice.
 

@@ -50,9 +50,9 @@ detector leakage where the row asks for it. ENC is an estimate from `.noise`. Th
 benches failed in that run and were mended afterwards: the stability and charge
 benches lost their operating point at ss_cold (the phase margin there then read
 66.5 deg, and the charge gain -23.3 % and out at 100 ke 0.255 V), and the model
-bench could not read the fixture (walk residual 1.77 ns at tt and 1.49 ns at
-ss_cold, model against transistors +0.79 % at tt and +1.28 % at ss_cold, each from
-`signoff sim` of that bench alone). The table still calls its figures "on the
+bench could not read the fixture (walk residual 1.77 ns at tt, 1.49 ns at ss_cold
+and 2.02 ns at ff_hot, which misses 2 ns; model against transistors +0.79, +1.28
+and +0.77 %; each from `signoff sim` of that bench alone). The table still calls its figures "on the
 schematic" because the kit inverters of the testbench have no layout, while the
 channel itself is the extraction.
 
