@@ -108,8 +108,8 @@ y = 14.83 um.
 ## Channel
 
 `channel.py` places the drawn leaves as references, draws Cinj from the cmim PCell
-and wires every net with hand-placed paths and vias. The leaves stand in four rows,
-with bias along the top and each row's rails on one line.
+and wires every net with hand-placed paths and vias. The leaves stand in five rows,
+with bias and the DAC at the top and each row's rails on one line.
 
 | leaf | origin (um) | orientation |
 |---|---|---|
@@ -120,15 +120,22 @@ with bias along the top and each row's rails on one line.
 | `comp` | (0.00, 38.90) | mirrored left to right, ports on the right edge |
 | `csa` | (24.30, 38.90) | as drawn |
 | `bias` | (0.00, 59.30) | as drawn |
+| `tdac` | (2.00, 75.39) | mirrored left to right, ports on the left edge |
 
-The cell is 50.00 x 74.59 um, so it exceeds the 50 um pixel height. The gap of
+The cell is 50.00 x 100.45 um, so it is twice the 50 um pixel height. The gap of
 1.7 um between csa and bias keeps NW.b1 between the filter wells 0.1 um below the
 top edge of csa and the bias wells at its bottom edge.
 
-`tdac` has no place yet, and its nets (vref, bl, thr, ib_tdac, trim0 to trim3) stay
-open until it does. Until then the channel cannot match its schematic, so it has no
-entry in the layout sign-off configuration. Two places are free for it: the agfb row
-left of Cinj (about 14 x 13 um) and the krum row right of krum (about 13.7 x 25.4 um).
+`tdac` sits on top of bias, mirrored so that its ports face the left pixel edge.
+Its rails tie to the bias rails through two Metal3 columns at x = 35.0 and 36.2 um,
+where bias has no Metal3. Lanes of their own run along the left edge: vref on Metal3
+(x = 0.3 um), ib_tdac on Metal4 (x = 0.35 um, clear of the bias Metal4 strip that
+starts at 0.76 um) and range on Metal5 (x = 0.5 um) from the krum edge. Their via
+stacks have pads of 0.29 x 0.52 um, because full pads do not fit beside the bias
+Metal3 and a square narrow pad fails the minimum area. thr runs on Metal5 over the DAC
+and bias (x = 19.5 um) down to the comp port, and bl leaves the top edge of the DAC
+and runs on Metal5 down the right edge (x = 48.9 um) to the krum side. The trim lines
+are ports on the left edge, far from in and out.
 
 Wiring runs in lanes. Vertical lanes are on Metal4, and horizontal jogs that cross
 another lane drop to Metal3.
@@ -136,7 +143,8 @@ another lane drop to Metal3.
 - The 2.9 um spine between comp and csa carries in on Metal3 (x = 22.45 um), from the
   Cinj bottom plate and agfb up to the in and fb ports of csa, and sfo on Metal4
   (x = 21.8 um) up to comp.
-- Five lanes right of csa bring vcasn, vknee and vbp down from the right edge of bias,
+- Five lanes right of csa bring vcasn, vknee and vbp down from the right edge of bias
+  (vknee on Metal5, to keep it off the out lane),
   vcasp from its bias column at x = 25.03 um along the gap above csa, and out from
   csa down to the agfb row. Each joins its csa side port through a Metal3 strip and a
   Via2 at x = 46.95 um.
