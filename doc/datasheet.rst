@@ -63,18 +63,19 @@ The threshold must be trimmed to 900 e in the range in use. The ``trim_search``
 block finds the code by a binary search over injections of 900 e plus half an
 LSB on ``inj`` (see the Trim logic guide, sections Sequence and Hit capture). You
 run it once in each range and keep the two codes outside the channel, because
-the threshold in electrons differs between the ranges. Note that an untrimmed
-channel at the mid code 7 does not fire at 1.4 ke in the fine range (see the
-transfer curve below), so the trim is needed before a hit below about 1.8 ke
-can be read.
+the threshold in electrons differs between the ranges. At tt the search chose
+code 7 in the fine range and code 6 in the coarse range (the cosim run), and the
+untrimmed mid code already gives a pulse from 1 ke in both ranges (the transfer
+record).
 
 ``hit`` is asynchronous. It can be shorter than a clock period near threshold,
 so you capture its rising edge with a latch as the trim logic does. At the
-100 MHz clock of the readout, one count of ToT is about 75 e in the fine range
-and about 310 e in the coarse range (the slopes of the transfer record). The
-leading edge follows the injection by 33 ns at full scale and by 107 ns at
-1.8 ke in the fine range, and this walk must be corrected from the ToT if you
-need the hit time to a few nanoseconds.
+100 MHz clock of the readout, one count of ToT is about 79 e in the fine range
+and about 320 e in the coarse range (the slopes of the transfer record). The
+leading edge follows the injection by 30 ns at full scale and by 126 ns at 1 ke
+in the fine range, and this walk must be corrected from the ToT if you need the
+hit time to a few nanoseconds. The model's exponential correction leaves 1.5 to
+2.0 ns rms over 1.5 to 100 ke in the coarse range.
 
 For a test injection you drive ``inj`` with a step through about 1 kOhm, as the
 testbenches do. The falling edge of the step injects the opposite charge, so
@@ -83,15 +84,16 @@ you ramp it down slowly or wait until the channel has recovered.
 Results
 -------
 
-Each figure names the run that produced it and its netlist. The CI run of
-2026-12-21 simulated the channel from its schematic with the drawn follower,
-agfb, csa, bias and comparator from their Magic extractions, and the
-Krummenacher and the DAC from their schematics. Its figures are the worst over
-tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), at 0
-and 200 pA of leakage where the row asks for it. The records ``make transfer``
-and ``make noise-parts`` ran on the flat Magic extraction of the whole drawn
-channel at tt. ENC is always an estimate from ``.noise``. No figure comes from
-the model yet.
+Each figure names its run and its netlist. The signoff run is ``signoff run
+signoff/channel.toml`` of 2026-12-21 (03:25 UTC), with every bench on the flat
+Magic extraction of the drawn channel; the stability and charge benches, which open
+the loop at block ports, ran on the extracted blocks, and the stability, charge and
+model figures come from ``signoff sim`` of those benches alone after their operating
+point was mended (see the README). The records ``make transfer`` and ``make
+noise-parts`` ran on the same extraction at tt. Each figure is the worst over tt
+(1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), at 0 and
+200 pA of leakage where the row asks for it. ENC is always an estimate from
+``.noise``. Walk and jitter are figures of the model.
 
 .. list-table::
    :header-rows: 1
@@ -103,122 +105,114 @@ the model yet.
      - run, netlist
    * - ToT at 100 ke, coarse range
      - at most 4 us
-     - 3.752 us
+     - 3.82 us
      - ss_cold, 200 pA
-     - CI run, schematic with extracted blocks
-   * - ToT at 100 ke, coarse range
-     - at most 4 us
-     - 3.480 us
-     - tt, 0 pA, 102.6 ke injected
-     - make transfer, extracted layout
+     - signoff run, extracted layout
    * - INL from 2 ke, fine range
      - at most 2 % of full scale
-     - 1.437 %
-     - ff_hot, 0 pA
-     - CI run, schematic with extracted blocks
-   * - INL from 2 ke, fine range
-     - at most 2 % of full scale
-     - 2.779 %, missed
-     - tt, 0 pA, 61 charges
-     - make transfer, extracted layout
+     - 1.42 %
+     - tt, 0 pA, 17 charges
+     - signoff run, extracted layout
    * - INL from 2 ke, coarse range
      - at most 2 % of full scale
-     - 2.096 %, missed
-     - ss_cold, 0 pA
-     - CI run, schematic with extracted blocks
-   * - INL from 2 ke, coarse range
+     - 1.79 %
+     - ss_cold, 0 pA, 17 charges
+     - signoff run, extracted layout
+   * - INL from 2 ke, both ranges
      - at most 2 % of full scale
-     - 1.975 %
-     - tt, 0 pA, 63 charges
+     - 1.36 % fine, 1.47 % coarse
+     - tt, 0 pA, 64 charges a range
      - make transfer, extracted layout
    * - ToT reversals, both ranges
      - none
      - none
      - every corner and leakage
-     - CI run, schematic with extracted blocks
-   * - ToT reversals, both ranges
-     - none
-     - none
-     - tt, 0 pA, 64 charges a range
-     - make transfer, extracted layout
-   * - charges without a pulse, untrimmed
-     - pulses from 1 ke
-     - 1.03 and 1.42 ke fine, 1.03 ke coarse
-     - tt, 0 pA, code 7
-     - make transfer, extracted layout
+     - signoff run, extracted layout
    * - ENC, fine range
      - at most 180 e rms
-     - 158.6 e rms
+     - 163.9 e rms
      - ff_hot, 0 pA, 70 C
-     - CI run, schematic with extracted blocks
-   * - ENC, fine range
+     - signoff run, extracted layout
+   * - ENC, fine range, layout configuration
      - at most 180 e rms
-     - 155.0 e rms
-     - tt, 0 pA, 27 C
-     - make noise-parts, extracted layout
+     - 167.8 e rms
+     - ss_cold, 0 pA, 70 C
+     - channel_layout run, extracted layout
    * - ENC, fine range (stretch)
      - at most 120 e rms
-     - 158.6 e rms, missed
+     - 163.9 e rms, missed
      - ff_hot, 0 pA, 70 C
-     - CI run, schematic with extracted blocks
+     - signoff run, extracted layout
    * - threshold spread after trim
      - at most 40 e rms
-     - open
-     -
-     - no run has given a value yet
+     - 32.8 e rms
+     - ss_cold, 200 pA, 20 samples
+     - signoff run, model search over transistor samples
+   * - threshold spread before trim
+     - printed
+     - 148 to 173 e rms
+     - 20 samples at each corner
+     - signoff run, transistor samples
+   * - samples with 900 e outside the span
+     - none
+     - 1 of 120, missed
+     - ss_cold, 200 pA
+     - signoff run, static thresholds
    * - walk residual after correction
      - at most 2 ns rms
-     - open
-     -
-     - the model is not built yet
+     - 1.77, 1.49 and 2.02 ns, missed at ff_hot
+     - tt, ss_cold, ff_hot
+     - model bench, model fed by extracted-layout runs
+   * - jitter at 1.5 ke, coarse
+     - printed
+     - 2.5 to 4.4 ns rms
+     - tt, ss_cold, ff_hot
+     - model bench, model
    * - model ToT at 10 ke against transistors
      - within 3 %
-     - open
-     -
-     - the model is not built yet
+     - +0.79, +1.28 and +0.77 %
+     - tt, ss_cold, ff_hot
+     - model bench, extracted layout
    * - power
      - at most 24 uW
-     - 23.0 uW
+     - 22.95 uW
      - tt
-     - CI run, schematic with extracted blocks
+     - signoff run, extracted layout
    * - CSA phase margin
      - at least 60 deg
-     - 66.4 deg
+     - 66.5 deg
      - ss_cold
-     - CI run, schematic with extracted blocks
+     - stability bench, extracted blocks
    * - start-up to within 1 mV of rest
      - at most 1 ms
-     - 303 us
+     - 304 us
      - tt
-     - CI run, schematic with extracted blocks
-   * - comparator hysteresis
-     - 4 to 10 mV
-     - 8.41 mV
-     - ff_hot
-     - CI run, schematic with extracted blocks
-   * - smallest DAC step
-     - at least 0.8 mV
-     - 1.12 mV
-     - ss_cold
-     - CI run, schematic with extracted blocks
+     - signoff run, extracted layout
+   * - charge gain at 2 ke against 1/Cf
+     - within 5 %
+     - -23 to -26 %, missed
+     - every corner
+     - charge bench, extracted blocks
+   * - trim search in the channel transient
+     - no error
+     - 0 errors, codes 6 and 7
+     - tt
+     - cosim bench, extracted layout
    * - ToT of 10 ke after a full-scale pulse
      - within 1 %
-     - -7.65 %, missed
-     - ss_cold, 200 pA, fine range
-     - CI run, schematic with extracted blocks
+     - -4.8 to -9.4 %, missed
+     - every corner
+     - signoff run, extracted layout
    * - size of the top cell
      - 50 x 50 um
      - 50.00 x 100.45 um, missed
      - channel
      - make layout
 
-The missed and open rows of the CI run, with the reason for each, are listed in
-``signoff/pending``. On the extracted channel the fine range misses its INL
-limit at tt. In both ranges the point farthest from the line is the lowest
-charge above 2 ke (2.2 ke fine, 2.6 ke coarse), which lies below it. The
-charges without a pulse were taken at the untrimmed code 7. The record's own
-table calls its rows "on the schematic" because the kit inverters of the
-testbench have no layout, while the channel itself is the extraction.
+The missed and open rows, with the reason for each, are listed in
+``signoff/pending``. signoff's own tables call the figures "on the schematic"
+because the kit inverters of the testbench have no layout, while the channel
+itself is the extraction.
 
 Curves
 ------
@@ -226,8 +220,8 @@ Curves
 .. figure:: figures/transfer.png
 
    ToT against the injected charge at tt on the extracted channel, 64 charges
-   evenly from 1 ke to full scale in each range, trim code 7. The crosses at
-   zero are charges that gave no pulse. The line is the least-squares fit from
+   evenly from 1 ke to full scale in each range, trim code 7. Every charge gave
+   one pulse. The line is the least-squares fit from
    2 ke that the INL is taken against.
 
 .. figure:: figures/noise_parts.png
@@ -235,6 +229,13 @@ Curves
    ENC of the fine range at tt, 27 C and no leakage on the extracted channel,
    split by block. The parts add in quadrature to the total.
 
-The threshold spread before and after trim is drawn by ``make plots`` from the
-record of ``make mismatch``, which has not been run on the drawn channel yet.
-The walk before and after correction will come from the model.
+.. figure:: figures/walk.png
+
+   Leading edge after the injection against the charge in the coarse range, on
+   the model at tt fed by runs of the extracted channel, before and after the
+   exponential correction in ToT (``make walk``).
+
+.. figure:: figures/trim_spread.png
+
+   Threshold spread over 40 fixed-seed mismatch samples before trim (mid code)
+   and after the model's search, at each corner and leakage (``make mismatch``).
