@@ -120,6 +120,8 @@ means that everything that failed is on the pending list.
 | `make mismatch` | runs the trim bench over 40 mismatch samples at the three corners and keeps the tables in `records/` |
 | `make transfer` | records the 64-point ToT transfer curve in each range at tt in `records/` |
 | `make cosim` | builds the trim search as a d_cosim library for ngspice (`build/cosim/`) |
+| `make walk` | records the model's walk of the coarse range at tt in `records/` |
+| `make noise-parts` | records the ENC parts of the fine range at tt in `records/` |
 | `make plots` | draws the datasheet's figures into `doc/figures/` from the records |
 | `make gmid` | rebuilds the gm/ID tables in `gmid/tables/` |
 
