@@ -70,7 +70,11 @@ crossings: setup
 	@$(call RECORD,crossings)
 
 mismatch: setup
-	@$(call RECORD,mismatch)
+	@signoff run records/mismatch.toml > records/mismatch.log 2>&1; status=$$?; \
+	cp build/signoff/mismatch/spec/table.md records/mismatch.md; \
+	python3 -m benches.trim_record build/signoff/mismatch/spec/trim records/mismatch_samples.csv \
+	  "signoff run records/mismatch.toml (bench benches/trim.py)" || status=1; \
+	tail -n 1 records/mismatch.log; exit $$status
 
 # ToT transfer, 64 charges in each range on the extracted channel at tt; keeps its
 # table, log and points under records/, failures too

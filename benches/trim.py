@@ -138,7 +138,10 @@ def simulate(run, name):
                                 env=dict(os.environ, PDK="ihp-sg13g2"))
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited with {result.returncode}, see {run / (name + '.log')}")
-    if "Transient op started" in (run / f"{name}.log").read_text():
+    log = (run / f"{name}.log").read_text()
+    if "simulation(s) aborted" in log or "Timestep too small" in log:
+        raise MeasurementError(f"the {name} run stopped early, see {run / (name + '.log')}")
+    if "Transient op started" in log:
         raise MeasurementError(f"an operating point converged only by the transient fallback, see {run / (name + '.log')}")
 
 

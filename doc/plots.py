@@ -105,51 +105,43 @@ def plot_transfer(pyplot):
     save(figure, "transfer.png")
 
 
-def place_name(where):
-    """'tt ileak=2e-10' as 'tt' over '200 pA'."""
-    words = where.split()
-    for index, word in enumerate(words):
-        if word.startswith("ileak="):
-            words[index] = f"{float(word[6:]) * 1e12:.0f} pA"
-    return "\n".join(words)
-
-
 def plot_spread(pyplot):
-    path = RECORDS / "mismatch.csv"
-    _, rows = read_record(path, "make mismatch")
-    netlist = netlist_of_config(RECORDS / "mismatch.toml")
+    path = RECORDS / "mismatch_samples.csv"
+    header, rows = read_record(path, "make mismatch")
+    netlist = netlist_of(header, path)
 
-    # group the sigmas by corner and leakage
+    # sigma of each corner and leakage over the samples that gave figures
     groups = {}
-    samples = set()
+    missing = 0
     for row in rows:
-        if row["row"] not in ("trim_spread", "trim_spread_before"):
+        if not row["threshold_after_e"]:
+            missing += 1
             continue
-        where, _, statistic = row["where"].partition(", ")
-        samples.add(statistic)
-        groups.setdefault(where, {})[row["row"]] = float(row["value"])
+        key = f"{row['corner']} {row['ileak']}"
+        group = groups.setdefault(key, {"before": [], "after": []})
+        group["before"].append(float(row["threshold_before_e"]))
+        group["after"].append(float(row["threshold_after_e"]))
     if not groups:
-        raise NotDrawn(f"{path.relative_to(ROOT)} holds no trim_spread or trim_spread_before row")
+        raise NotDrawn(f"{path.relative_to(ROOT)} holds no sample with figures")
+
+    def sigma(values):
+        mean = sum(values) / len(values)
+        return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
     figure, axis = pyplot.subplots(figsize=SIZE)
-    labels = list(groups)
+    labels = sorted(groups)
     places = range(len(labels))
-    tallest = max(value for group in groups.values() for value in group.values())
-    for shift, name, text in ((-0.2, "trim_spread_before", "before trim (code 7)"), (0.2, "trim_spread", "after the trim search")):
-        heights = [groups[label].get(name, math.nan) for label in labels]
-        axis.bar([x + shift for x in places], heights, width=0.4, label=text)
-
-        # mark a group without a value, rather than drawing it as zero
-        for x, height in zip(places, heights):
-            if math.isnan(height):
-                axis.text(x + shift, 1, "no value", rotation=90, ha="center", va="bottom", fontsize=7)
+    for shift, name, text in ((-0.2, "before", "before trim (code 7)"), (0.2, "after", "after the trim search")):
+        axis.bar([x + shift for x in places], [sigma(groups[label][name]) for label in labels], width=0.4,
+                 label=text)
     axis.axhline(40, color="tab:red", linewidth=0.8, label="specification, 40 e rms after trim")
-    axis.set_ylim(0, 1.4 * max(tallest, 40))
-    axis.set_xticks(list(places), [place_name(label) for label in labels], fontsize=7)
+    axis.set_xticks(list(places), [label.replace(" ", "\n") for label in labels], fontsize=7)
     axis.set_ylabel("threshold spread (e rms)")
     axis.grid(axis="y", linewidth=0.3)
     axis.legend(fontsize=7)
-    axis.set_title(f"Threshold spread, {' / '.join(sorted(samples))}, {netlist} (make mismatch)", fontsize=9)
+    count = max(len(group["after"]) for group in groups.values())
+    axis.set_title(f"Threshold spread, {count} samples ({missing} without figures), {netlist} (make mismatch)",
+                   fontsize=8)
     figure.tight_layout()
     save(figure, "trim_spread.png")
 
