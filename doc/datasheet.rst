@@ -158,6 +158,11 @@ noise-parts`` ran on the same extraction at tt. Each figure is the worst over tt
      - 1 of 120, missed
      - ss_cold, 200 pA
      - signoff run, static thresholds
+   * - threshold spread after trim, 40 samples
+     - at most 40 e rms
+     - 43.5 e rms, missed (23 to 29 e elsewhere)
+     - ss_cold, 200 pA
+     - make mismatch, model search over transistor samples
    * - walk residual after correction
      - at most 2 ns rms
      - 1.77, 1.49 and 2.02 ns, missed at ff_hot
@@ -239,3 +244,6 @@ Curves
 
    Threshold spread over 40 fixed-seed mismatch samples before trim (mid code)
    and after the model's search, at each corner and leakage (``make mismatch``).
+   After trim it is 23 to 29 e rms, except 43.5 e rms at ss_cold and 200 pA, where
+   5 of the 39 samples with figures find 900 e above code 15 on their static
+   thresholds (one sample's transient stopped early and gave none).
