@@ -41,20 +41,16 @@ predicts the walk, the jitter and the ToT. The datasheet for users of the IP is
 
 ## Results
 
-The table below is the one that `signoff run signoff/channel.toml` wrote on
-2026-12-21 (03:25 to 03:54 UTC) with every bench on the flat Magic extraction of
-the drawn channel; the stability and charge benches, which open the loop at block
-ports, ran on the extracted blocks. Each figure is the worst over tt (1.20 V,
-27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), with 0 and 200 pA of
-detector leakage where the row asks for it. ENC is an estimate from `.noise`. Three
-benches failed in that run and were mended afterwards: the stability and charge
-benches lost their operating point at ss_cold (the phase margin there then read
-66.5 deg, and the charge gain -23.3 % and out at 100 ke 0.255 V), and the model
-bench could not read the fixture (walk residual 1.77 ns at tt, 1.49 ns at ss_cold
-and 2.02 ns at ff_hot, which misses 2 ns; model against transistors +0.79, +1.28
-and +0.77 %; each from `signoff sim` of that bench alone). The table still calls its figures "on the
-schematic" because the kit inverters of the testbench have no layout, while the
-channel itself is the extraction.
+The table below is the one that `signoff run signoff/channel.toml` wrote in the
+`.ci/run` of a clean clone with an empty HOME on 2026-12-21 (05:05 UTC, 27.6 minutes
+in all), with every bench on the flat Magic extraction of the drawn channel; the
+stability and charge benches, which open the loop at block ports, ran on the
+extracted blocks. Each figure is the worst over tt (1.20 V, 27 C), ss_cold (ss,
+1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), with 0 and 200 pA of detector leakage
+where the row asks for it. ENC is an estimate from `.noise`, and walk and jitter are
+figures of the model. The table calls its figures "on the schematic" because the
+kit inverters of the testbench have no layout, while the channel itself is the
+extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,12 +65,12 @@ channel itself is the extraction.
 | enc_fine_stretch | at most 120 | 163.87 | e rms | ff_hot ileak=0 temp=70 | 136.1 | 163.87 | missed on the schematic (stretch) |
 | fine range; the model's search over transistor mismatch samples | at most 40 | 32.77 | e rms | ss_cold ileak=200p, sigma of 20 samples | 19.312 | 32.77 | met on the schematic |
 | printed; fine range, before the search | no limit | 168.05 | e rms | tt ileak=0, sigma of 20 samples | 148.19 | 172.89 | measured on the schematic (stretch) |
-| 1.5 ke to 100 ke, noise-free, after the exponential correction | at most 2 |  | ns rms |  |  |  | not measured |
-| walk_residual_stretch | at most 1 |  | ns rms |  |  |  | not measured (stretch) |
-| printed; at 1.5 ke | no limit |  | ns rms |  |  |  | not measured (stretch) |
-| model against transistors, ToT at 10 ke, fine range | at least -3, at most 3 |  | % |  |  |  | not measured |
+| 1.5 ke to 100 ke, noise-free, after the exponential correction | at most 2 | 2.0233 | ns rms | ff_hot | 1.4921 | 2.0233 | missed on the schematic |
+| walk_residual_stretch | at most 1 | 2.0233 | ns rms | ff_hot | 1.4921 | 2.0233 | missed on the schematic (stretch) |
+| printed; at 1.5 ke | no limit | 3.3146 | ns rms | tt | 2.479 | 4.3786 | measured on the schematic (stretch) |
+| model against transistors, ToT at 10 ke, fine range | at least -3, at most 3 | 1.277 | % | ss_cold | 0.77057 | 1.277 | met on the schematic |
 | power | at most 24 | 22.951 | uW | tt | 22.951 | 22.951 | met on the schematic |
-| csa_phase_margin | at least 60 |  | deg |  |  |  | not measured |
+| csa_phase_margin | at least 60 | 66.48 | deg | ss_cold | 66.48 | 73.33 | met on the schematic |
 | startup | at most 1000 | 303.74 | us | tt | 245.54 | 303.74 | met on the schematic |
 | trim_cosim | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -83,8 +79,8 @@ channel itself is the extraction.
 | logic_setup_slack | at least 0 | 4.932 | ns | tt | 4.932 | 4.932 | met |
 | logic_hold_slack | at least 0 | 0.115 | ns | tt | 0.115 | 0.115 | met |
 | share of the knee follower current in the out device at the baseline | at most 1 | 0.16893 | % | ff_hot | 0.11506 | 0.16893 | met on the schematic |
-| charge gain at 2 ke against 1/Cf | at least -5, at most 5 | -100 | % | ss_cold | -100 | -24.47 | missed on the schematic |
-| out at 100 ke, charge transfer with the Krummenacher off | at least 0.28 | 0.1507 | V | ff_hot | 0.1507 | 1.1399 | missed on the schematic |
+| charge gain at 2 ke against 1/Cf | at least -5, at most 5 | -25.99 | % | ff_hot | -25.99 | -23.29 | missed on the schematic |
+| out at 100 ke, charge transfer with the Krummenacher off | at least 0.28 | 0.1507 | V | ff_hot | 0.1507 | 0.255 | missed on the schematic |
 | eight 10 ke hits on 180 e rms of injected noise give one pulse each | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | comp_hysteresis | at least 4, at most 10 | 8.4083 | mV | ff_hot | 7.526 | 8.4083 | met on the schematic |
 | one clean pulse after sfo sat at 0.05 V for 4 us | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
@@ -97,12 +93,13 @@ channel itself is the extraction.
 | largest excursion of sfo above its rest within 10 us after a full-scale pulse; negative only if sfo has not come back | at least -2, at most 2 | 17.107 | mV | ss_cold ileak=0 range=1 | 2.686 | 17.107 | missed on the schematic |
 | ToT of 10 ke 10 us after a full-scale pulse against the same hit alone | at least -1, at most 1 | -9.437 | % | ss_cold ileak=200p range=0 | -9.437 | -4.812 | missed on the schematic |
 
-`signoff run signoff/channel_layout.toml` checks drc, lvs and pex of the seven blocks
-and the channel, catches the planted layout fault and the Krummenacher fault by lvs,
-and runs the function and ENC rows on the extracted channel (ENC 167.8 e rms at worst,
-at ss_cold, 70 C and 0 pA, in its run of 03:07 UTC). Rows not met yet, and every part
-of the specification that is not built yet, are listed in `signoff/pending`, which
-CI prints.
+In the same run `signoff run signoff/channel_layout.toml` passed drc, lvs and pex of
+the seven blocks and the channel, caught the planted layout fault and the
+Krummenacher fault by lvs, met the function row on the extracted channel and gave an
+ENC of 163.9 e rms at worst (ff_hot, 70 C, 0 pA). Its pitch rows read 50.00 um wide
+and 100.45 um tall. Both configurations ended SIGNOFF OPEN, every planted fault
+caught. Rows not met yet are listed with their figures in `signoff/pending`, which CI
+prints.
 
 ## Using it
 
