@@ -84,13 +84,12 @@ you ramp it down slowly or wait until the channel has recovered.
 Results
 -------
 
-Each figure names its run and its netlist. The signoff run is ``signoff run
-signoff/channel.toml`` of 2026-12-21 (03:25 UTC), with every bench on the flat
-Magic extraction of the drawn channel; the stability and charge benches, which open
-the loop at block ports, ran on the extracted blocks, and the stability, charge and
-model figures come from ``signoff sim`` of those benches alone after their operating
-point was mended (see the README). The records ``make transfer`` and ``make
-noise-parts`` ran on the same extraction at tt. Each figure is the worst over tt
+Each figure names its run and its netlist. The signoff run is the ``signoff run
+signoff/channel.toml`` of the CI run of 2026-12-21 (05:05 UTC), with every bench on
+the flat Magic extraction of the drawn channel; the stability and charge benches,
+which open the loop at block ports, ran on the extracted blocks. The records ``make
+transfer``, ``make walk``, ``make noise-parts`` and ``make mismatch`` ran on the same
+extraction. Each figure is the worst over tt
 (1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), at 0 and
 200 pA of leakage where the row asks for it. ENC is always an estimate from
 ``.noise``. Walk and jitter are figures of the model.
@@ -135,9 +134,9 @@ noise-parts`` ran on the same extraction at tt. Each figure is the worst over tt
      - signoff run, extracted layout
    * - ENC, fine range, layout configuration
      - at most 180 e rms
-     - 167.8 e rms
-     - ss_cold, 0 pA, 70 C
-     - channel_layout run, extracted layout
+     - 163.9 e rms
+     - ff_hot, 0 pA, 70 C
+     - CI run of the layout configuration, extracted layout
    * - ENC, fine range (stretch)
      - at most 120 e rms
      - 163.9 e rms, missed
@@ -167,17 +166,17 @@ noise-parts`` ran on the same extraction at tt. Each figure is the worst over tt
      - at most 2 ns rms
      - 1.77, 1.49 and 2.02 ns, missed at ff_hot
      - tt, ss_cold, ff_hot
-     - model bench, model fed by extracted-layout runs
+     - signoff run (model bench), model fed by extracted-layout runs
    * - jitter at 1.5 ke, coarse
      - printed
      - 2.5 to 4.4 ns rms
      - tt, ss_cold, ff_hot
-     - model bench, model
+     - signoff run (model bench), model
    * - model ToT at 10 ke against transistors
      - within 3 %
      - +0.79, +1.28 and +0.77 %
      - tt, ss_cold, ff_hot
-     - model bench, extracted layout
+     - signoff run (model bench), extracted layout
    * - power
      - at most 24 uW
      - 22.95 uW
@@ -187,7 +186,7 @@ noise-parts`` ran on the same extraction at tt. Each figure is the worst over tt
      - at least 60 deg
      - 66.5 deg
      - ss_cold
-     - stability bench, extracted blocks
+     - signoff run (stability bench), extracted blocks
    * - start-up to within 1 mV of rest
      - at most 1 ms
      - 304 us
@@ -197,12 +196,12 @@ noise-parts`` ran on the same extraction at tt. Each figure is the worst over tt
      - within 5 %
      - -23 to -26 %, missed
      - every corner
-     - charge bench, extracted blocks
+     - signoff run (charge bench), extracted blocks
    * - trim search in the channel transient
      - no error
      - 0 errors, codes 6 and 7
      - tt
-     - cosim bench, extracted layout
+     - signoff run (cosim bench), extracted layout
    * - ToT of 10 ke after a full-scale pulse
      - within 1 %
      - -4.8 to -9.4 %, missed
