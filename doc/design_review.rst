@@ -123,9 +123,9 @@ the results table of the README.
      - row missed
      - A self-biased reference sets the unit current with Iref x Rref near
        UT ln 2, Rref and Rth cut from one rhigh segment, so the threshold
-       voltage is a ratio of segment counts times UT ln 2. I0 of three units
-       centres a real 900 e pulse near the mid code on the extracted channel.
-     - ``cosim`` (the search chose code 7 in both ranges at tt); ``trim`` at three corners and 0 and 200 pA (rows ``trim_spread``,
+       voltage is a ratio of segment counts times UT ln 2. I0 of five units
+       puts a real 900 e pulse near the mid code on the extracted channel.
+     - ``cosim`` (the search chose code 6 in the coarse range and 7 in the fine range at tt); ``trim`` at three corners and 0 and 200 pA (rows ``trim_spread``,
        ``trim_in_span``); ``make crossings`` with the trim samples.
    * - F3
      - The bias-line filters pass their kT/C noise above the Krummenacher
