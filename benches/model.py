@@ -9,9 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.trim import BELOW_VDD, START, START_TEMPS, start_nodesets
-from benches.trim import nodesets as supply_nodesets
-from benches.fixture import write_fixture
+from benches.trim import START, START_TEMPS, start_nodesets
+from benches.fixture import MEASURE_CINJ, write_fixture
 from gamutpixel import model
 from gamutpixel.charge import read_capacitance, step_electrons
 from gamutpixel.errors import MeasurementError
@@ -82,21 +81,7 @@ vtrim1 trim1_level 0 {{vdd}}
 vtrim2 trim2_level 0 {{vdd}}
 vtrim3 trim3_level 0 0
 
-* the fixture's starts for the levels that follow the supply, at this corner's vdd
-{nodesets}
-
-.option method=gear reltol=1e-4
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* injection capacitor at 1 MHz
-ac lin 1 1meg 1meg
-let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
-echo "$&cinj_measured" > cinj.txt
-setplot const
-
+{measure_cinj}
 save v(xdut.xchannel.out) v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
 tran 4n {stop}
 wrdata charge.txt v(xdut.xchannel.out) v(xdut.xchannel.sfo) v(xdut.inj) v(xdut.in)
@@ -285,21 +270,7 @@ vtrim1 trim1_level 0 {{vdd}}
 vtrim2 trim2_level 0 {{vdd}}
 vtrim3 trim3_level 0 0
 
-* the fixture's starts for the levels that follow the supply, at this corner's vdd
-{nodesets}
-
-.option method=gear reltol=1e-4
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* injection capacitor at 1 MHz
-ac lin 1 1meg 1meg
-let cinj_measured = imag(-i(vinj)/(v(xdut.inj) - v(xdut.in)))/(2*pi*1e6)
-echo "$&cinj_measured" > cinj.txt
-setplot const
-
+{measure_cinj}
 * noise of sfo minus thr at rest, 1 Hz to 1 GHz, in each range
 set filetype=ascii
 noise v(xdut.xchannel.sfo, xdut.xchannel.thr) vinj dec 20 1 1g
@@ -375,14 +346,9 @@ def block_nodesets(root, vdd):
     starts = {}
     fixture = (root / "benches" / "dut.spice").read_text()
     for name, value in re.findall(r"v\(([^)]+)\)=(\{vdd(?:-[0-9.]+)?\}|[-+0-9.eE]+)", fixture):
-        if name.startswith("xchannel."):
+        if name.startswith("xchannel.") or name == "iref":
             drop = value.strip("{}").partition("-")[2] if value.startswith("{") else None
-            starts[name[len("xchannel."):]] = (vdd - float(drop or 0)) if value.startswith("{") else float(value)
-    for name, drop in BELOW_VDD.items():
-        for prefix in ("xdut.xchannel.", "xdut."):
-            if name.startswith(prefix):
-                starts[name[len(prefix):]] = vdd - drop
-                break
+            starts[name.removeprefix("xchannel.")] = (vdd - float(drop or 0)) if value.startswith("{") else float(value)
     return "\n".join(f".nodeset v({name})={value:.4g}" for name, value in starts.items())
 
 
@@ -680,10 +646,9 @@ def main():
     source, stop = staircase_source()
     opened = run / "channel_opened.spice"
     opened.write_text(open_krummenacher(Path(netlist).read_text()))
-    nodesets = supply_nodesets(vdd)
     fixture = write_fixture(run, root, netlist)
-    simulate(run, "charge", started(run, CHARGE_DECK.format(header=header, opened=opened, fixture=fixture, ileak=ileak,
-                                                           cinj=CINJ, staircase=source, nodesets=nodesets,
+    simulate(run, "charge", started(run, CHARGE_DECK.format(measure_cinj=MEASURE_CINJ, header=header, opened=opened, fixture=fixture, ileak=ileak,
+                                                           cinj=CINJ, staircase=source,
                                                            stop=stop + 0.05e-6)))
     feedback, response, in_level, charges, out_curve = feedback_from_staircase(run)
     cf, cadd, knee, knee_misfit = model.adaptive_fit(charges, out_curve)
@@ -711,9 +676,9 @@ def main():
 
     # transistor hit and noise on the whole channel
     print("model: 10 ke hit on the channel, noise at the comparator input")
-    simulate(run, "channel", started(run, CHANNEL_DECK.format(header=header, netlist=netlist, fixture=fixture, ileak=ileak,
+    simulate(run, "channel", started(run, CHANNEL_DECK.format(measure_cinj=MEASURE_CINJ, header=header, netlist=netlist, fixture=fixture, ileak=ileak,
                                                              cinj=CINJ, hit_at=HIT_AT, hit_end=HIT_AT + EDGE,
-                                                             charge=HIT_CHARGE, nodesets=nodesets, stop=HIT_STOP,
+                                                             charge=HIT_CHARGE, stop=HIT_STOP,
                                                              vdd_value=vdd)))
     wave = read_wrdata(run / "channel.txt")
     t = wave["time"]

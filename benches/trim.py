@@ -48,10 +48,6 @@ vinj inj_source 0 dc 0 ac 1 pwl(0 0 {inject} 0 {inject_end} {{step}})
 * leakage, lowers sfo through thr until hit rises
 iramp 0 xdut.in dc 0 pwl(0 0 {ramp_start} 0 {ramp_end} {ramp_top})
 
-* the fixture's starts for the levels that follow the supply, at this corner's vdd;
-* they come after the fixture, whose own starts they replace
-{nodesets}
-
 """
 
 CONTROL = """{measure_cinj}
@@ -79,34 +75,6 @@ quit 0
 .endc
 .end
 """
-
-
-# levels that sit a fixed drop below vdd at every corner
-BELOW_VDD = {
-    "xdut.iref": 0.62,
-    "xdut.xchannel.vbp": 0.62,
-    "xdut.xchannel.vcasp": 0.72,
-    "xdut.xchannel.xcsa.load": 0.22,
-    "xdut.xchannel.xkrum.hold": 0.34,
-    "xdut.xchannel.xagfb.x": 0.19,
-    "xdut.xchannel.xcomp.hitb": 0.0,
-    "xdut.xchannel.xcomp.tail": 0.41,
-    "xdut.xchannel.xtdac.pg": 0.40,
-    "xdut.xchannel.xtdac.pinj": 0.32,
-}
-
-
-def nodesets(vdd):
-    """Starts under both names of an inner net: the schematic's and the flat extraction's,
-    which joins the block and the net with an underscore. ngspice skips the absent one."""
-    lines = []
-    for node, drop in BELOW_VDD.items():
-        lines.append(f".nodeset v({node})={vdd - drop:.3f}")
-        parts = node.split(".")
-        if len(parts) == 4:
-            flat = ".".join(parts[:2]) + "." + "_".join(parts[2:])
-            lines.append(f".nodeset v({flat})={vdd - drop:.3f}")
-    return "\n".join(lines)
 
 
 def staircase():
@@ -171,7 +139,7 @@ def main():
     (run / ".spiceinit").write_text(spiceinit.read_text())
     fixture = write_fixture(run, root, os.environ["SIGNOFF_NETLIST"])
     circuit = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], fixture=fixture,
-                             nodesets=nodesets(vdd), staircase=staircase(), end=RAMP_START - CODE_TIME,
+                             staircase=staircase(), end=RAMP_START - CODE_TIME,
                              inject=INJECT_AT, inject_end=INJECT_AT + EDGE, ramp_start=RAMP_START,
                              ramp_end=RAMP_START + RAMP_TIME, ramp_top=RAMP_TOP)
 

@@ -12,7 +12,7 @@ xreplica vdd vref bl vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 * straight, so the replica carries the DAC total plus this sink at every code.
 * diode, 0.1 uA at 50 nA/sq, low enough for the 0.15u taps below
 xibias ibias ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* about 0.15 uA, so the replica carries 0.49 uA at tt
+* about 0.15 uA, so the replica carries about 0.43 uA at tt with five units of I0
 xfixed bl ibias vss vss sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 
 * Reference current

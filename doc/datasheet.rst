@@ -154,7 +154,7 @@ extraction. Each figure is the worst over tt
      - signoff run, transistor samples
    * - samples with 900 e outside the span
      - none
-     - 1 of 120, missed
+     - 2 of 120, missed
      - ss_cold, 200 pA
      - signoff run, static thresholds
    * - threshold spread after trim, 40 samples
