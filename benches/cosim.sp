@@ -69,16 +69,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* stop at once without the logic library
-* d_cosim only warns when its library is missing, and the transient then runs
-* for minutes without logic.
-set silent_fileio
-fopen library $ROOT/build/cosim/trim_search_cosim.so
-if $library < 0
-  echo "error: no library $ROOT/build/cosim/trim_search_cosim.so, run make cosim"
-  quit 1
-end
-fclose $library
+* The logic library is not checked here: ngspice lowers the case of a path in a
+* control line, so fopen misses it under a mixed-case folder. make cosim checks it,
+* and without it the searches give no code and the post script counts errors.
 
 * injection capacitor at 1 MHz
 ac lin 1 1meg 1meg

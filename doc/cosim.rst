@@ -217,5 +217,7 @@ A pulse source for the clock puts four breakpoints into every period and took
 about 20 points a period, and a capacitive load on the clock node took more than
 60, so neither is used.
 
-The deck stops with an error at once when the library is missing, because d_cosim
-only prints a message and the transient would otherwise run without logic.
+``make cosim`` fails when the library is missing after the build. The deck does not
+check for it, because ngspice lowers the case of a path in a control line and its
+fopen missed the library under a mixed-case folder. Without the library the searches
+never raise done, and the post script counts each as an error.
