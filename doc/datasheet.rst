@@ -30,6 +30,11 @@ trim0 to trim3 digital   threshold code, trim3 the MSB, 0 the lowest threshold
 hit            digital   high while the signal is above threshold
 ============== ========= ==============================================================
 
+At code 0, and at code 1 in the fine range, the threshold can lie within the
+comparator's hysteresis of the rest level, so ``hit`` stays high at rest. Use the
+code that the search finds. A range that has not been searched yet reads code 0
+from the store, so its ``hit`` stays high until its search has run.
+
 Operating conditions
 --------------------
 
@@ -62,8 +67,11 @@ static during a hit.
 The threshold must be trimmed to 900 e in the range in use. The ``trim_search``
 block finds the code by a binary search over injections of 900 e plus half an
 LSB on ``inj`` (see the Trim logic guide, sections Sequence and Hit capture). You
-run it once in each range and keep the two codes outside the channel, because
-the threshold in electrons differs between the ranges. At tt the search chose
+run it in each range at the operating leakage, temperature and supply, and again
+whenever they change, because the threshold in electrons differs between the
+ranges and falls as the leakage grows. A code found at low leakage can leave
+``hit`` high at rest once the leakage has grown. Keep the two codes outside the
+channel. At tt the search chose
 code 7 in the fine range and code 6 in the coarse range (the cosim run), and the
 untrimmed mid code already gives a pulse from 1 ke in both ranges (the transfer
 record).
@@ -92,7 +100,9 @@ transfer``, ``make walk``, ``make noise-parts`` and ``make mismatch`` ran on the
 extraction. Each figure is the worst over tt
 (1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), at 0 and
 200 pA of leakage where the row asks for it. ENC is always an estimate from
-``.noise``. Walk and jitter are figures of the model.
+``.noise``. Walk and jitter are figures of the model. INL is the largest distance
+of the ToT from its least-squares line over charges from 2 ke to full scale, in
+percent of the fitted ToT at the full-scale charge.
 
 .. list-table::
    :header-rows: 1

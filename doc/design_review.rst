@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any design work by reading it against the
 requirements and working concrete cases by hand. The table keeps each fault that
 held, its severity, the fix carried into the design, and the bench that covers it.
-A later review of the plan added the cases S1 to S3, and a review of the first cut
-added F1 to F7. Where a figure is quoted, it comes from the schematic run named in
-the results table of the README.
+A later review of the plan added the cases S1 to S3, a review of the first cut
+added F1 to F7, and a review of the drawn channel added F8. Where a figure is
+quoted, it comes from the schematic run named in the results table of the README.
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +166,10 @@ the results table of the README.
        design notes).
      - ``recovery`` (rows ``recovery_overshoot``, ``recovery_tot_change``,
        both open).
+   * - F8
+     - At code 0, at code 1 in the fine range, or at a code found at lower
+       leakage, ``hit`` stays high at rest.
+     - user trap
+     - Datasheet: use the searched code and search again when leakage,
+       temperature or supply change.
+     - ``logic`` (case firing at rest).

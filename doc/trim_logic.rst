@@ -4,8 +4,9 @@ Trim logic
 ``trim_search`` (``logic/trim_search.sv``) finds the threshold code of one
 pixel by a binary search over injection hits. It runs on the 100 MHz bench
 clock and drives the 4-bit threshold DAC directly. The code that it finds holds
-for the range in use, so you run it once in each range and keep the two codes
-outside the channel.
+for the range in use and the leakage, temperature and supply at which it ran, so
+you run it in each range and again whenever these change (see the datasheet,
+section Using the channel).
 
 Ports
 -----
@@ -21,6 +22,11 @@ inj_req  output    high for one injection; the bench injects 900 e plus half an 
 trim     output    threshold code, trim[3] the MSB, 0 the lowest threshold
 done     output    high from the end of the search until the next start
 ======== ========= ===========================================================
+
+At code 0, and at code 1 in the fine range, the threshold can lie within the
+comparator's hysteresis of the rest level, so ``hit`` stays high at rest. Use the
+code that the search finds. A range that has not been searched yet reads code 0
+from the store, so its ``hit`` stays high until its search has run.
 
 Sequence
 --------
