@@ -22,6 +22,7 @@ EDGE = 5e-9
 RAMP_START = STAIRCASE_AT + (CODES + 1) * CODE_TIME
 RAMP_TIME = 40e-6
 RAMP_TOP = 2.2e-9
+MAX_STEP = 20e-9
 
 CIRCUIT = """gamutpixel trim thresholds
 .include {header}
@@ -53,7 +54,7 @@ iramp 0 xdut.in dc 0 pwl(0 0 {ramp_start} 0 {ramp_end} {ramp_top})
 CONTROL = """{measure_cinj}
 * one transient for the pulse height, the levels at every code and the trip
 save v(xdut.xchannel.sfo) v(xdut.xchannel.thr) v(xdut.hit) v(xdut.inj) v(xdut.in) v(code)
-tran 10n {ramp_end}
+tran 10n {ramp_end}{max_step}
 wrdata trim.txt v(xdut.xchannel.sfo) v(xdut.xchannel.thr) v(xdut.hit) v(xdut.inj) v(xdut.in) v(code)
 quit 0
 .endc
@@ -63,8 +64,15 @@ quit 0
 # Solve the operating point near room temperature first and start the main run from it,
 # because at 0 C gmin and source stepping fail for some mismatch samples from the
 # fixture's starts, and a dc sweep of temperature fell back to the transient op midway.
-# A sample whose start fails at one temperature is tried at the next.
+# A sample whose start fails at one temperature is tried at the next; where the hop to
+# the corner fails, the start walks there in steps of WALK_STEP, each from the last.
 START_TEMPS = (27, 35, 10, 50)
+WALK_STEP = 10
+
+# A few samples find no Newton solution at exactly 0 C, from any start, while one at
+# 0.1 C converges; the transient fallback then lands in a state with the bias off. Such
+# a sample runs NUDGE inside the temperature range, and the bench says so.
+NUDGE = 0.1
 START = """.option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -100,7 +108,7 @@ def trip_offset(t, sfo, thr, hit, vdd):
     return float(sfo[first] - thr[first])
 
 
-def simulate(run, name):
+def simulate(run, name, fallback=False):
     with open(run / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, PDK="ihp-sg13g2"))
@@ -109,7 +117,7 @@ def simulate(run, name):
     log = (run / f"{name}.log").read_text()
     if "simulation(s) aborted" in log or "Timestep too small" in log:
         raise MeasurementError(f"the {name} run stopped early, see {run / (name + '.log')}")
-    if "Transient op started" in log:
+    if "Transient op started" in log and not fallback:
         raise MeasurementError(f"an operating point converged only by the transient fallback, see {run / (name + '.log')}")
 
 
@@ -130,6 +138,55 @@ def start_nodesets(path):
     return "\n".join(lines)
 
 
+def walk(begin, end):
+    """Temperatures from begin to end in steps of at most WALK_STEP, end included."""
+    count = max(1, int(np.ceil(abs(end - begin) / WALK_STEP)))
+    return [begin + (end - begin) * (index + 1) / count for index in range(count)]
+
+
+def solve_start(run, circuit, nodesets, temp, fallback=False):
+    """Operating point at temp, from the given nodesets, as nodesets."""
+    (run / "start.sp").write_text(circuit + nodesets + "\n" + START.format(temp=temp))
+    simulate(run, "start", fallback)
+    return start_nodesets(run / "start.txt")
+
+
+def check_start(run, circuit, start, temp=None):
+    """The operating point at the corner, or at temp, from the start, without the transient fallback."""
+    setting = "" if temp is None else f"option temp={temp:g}\n"
+    check = f".option method=gear reltol=1e-4\n.control\nset num_threads=1\n{setting}op\nquit 0\n.endc\n.end\n"
+    (run / "check.sp").write_text(circuit + start + "\n" + check)
+    simulate(run, "check")
+
+
+def find_start(run, circuit, temp, nudged=False):
+    """Nodesets from which the operating point at temp converges."""
+    setting = temp if nudged else None
+    for start_temp in sorted(START_TEMPS, key=lambda value: (abs(value - 27) > 0, abs(value - temp))):
+        print(f"trim: operating point at {start_temp} C as the start")
+        try:
+            start = solve_start(run, circuit, "", start_temp)
+        except MeasurementError as error:
+            print(f"trim: no start at {start_temp} C: {error}")
+            continue
+        try:
+            check_start(run, circuit, start, setting)
+            return start
+        except MeasurementError as error:
+            print(f"trim: no hop from {start_temp} C: {error}")
+        try:
+            # the walk's steps are starts alone and may take the transient fallback,
+            # because the check below must still converge without it
+            for step_temp in walk(start_temp, temp):
+                print(f"trim: walk to {step_temp:g} C")
+                start = solve_start(run, circuit, start, step_temp, fallback=True)
+            check_start(run, circuit, start, setting)
+            return start
+        except MeasurementError as error:
+            print(f"trim: no walk from {start_temp} C: {error}")
+    raise MeasurementError(f"no start from {START_TEMPS} C gave the operating point at {temp:g} C")
+
+
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -146,26 +203,29 @@ def main():
     # start from an operating point nearer room temperature, and keep the first start
     # from which the corner's own operating point converges
     temp = float(os.environ["SIGNOFF_TEMP"])
-    check = ".option method=gear reltol=1e-4\n.control\nset num_threads=1\nop\nquit 0\n.endc\n.end\n"
-    for start_temp in sorted(START_TEMPS, key=lambda value: (abs(value - 27) > 0, abs(value - temp))):
-        print(f"trim: operating point at {start_temp} C as the start")
-        (run / "start.sp").write_text(circuit + START.format(temp=start_temp))
-        try:
-            simulate(run, "start")
-            start = start_nodesets(run / "start.txt")
-            (run / "check.sp").write_text(circuit + start + "\n" + check)
-            simulate(run, "check")
-            break
-        except MeasurementError as error:
-            print(f"trim: no start from {start_temp} C: {error}")
-    else:
-        raise MeasurementError(f"no start from {START_TEMPS} C gave the operating point at {temp:g} C")
+    measure_cinj = MEASURE_CINJ
+    try:
+        start = find_start(run, circuit, temp)
+    except MeasurementError as error:
+        nudged = temp + NUDGE if temp <= 27 else temp - NUDGE
+        print(f"trim: {error}; the run goes to {nudged:g} C")
+        start = find_start(run, circuit, nudged, nudged=True)
+        measure_cinj = MEASURE_CINJ.replace(".control\n", f".control\noption temp={nudged:g}\n", 1)
+        print(f"run_temp_c = {nudged:g}")
 
     # run the deck
     print("trim: pulse height, levels at 16 codes and the trip point in one transient")
-    control = CONTROL.format(measure_cinj=MEASURE_CINJ, ramp_end=RAMP_START + RAMP_TIME)
+    control = CONTROL.format(measure_cinj=measure_cinj, ramp_end=RAMP_START + RAMP_TIME, max_step="")
     (run / "trim.sp").write_text(circuit + start + "\n" + control)
-    simulate(run, "trim")
+    try:
+        simulate(run, "trim")
+    except MeasurementError as error:
+        # Run it once more with a step of at most MAX_STEP, because a few samples stall
+        # on a DAC resistor node when gear takes long steps through the ramp.
+        print(f"trim: {error}; again with steps of at most {MAX_STEP * 1e9:g} ns")
+        control = CONTROL.format(measure_cinj=measure_cinj, ramp_end=RAMP_START + RAMP_TIME, max_step=f" 0 {MAX_STEP}")
+        (run / "trim.sp").write_text(circuit + start + "\n" + control)
+        simulate(run, "trim")
     wave = read_wrdata(run / "trim.txt")
     t = wave["time"]
     sfo = wave["v(xdut.xchannel.sfo)"]

@@ -92,6 +92,19 @@ of full scale. With Cf at 4 fF the pulse clears the region better and the INL is
 1.1 to 1.4 % at the three corners. Cf at 3 fF was better still but cut the margin
 of the coarse range above the knee to 52 deg.
 
+The width of the tanh region grows with the thermal voltage, and at ss, 70 C and
+1.14 V 4 fF was not enough. At the code that the search gives there and 200 pA the
+fine INL read 2.12 % on 17 charges and 2.247 % on 34 (``make inl-fine``). The 2 ke
+point lay 95 ns below the line, 73 ns of it in the falling edge and 22 ns in the
+rising edge, which comes later at low overdrive. A smaller Cf raises the pulse at the
+pair. With 3.3 fF the INL there fell to 1.50 %, but the coarse-range margin at ff_hot
+with out at the baseline fell to 59.6 deg, because the Krummenacher zero moves up to
+the crossover. Less Cc (19 and 20 fF) brought it back to 61 deg, but the stability
+bench then lost its operating point at ss_cold in the coarse range. Cf is now
+3.43 fF, which gives 1.64 % on 17 charges and 61.6 deg. The gain is about 8 % higher,
+which lowers every threshold in electrons by as much, so I0 went from five to seven
+units to keep the top of the span at ss_cold and 200 pA.
+
 Noise summary of the compiled models
 ------------------------------------
 
@@ -293,11 +306,10 @@ then start their line 600 e above threshold, and INL read 2.9 % in the fine rang
 tt. With three units the cosim search chose code 7 and the fine INL at tt fell to
 1.82 %, but at 200 pA, ss_cold and ff_hot the rest level at code 7 then lay inside the
 comparator's 8 mV hysteresis, the operating point came up with hit high, and the
-function bench counted two errors (one code higher was clean). I0 is now five units:
-the function bench is clean at both corners at 200 pA, the fine INL at tt is 1.42 %,
-and the cosim search chose code 6 (coarse) and 7 (fine). The trim bench still judges
-the span on static thresholds, so its count of samples outside the span does not see
-the 270 e.
+function bench counted two errors (one code higher was clean). Five units cleared
+both corners at 200 pA with Cf at 4 fF, and with Cf at 3.43 fF the DAC has seven (see
+Fine-range linearity). The trim bench still judges the span on static thresholds, so
+its count of samples outside the span does not see the 270 e.
 
 Knee level beside the out lane
 ------------------------------
@@ -349,3 +361,18 @@ current taken from a one-way ramp mixed the pair's gate coupling and tail lag in
 the static curve (a 27 mV offset that measures -0.7 mV on a down-and-up ramp). The
 model now takes its feedback curve from the flat extraction with the Krummenacher
 opened in a copy of the netlist, and carries the tail as a state (``doc/model.rst``).
+
+Trim starts at the corners
+--------------------------
+
+With Cf at 3.43 fF and seven units of I0, three of the 240 runs of ``make mismatch``
+gave no figure. At ff_hot (sample 9, 0 pA) the operating point converged from none of
+the starts at 27, 35, 10 and 50 C. A walk to 70 C in steps of at most 10 C, each step
+starting from the last, converges from 50 C, so the bench now walks where the direct
+hop fails. At ss_cold (sample 14, 200 pA) no start converges at exactly 0 C, not even
+one solved at 0.1 C, while 0.1 C itself converges, and the transient fallback lands
+in a state with the bias off. Such a sample now runs at 0.1 C and prints
+``run_temp_c``. At tt (sample 20, 200 pA) the transient stalled on a DAC resistor node
+when gear took long steps through the ramp, and the bench now runs it once more with
+steps of at most 20 ns.
+

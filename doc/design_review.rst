@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reading it against the
 requirements and working concrete cases by hand. The table keeps each fault that
 held, its severity, the fix carried into the design, and the bench that covers it.
 A later review of the plan added the cases S1 to S3, a review of the first cut
-added F1 to F7, and a review of the drawn channel added F8. Where a figure is
+added F1 to F7, and a review of the drawn channel added F8 and F9. Where a figure is
 quoted, it comes from the schematic run named in the results table of the README.
 
 .. list-table::
@@ -123,7 +123,7 @@ quoted, it comes from the schematic run named in the results table of the README
      - row missed
      - A self-biased reference sets the unit current with Iref x Rref near
        UT ln 2, Rref and Rth cut from one rhigh segment, so the threshold
-       voltage is a ratio of segment counts times UT ln 2. I0 of five units
+       voltage is a ratio of segment counts times UT ln 2. I0 of seven units
        puts a real 900 e pulse near the mid code on the extracted channel.
      - ``cosim`` (the search chose code 6 in the coarse range and 7 in the fine range at tt); ``trim`` at three corners and 0 and 200 pA (rows ``trim_spread``,
        ``trim_in_span``); ``make crossings`` with the trim samples.
@@ -173,3 +173,9 @@ quoted, it comes from the schematic run named in the results table of the README
      - Datasheet: use the searched code and search again when leakage,
        temperature or supply change.
      - ``logic`` (case firing at rest).
+   * - F9
+     - At ss, 70 C and 1.14 V the 2 ke pulse peaks inside the tanh region of
+       the Krummenacher pair, and the fine INL reads 2.25 %.
+     - row missed
+     - Cf of 3.43 fF, I0 of seven units.
+     - ``make inl-fine`` (rows ``inl_fine_crossing``, ``inl_fine_dense``).
