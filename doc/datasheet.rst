@@ -73,14 +73,15 @@ ranges and falls as the leakage grows. A code found at low leakage can leave
 ``hit`` high at rest once the leakage has grown. Keep the two codes outside the
 channel. At tt the search chose
 code 7 in the fine range and code 6 in the coarse range (the cosim run), and the
-untrimmed mid code already gives a pulse from 1 ke in both ranges (the transfer
-record).
+untrimmed mid code gives a pulse from 1 ke in the fine range. In the coarse range
+its threshold lies just above 1 ke, so 1 ke gives no pulse there until the range is
+trimmed (the transfer record).
 
 ``hit`` is asynchronous. It can be shorter than a clock period near threshold,
 so you capture its rising edge with a latch as the trim logic does. At the
-100 MHz clock of the readout, one count of ToT is about 79 e in the fine range
-and about 320 e in the coarse range (the slopes of the transfer record). The
-leading edge follows the injection by 30 ns at full scale and by 126 ns at 1 ke
+100 MHz clock of the readout, one count of ToT is about 78 e in the fine range
+and about 318 e in the coarse range (the slopes of the transfer record). The
+leading edge follows the injection by 31 ns at full scale and by 170 ns at 1 ke
 in the fine range, and this walk must be corrected from the ToT if you need the
 hit time to a few nanoseconds. The model's exponential correction leaves 1.5 to
 2.0 ns rms over 1.5 to 100 ke in the coarse range.
@@ -127,9 +128,14 @@ percent of the fitted ToT at the full-scale charge.
      - 1.79 %
      - ss_cold, 0 pA, 17 charges
      - signoff run, extracted layout
+   * - INL from 2 ke, fine range, at the search's code
+     - at most 2 % of full scale
+     - 1.66 % on 17 charges, 1.76 % on 34
+     - ss, 70 C, 1.26 V, 200 pA (worst of tt, ss_cold, ff_hot and ss, 70 C at 1.14 and 1.26 V)
+     - make inl-fine, extracted layout
    * - INL from 2 ke, both ranges
      - at most 2 % of full scale
-     - 1.36 % fine, 1.47 % coarse
+     - 1.23 % fine, 1.70 % coarse
      - tt, 0 pA, 64 charges a range
      - make transfer, extracted layout
    * - ToT reversals, both ranges
@@ -235,8 +241,9 @@ Curves
 
    ToT against the injected charge at tt on the extracted channel, 64 charges
    evenly from 1 ke to full scale in each range, trim code 7. Every charge gave
-   one pulse. The line is the least-squares fit from
-   2 ke that the INL is taken against.
+   one pulse, except 1 ke in the coarse range, which lies below the untrimmed
+   coarse threshold. The line is the least-squares fit from 2 ke that the INL is
+   taken against.
 
 .. figure:: figures/noise_parts.png
 

@@ -101,7 +101,9 @@ pair. With 3.3 fF the INL there fell to 1.50 %, but the coarse-range margin at f
 with out at the baseline fell to 59.6 deg, because the Krummenacher zero moves up to
 the crossover. Less Cc (19 and 20 fF) brought it back to 61 deg, but the stability
 bench then lost its operating point at ss_cold in the coarse range. Cf is now
-3.43 fF, which gives 1.64 % on 17 charges and 61.6 deg. The gain is about 8 % higher,
+3.43 fF, with 61.6 deg at ff_hot (stability bench). ``make inl-fine`` then reads at
+most 1.66 % on 17 charges and 1.763 % on 34, both at ss, 70 C, 1.26 V and 200 pA,
+and 1.26 to 1.48 % on 34 charges at the three corners. The gain is about 8 % higher,
 which lowers every threshold in electrons by as much, so I0 went from five to seven
 units to keep the top of the span at ss_cold and 200 pA.
 
