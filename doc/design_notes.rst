@@ -101,11 +101,13 @@ pair. With 3.3 fF the INL there fell to 1.50 %, but the coarse-range margin at f
 with out at the baseline fell to 59.6 deg, because the Krummenacher zero moves up to
 the crossover. Less Cc (19 and 20 fF) brought it back to 61 deg, but the stability
 bench then lost its operating point at ss_cold in the coarse range. Cf is now
-3.43 fF, with 61.6 deg at ff_hot (stability bench). ``make inl-fine`` then reads at
-most 1.66 % on 17 charges and 1.763 % on 34, both at ss, 70 C, 1.26 V and 200 pA,
-and 1.26 to 1.48 % on 34 charges at the three corners. The gain is about 8 % higher,
-which lowers every threshold in electrons by as much, so I0 went from five to seven
-units to keep the top of the span at ss_cold and 200 pA.
+3.43 fF, with 61.6 deg at ff_hot (stability bench). With seven units of I0,
+``make inl-fine`` read at most 1.66 % on 17 charges and 1.763 % on 34, both at ss,
+70 C, 1.26 V and 200 pA, and 1.26 to 1.48 % on 34 charges at the three corners. The
+gain is about 8 % higher, which lowers every threshold in electrons by as much, so
+I0 went from five units to more. With seven, the trim bench of a CI run found 900 e
+above code 15 for 3 of 20 samples at ss_cold and 200 pA, and the spread after trim
+read 41.7 e rms there. I0 is now eight units.
 
 Noise summary of the compiled models
 ------------------------------------
@@ -309,7 +311,7 @@ tt. With three units the cosim search chose code 7 and the fine INL at tt fell t
 1.82 %, but at 200 pA, ss_cold and ff_hot the rest level at code 7 then lay inside the
 comparator's 8 mV hysteresis, the operating point came up with hit high, and the
 function bench counted two errors (one code higher was clean). Five units cleared
-both corners at 200 pA with Cf at 4 fF, and with Cf at 3.43 fF the DAC has seven (see
+both corners at 200 pA with Cf at 4 fF, and with Cf at 3.43 fF the DAC has eight (see
 Fine-range linearity). The trim bench still judges the span on static thresholds, so
 its count of samples outside the span does not see the 270 e.
 
