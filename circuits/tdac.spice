@@ -12,7 +12,7 @@ xreplica vdd vref bl vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 * straight, so the replica carries the DAC total plus this sink at every code.
 * diode, 0.1 uA at 50 nA/sq, low enough for the 0.15u taps below
 xibias ibias ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* about 0.15 uA, so the replica carries about 0.48 uA at tt with eight units of I0
+* about 0.15 uA, so the replica carries about 0.43 uA at tt with five units of I0
 xfixed bl ibias vss vss sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 
 * Reference current
@@ -73,11 +73,11 @@ xe2 m2d pinj vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.
 * One instance a bit, each unit a 1u/2u finger with 0.5u/0.5u of cascode, so
 * every bit draws its own mismatch (8.5 % a unit). The units run at the
 * density of xm1, which keeps nbank at 86 mV or more at ff_hot.
-* I0, eight units into thr, 13.3 mV across Rth at tt. Nine units put the mid code near
+* I0, five units into thr, 8.3 mV across Rth at tt. Nine units put the mid code near
 * 1.3 ke for a real pulse on the extracted channel; three left the rest level inside
 * the comparator's hysteresis at 200 pA, ss_cold and ff_hot.
-xi0 ci0 nbank vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xi0cas thr ncas ci0 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xi0 ci0 nbank vss vss sg13_lv_nmos w=5u l=2u ng=5 as=0.87p ad=0.87p ps=5.34u pd=5.34u
+xi0cas thr ncas ci0 vss sg13_lv_nmos w=2.5u l=0.5u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 * LSB, one unit, 1.66 mV across Rth at tt
 xb0 cb0 nbank vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb0cas bit0 ncas cb0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -73,16 +73,14 @@ ranges and falls as the leakage grows. A code found at low leakage can leave
 ``hit`` high at rest once the leakage has grown. Keep the two codes outside the
 channel. At tt the search chose
 code 7 in the fine range and code 6 in the coarse range (the cosim run), and the
-untrimmed mid code gives a pulse from 1 ke in the fine range. In the coarse range
-its threshold lies just above 1 ke, so 1 ke gives no pulse there until the range is
-trimmed (the transfer record).
+untrimmed mid code already gives a pulse from 1 ke in both ranges (the transfer
+record).
 
 ``hit`` is asynchronous. It can be shorter than a clock period near threshold,
 so you capture its rising edge with a latch as the trim logic does. At the
-100 MHz clock of the readout, one count of ToT is about 78 e in the fine range
-and about 318 e in the coarse range (the slopes of the transfer record, seven units
-of I0). The
-leading edge follows the injection by 31 ns at full scale and by 170 ns at 1 ke
+100 MHz clock of the readout, one count of ToT is about 79 e in the fine range
+and about 320 e in the coarse range (the slopes of the transfer record). The
+leading edge follows the injection by 30 ns at full scale and by 126 ns at 1 ke
 in the fine range, and this walk must be corrected from the ToT if you need the
 hit time to a few nanoseconds. The model's exponential correction leaves 1.5 to
 2.0 ns rms over 1.5 to 100 ke in the coarse range.
@@ -97,11 +95,9 @@ Results
 Each figure names its run and its netlist. The signoff run is the ``signoff run
 signoff/channel.toml`` of the CI run of 2026-12-21 (05:05 UTC), with every bench on
 the flat Magic extraction of the drawn channel; the stability and charge benches,
-which open the loop at block ports, ran on the extracted blocks. ``make noise-parts``
-ran on the same extraction. ``make transfer``, ``make walk`` and ``make inl-fine`` ran
-on the extraction with seven units of I0, one fewer than now, and ``make mismatch`` on
-the extraction with Cf of 4 fF and five units. These records are to be run again, as
-the pending file says. Each figure is the worst over tt
+which open the loop at block ports, ran on the extracted blocks. The records ``make
+transfer``, ``make walk``, ``make noise-parts`` and ``make mismatch`` ran on the same
+extraction. Each figure is the worst over tt
 (1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), at 0 and
 200 pA of leakage where the row asks for it. ENC is always an estimate from
 ``.noise``. Walk and jitter are figures of the model. INL is the largest distance
@@ -133,14 +129,14 @@ percent of the fitted ToT at the full-scale charge.
      - signoff run, extracted layout
    * - INL from 2 ke, fine range, at the search's code
      - at most 2 % of full scale
-     - 1.66 % on 17 charges, 1.76 % on 34
-     - ss, 70 C, 1.26 V, 200 pA (worst of tt, ss_cold, ff_hot and ss, 70 C at 1.14 and 1.26 V)
-     - make inl-fine (seven units of I0), extracted layout
+     - 2.12 % on 17 charges, 2.25 % on 34, missed
+     - ss, 70 C, 1.14 V, 200 pA (1.36 to 1.69 % at tt, ss_cold and ff_hot)
+     - make inl-fine, extracted layout
    * - INL from 2 ke, both ranges
      - at most 2 % of full scale
-     - 1.23 % fine, 1.70 % coarse
+     - 1.36 % fine, 1.47 % coarse
      - tt, 0 pA, 64 charges a range
-     - make transfer (seven units of I0), extracted layout
+     - make transfer, extracted layout
    * - ToT reversals, both ranges
      - none
      - none
@@ -180,7 +176,7 @@ percent of the fitted ToT at the full-scale charge.
      - at most 40 e rms
      - 43.5 e rms, missed (23 to 29 e elsewhere)
      - ss_cold, 200 pA
-     - make mismatch (Cf 4 fF, five units of I0), model search over transistor samples
+     - make mismatch, model search over transistor samples
    * - walk residual after correction
      - at most 2 ns rms
      - 1.77, 1.49 and 2.02 ns, missed at ff_hot
@@ -243,11 +239,9 @@ Curves
 .. figure:: figures/transfer.png
 
    ToT against the injected charge at tt on the extracted channel, 64 charges
-   evenly from 1 ke to full scale in each range, trim code 7, seven units of I0.
-   Every charge gave
-   one pulse, except 1 ke in the coarse range, which lies below the untrimmed
-   coarse threshold. The line is the least-squares fit from 2 ke that the INL is
-   taken against.
+   evenly from 1 ke to full scale in each range, trim code 7. Every charge gave
+   one pulse. The line is the least-squares fit from
+   2 ke that the INL is taken against.
 
 .. figure:: figures/noise_parts.png
 
@@ -258,13 +252,12 @@ Curves
 
    Leading edge after the injection against the charge in the coarse range, on
    the model at tt fed by runs of the extracted channel, before and after the
-   exponential correction in ToT (``make walk``, seven units of I0).
+   exponential correction in ToT (``make walk``).
 
 .. figure:: figures/trim_spread.png
 
    Threshold spread over 40 fixed-seed mismatch samples before trim (mid code)
-   and after the model's search, at each corner and leakage (``make mismatch``, on
-   the channel with Cf of 4 fF and five units of I0).
+   and after the model's search, at each corner and leakage (``make mismatch``).
    After trim it is 23 to 29 e rms, except 43.5 e rms at ss_cold and 200 pA, where
    5 of the 39 samples with figures find 900 e above code 15 on their static
    thresholds (one sample's transient stopped early and gave none).

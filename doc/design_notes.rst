@@ -93,21 +93,32 @@ of full scale. With Cf at 4 fF the pulse clears the region better and the INL is
 of the coarse range above the knee to 52 deg.
 
 The width of the tanh region grows with the thermal voltage, and at ss, 70 C and
-1.14 V 4 fF was not enough. At the code that the search gives there and 200 pA the
-fine INL read 2.12 % on 17 charges and 2.247 % on 34 (``make inl-fine``). The 2 ke
-point lay 95 ns below the line, 73 ns of it in the falling edge and 22 ns in the
-rising edge, which comes later at low overdrive. A smaller Cf raises the pulse at the
-pair. With 3.3 fF the INL there fell to 1.50 %, but the coarse-range margin at ff_hot
-with out at the baseline fell to 59.6 deg, because the Krummenacher zero moves up to
-the crossover. Less Cc (19 and 20 fF) brought it back to 61 deg, but the stability
-bench then lost its operating point at ss_cold in the coarse range. Cf is now
-3.43 fF, with 61.6 deg at ff_hot (stability bench). With seven units of I0,
-``make inl-fine`` read at most 1.66 % on 17 charges and 1.763 % on 34, both at ss,
-70 C, 1.26 V and 200 pA, and 1.26 to 1.48 % on 34 charges at the three corners. The
-gain is about 8 % higher, which lowers every threshold in electrons by as much, so
-I0 went from five units to more. With seven, the trim bench of a CI run found 900 e
-above code 15 for 3 of 20 samples at ss_cold and 200 pA, and the spread after trim
-read 41.7 e rms there. I0 is now eight units.
+1.14 V 4 fF is not enough. At the code that the search gives there and 200 pA the
+fine INL reads 2.12 % on 17 charges and 2.247 % on 34 (``make inl-fine``), and 2.074 %
+on 34 at 1.26 V. The 2 ke point lies 95 ns below the line, 73 ns of it in the
+falling edge and 22 ns in the rising edge, which comes later at low overdrive. Three
+attempts with a smaller Cf were recorded, each on the extracted channel, and each
+was taken back.
+
+1. Cf of 3.3 fF gave 1.50 % on 17 charges at the worst crossing, but the coarse-range
+   margin at ff_hot with out at the baseline fell to 59.6 deg, because the
+   Krummenacher zero moves up to the crossover. Cc of 19 and 20 fF brought it back to
+   61 deg, and the stability bench then lost its operating point at ss_cold in the
+   coarse range.
+2. Cf of 3.43 fF with seven units of I0 (the gain is about 8 % higher, which lowers
+   every threshold in electrons by as much) met the row: ``make inl-fine`` read at
+   most 1.66 % on 17 charges and 1.763 % on 34, with 61.6 deg at ff_hot. In the CI run
+   the trim spread after trim read 41.7 e rms at ss_cold and 200 pA, because three of
+   20 samples found 900 e above code 15.
+3. Cf of 3.43 fF with eight units of I0 raised the span, but one sample still found
+   900 e above code 15 at ss_cold and 200 pA (static threshold 710 e there) and the
+   spread read 50.7 e rms. The higher mid-code threshold also cost the coarse INL at
+   ss_cold (2.21 %), and at ss_cold the fine ToT bench gave no pulse at 200 pA and the
+   start-up bench lost its operating point.
+
+The channel is back at 4 fF and five units. A smaller Cf needs a DAC whose span in
+electrons does not shrink with it, which means a larger step or less spread of the
+reference mirror units, not more I0.
 
 Noise summary of the compiled models
 ------------------------------------
@@ -310,10 +321,11 @@ then start their line 600 e above threshold, and INL read 2.9 % in the fine rang
 tt. With three units the cosim search chose code 7 and the fine INL at tt fell to
 1.82 %, but at 200 pA, ss_cold and ff_hot the rest level at code 7 then lay inside the
 comparator's 8 mV hysteresis, the operating point came up with hit high, and the
-function bench counted two errors (one code higher was clean). Five units cleared
-both corners at 200 pA with Cf at 4 fF, and with Cf at 3.43 fF the DAC has eight (see
-Fine-range linearity). The trim bench still judges the span on static thresholds, so
-its count of samples outside the span does not see the 270 e.
+function bench counted two errors (one code higher was clean). I0 is now five units:
+the function bench is clean at both corners at 200 pA, the fine INL at tt is 1.42 %,
+and the cosim search chose code 6 (coarse) and 7 (fine). The trim bench still judges
+the span on static thresholds, so its count of samples outside the span does not see
+the 270 e.
 
 Knee level beside the out lane
 ------------------------------
@@ -369,7 +381,8 @@ opened in a copy of the netlist, and carries the tail as a state (``doc/model.rs
 Trim starts at the corners
 --------------------------
 
-With Cf at 3.43 fF and seven units of I0, three of the 240 runs of ``make mismatch``
+With Cf at 3.43 fF and seven units of I0 (the second attempt under Fine-range
+linearity), three of the 240 runs of ``make mismatch``
 gave no figure. At ff_hot (sample 9, 0 pA) the operating point converged from none of
 the starts at 27, 35, 10 and 50 C. A walk to 70 C in steps of at most 10 C, each step
 starting from the last, converges from 50 C, so the bench now walks where the direct

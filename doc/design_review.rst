@@ -123,7 +123,7 @@ quoted, it comes from the schematic run named in the results table of the README
      - row missed
      - A self-biased reference sets the unit current with Iref x Rref near
        UT ln 2, Rref and Rth cut from one rhigh segment, so the threshold
-       voltage is a ratio of segment counts times UT ln 2. I0 of eight units
+       voltage is a ratio of segment counts times UT ln 2. I0 of five units
        puts a real 900 e pulse near the mid code on the extracted channel.
      - ``cosim`` (the search chose code 6 in the coarse range and 7 in the fine range at tt); ``trim`` at three corners and 0 and 200 pA (rows ``trim_spread``,
        ``trim_in_span``); ``make crossings`` with the trim samples.
@@ -177,5 +177,6 @@ quoted, it comes from the schematic run named in the results table of the README
      - At ss, 70 C and 1.14 V the 2 ke pulse peaks inside the tanh region of
        the Krummenacher pair, and the fine INL reads 2.25 %.
      - row missed
-     - Cf of 3.43 fF, I0 of eight units.
-     - ``make inl-fine`` (rows ``inl_fine_crossing``, ``inl_fine_dense``).
+     - Not repaired. A smaller Cf met the row but shrank the DAC span in
+       electrons (design notes).
+     - ``make inl-fine`` (rows ``inl_fine_crossing``, ``inl_fine_dense``, open).

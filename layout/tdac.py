@@ -12,6 +12,8 @@ DEVICES = {
     "tdac_unit2": ("nmos", {"w": "2u", "l": "2u", "ng": 2}),
     "tdac_unit6": ("nmos", {"w": "6u", "l": "2u", "ng": 6}),
     "tdac_unit8": ("nmos", {"w": "8u", "l": "2u", "ng": 8}),
+    "tdac_unit5": ("nmos", {"w": "5u", "l": "2u", "ng": 5}),
+    "tdac_cas25": ("nmos", {"w": "2.5u", "l": "0.5u", "ng": 2}),
     "tdac_cas4": ("nmos", {"w": "4u", "l": "0.5u", "ng": 2}),
     "tdac_cas3": ("nmos", {"w": "3u", "l": "0.5u", "ng": 2}),
     "tdac_cas2": ("nmos", {"w": "2u", "l": "0.5u", "ng": 1}),
@@ -48,7 +50,7 @@ GAP = 0.5
 # cascode row: kit device, x, and the nets of its source and drain strips
 CASCODE_Y = 10.6
 CASCODES = [
-    ("tdac_cas4", 4.6, "ci0", "thr"),
+    ("tdac_cas25", 4.6, "ci0", "thr"),
     ("tdac_cas3", 7.2, "m2d", "pg"),
     ("tdac_cas3", 11.11, "nbank", "ncas"),
     ("tdac_cas4", 14.9, "cb3", "bit3"),
@@ -188,10 +190,10 @@ ROWS = [
      ("tdac_unit1", "vss", "vss")],
     [("tdac_unit1", "vss", "vss"), ("gap", 0.5), ("tdac_unit6", "rs", "m2d"), ("gap", 0.5),
      ("tdac_unit2", "vss", "cb2"), ("tdac_unit1", "vss", "vss")],
-    [("tdac_unit1", "vss", "vss")] * 2 + [("tdac_unit8", "vss", "ci0"), ("gap", 0.5)]
-    + [("tdac_unit1", "vss", "vss")],
+    [("tdac_unit1", "vss", "vss")] * 2 + [("tdac_unit5", "vss", "ci0"), ("gap", 0.5)]
+    + [("tdac_unit1", "vss", "vss")] * 4,
 ]
-FINGERS = {"tdac_unit1": 1, "tdac_unit2": 2, "tdac_unit6": 6, "tdac_unit8": 8}
+FINGERS = {"tdac_unit1": 1, "tdac_unit2": 2, "tdac_unit5": 5, "tdac_unit6": 6, "tdac_unit8": 8}
 
 # Metal3 columns that leave the array: x and the rows whose segment of the net
 # each one drops onto
