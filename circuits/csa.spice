@@ -32,10 +32,14 @@ xmcp out vcasp load vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12
 xmld load vbp vdd vdd sg13_lv_pmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * feedback capacitor
-* 4 fF, 1/Cf = 40 uV/e; fb is tied to in in the channel and split only to open the loop.
+* 3.6 fF, 1/Cf = 44 uV/e; fb is tied to in in the channel and split only to open the loop.
 * A small Cf lifts the 2 ke pulse clear of the tanh region of the Krummenacher pair,
-* which keeps the fine range linear: 5.5 fF gave 2.8 % INL at ss_cold against 1.7 %.
-xcf out fb cap_cmim w=1.58u l=1.58u
+* which keeps the fine range linear at 70 C, where the region is widest; 4 fF gave
+* 2.25 % at ss, 70 C, 1.14 V. A small Cf also shortens the small coarse pulses, whose
+* decay time is Cf over the pair's transconductance: 3.43 fF gave 2.06 % coarse INL at
+* ss_cold. At 3.3 fF the Krummenacher zero of the coarse range comes too close to the
+* crossover at ff_hot.
+xcf out fb cap_cmim w=1.5u l=1.5u
 
 * output compensation
 * 22 fF balances the margin with Cadd in at ss_cold against the Krummenacher zero of

@@ -12,12 +12,12 @@ xreplica vdd vref bl vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 * straight, so the replica carries the DAC total plus this sink at every code.
 * diode, 0.1 uA at 50 nA/sq, low enough for the 0.15u taps below
 xibias ibias ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* about 0.15 uA, so the replica carries about 0.43 uA at tt with five units of I0
+* about 0.15 uA, so the replica carries about 0.45 uA at tt with five units of I0
 xfixed bl ibias vss vss sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 
 * Reference current
 * Two NMOS at a density ratio of 2, the wide one on Rref, under a PMOS mirror.
-* The loop settles near Iref x Rref = UT ln 2 (19.7 mV and 88 nA at tt), and
+* The loop settles near Iref x Rref = UT ln 2 (19.7 mV and 93 nA at tt), and
 * every DAC unit is a copy of one unit of xm1. Rth and Rref are strips of the same
 * rhigh segment, so the threshold voltage is UT ln 2 times a ratio of segment
 * counts and does not carry the resistor spread.
@@ -33,8 +33,10 @@ xm2 m2d nbank rs vss sg13_lv_nmos w=12u l=2u ng=12 as=2.58p ad=2.28p ps=19.16u p
 xm1cas ncas ncas nbank vss sg13_lv_nmos w=3u l=0.5u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xm2cas pg ncas m2d vss sg13_lv_nmos w=3u l=0.5u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
-* Rref, 18 segments
-* 0.5u/3.78u rhigh, 12.6 kOhm each, 227 kOhm at tt
+* Rref, 17 segments
+* 0.5u/3.78u rhigh, 12.6 kOhm each, 214 kOhm at tt. Seventeen rather than eighteen
+* scale every DAC current by 18/17, so the span in electrons stays where it was
+* before Cf went from 4 to 3.6 fF and raised the gain.
 xrref1 rs ref1 vss rhigh w=0.5u l=3.78u
 xrref2 ref1 ref2 vss rhigh w=0.5u l=3.78u
 xrref3 ref2 ref3 vss rhigh w=0.5u l=3.78u
@@ -51,8 +53,7 @@ xrref13 ref12 ref13 vss rhigh w=0.5u l=3.78u
 xrref14 ref13 ref14 vss rhigh w=0.5u l=3.78u
 xrref15 ref14 ref15 vss rhigh w=0.5u l=3.78u
 xrref16 ref15 ref16 vss rhigh w=0.5u l=3.78u
-xrref17 ref16 ref17 vss rhigh w=0.5u l=3.78u
-xrref18 ref17 vss vss rhigh w=0.5u l=3.78u
+xrref17 ref16 vss vss rhigh w=0.5u l=3.78u
 
 * Start-up
 * About 5 nA from ibias go into each NMOS leg. With no current in the mirror they
@@ -73,12 +74,12 @@ xe2 m2d pinj vdd vdd sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.
 * One instance a bit, each unit a 1u/2u finger with 0.5u/0.5u of cascode, so
 * every bit draws its own mismatch (8.5 % a unit). The units run at the
 * density of xm1, which keeps nbank at 86 mV or more at ff_hot.
-* I0, five units into thr, 8.3 mV across Rth at tt. Nine units put the mid code near
+* I0, five units into thr, 8.8 mV across Rth at tt. Nine units put the mid code near
 * 1.3 ke for a real pulse on the extracted channel; three left the rest level inside
 * the comparator's hysteresis at 200 pA, ss_cold and ff_hot.
 xi0 ci0 nbank vss vss sg13_lv_nmos w=5u l=2u ng=5 as=0.87p ad=0.87p ps=5.34u pd=5.34u
 xi0cas thr ncas ci0 vss sg13_lv_nmos w=2.5u l=0.5u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
-* LSB, one unit, 1.66 mV across Rth at tt
+* LSB, one unit, 1.77 mV across Rth at tt
 xb0 cb0 nbank vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb0cas bit0 ncas cb0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * bits 1 to 3, two, four and eight units

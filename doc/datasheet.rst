@@ -129,8 +129,8 @@ percent of the fitted ToT at the full-scale charge.
      - signoff run, extracted layout
    * - INL from 2 ke, fine range, at the search's code
      - at most 2 % of full scale
-     - 2.12 % on 17 charges, 2.25 % on 34, missed
-     - ss, 70 C, 1.14 V, 200 pA (1.36 to 1.69 % at tt, ss_cold and ff_hot)
+     - 1.77 % on 17 charges, 1.88 % on 34
+     - ss, 70 C, 1.26 V, 200 pA (1.20 to 1.57 % on 34 at tt, ss_cold and ff_hot)
      - make inl-fine, extracted layout
    * - INL from 2 ke, both ranges
      - at most 2 % of full scale

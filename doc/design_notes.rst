@@ -93,12 +93,12 @@ of full scale. With Cf at 4 fF the pulse clears the region better and the INL is
 of the coarse range above the knee to 52 deg.
 
 The width of the tanh region grows with the thermal voltage, and at ss, 70 C and
-1.14 V 4 fF is not enough. At the code that the search gives there and 200 pA the
-fine INL reads 2.12 % on 17 charges and 2.247 % on 34 (``make inl-fine``), and 2.074 %
-on 34 at 1.26 V. The 2 ke point lies 95 ns below the line, 73 ns of it in the
-falling edge and 22 ns in the rising edge, which comes later at low overdrive. Three
-attempts with a smaller Cf were recorded, each on the extracted channel, and each
-was taken back.
+1.14 V 4 fF was not enough. At the code that the search gives there and 200 pA the
+fine INL read 2.12 % on 17 charges and 2.247 % on 34 (``make inl-fine``), and 2.074 %
+on 34 at 1.26 V. The 2 ke point lay 95 ns below the line, 73 ns of it in the
+falling edge and 22 ns in the rising edge, which comes later at low overdrive. Five
+attempts with a smaller Cf were run, each on the extracted channel, and the fifth
+was kept.
 
 1. Cf of 3.3 fF gave 1.50 % on 17 charges at the worst crossing, but the coarse-range
    margin at ff_hot with out at the baseline fell to 59.6 deg, because the
@@ -115,10 +115,24 @@ was taken back.
    spread read 50.7 e rms. The higher mid-code threshold also cost the coarse INL at
    ss_cold (2.21 %), and at ss_cold the fine ToT bench gave no pulse at 200 pA and the
    start-up bench lost its operating point.
+4. Cf of 3.43 fF with five units of I0 and Rref of 16 segments in place of 18, which
+   scales every DAC current, I0 and step alike, by 9/8. At the worst crossing the
+   fine INL read 1.76 % on 17 charges and 1.869 % on 34, and at ss_cold and 200 pA the
+   trim spread read 27.8 e rms with every sample inside the span. The coarse INL at
+   ss_cold and 0 pA read 2.056 % against 1.786 % at 4 fF. Small coarse pulses decay
+   from their peak with a time constant of Cf over the pair's transconductance, so a
+   smaller Cf shortens them: the 2 ke ToT fell from 339 to 300 ns, 28 ns more than the
+   full-scale ToT did.
+5. Cf of 3.6 fF (a 1.5 um plate) with Rref of 17 segments, which scales the DAC
+   currents by 18/17 against a gain about 8 % higher, kept. ``make inl-fine`` read at
+   most 1.774 % on 17 charges and 1.883 % on 34 (ss, 70 C, 1.26 V, 200 pA). Single
+   bench runs on the extracted channel read a coarse INL of 1.942 % at ss_cold and
+   0 pA, 64.5 deg of margin at ff_hot, and a trim spread of 25.9 e rms at ss_cold and
+   200 pA, where one of 20 samples reads code 15 at 896 e.
 
-The channel is back at 4 fF and five units. A smaller Cf needs a DAC whose span in
-electrons does not shrink with it, which means a larger step or less spread of the
-reference mirror units, not more I0.
+The two ranges pull Cf apart: from 4 to 3.43 fF the fine INL at the worst crossing
+fell by about 0.85 % for each fF and the coarse INL at ss_cold rose by about 0.45 %,
+so 3.6 fF is the size that meets both.
 
 Noise summary of the compiled models
 ------------------------------------

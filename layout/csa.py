@@ -15,7 +15,7 @@ DEVICES = {
     "csa_mcn": ("nmos", {"w": "8u", "l": "0.5u", "ng": 4}),
     "csa_mcp": ("pmos", {"w": "8u", "l": "0.5u", "ng": 4}),
     "csa_mld": ("pmos", {"w": "10u", "l": "4u", "ng": 2}),
-    "csa_cf": ("cmim", {"w": "1.58u", "l": "1.58u"}),
+    "csa_cf": ("cmim", {"w": "1.5u", "l": "1.5u"}),
     "csa_cc": ("cmim", {"w": "3.8u", "l": "3.8u"}),
     "csa_sub": ("ptap1", {"w": "22.24u", "l": "0.78u"}),
     "csa_gate": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}),

@@ -82,8 +82,8 @@ THR_RIGHT = 28.06
 BL_COLUMN = 26.73
 VDD_COLUMN = 0.55
 
-# resistor strips: body bottom, first strip and pitch; Rref is strips 1 to 18 and
-# Rth 19 to 27, with a dummy at each end
+# resistor strips: body bottom, first strip and pitch; Rref is strips 2 to 18 and
+# Rth 19 to 27, with a dummy at each end and strip 1 shorted to vss beside the first
 RES_Y = 19.3
 RES_X = 0.3
 RES_PITCH = 0.68
@@ -527,7 +527,7 @@ def strip_x(index):
 def resistors(block):
     cell = block.cell
 
-    # place 29 strips: a dummy, Rref (1 to 18), Rth (19 to 27), a dummy
+    # place 29 strips: a dummy, a shorted strip, Rref (2 to 18), Rth (19 to 27), a dummy
     for index in range(29):
         place(cell, block.kit["tdac_res"], RES_X + index * RES_PITCH, RES_Y)
 
@@ -540,7 +540,9 @@ def resistors(block):
     for index in range(19, 27):
         link(index, index + 1, RES_BOTTOM if index % 2 == 1 else RES_TOP)
 
-    # Rref: rs in at strip 18, vss out at strip 1
+    # Rref: rs in at strip 18, vss out at strip 2; strip 1 has both heads on the
+    # dummy at strip 0
+    link(0, 1, RES_TOP)
     block.stack(strip_x(18), RES_BOTTOM)
     block.stack(COLUMNS["vss"][0][0], RES_BOTTOM)
 

@@ -32,7 +32,7 @@ predicts the walk, the jitter and the ToT. The datasheet for users of the IP is
         |              |             |                 |             |
   inj --||-- Cinj      |             |                 |             |
   in ---+----[csa]---- out ---[follower]--- sfo ---+--------->[comp]---> hit
-  (Cdet |   (Cf 4 fF)   |                          |             ^ thr
+  (Cdet |  (Cf 3.6 fF)  |                          |             ^ thr
   150 fF|               |                          |             |
   leak) +--Cadd--[agfb: x = min(out, vknee) + VSG] |          [tdac] replica of the
         |                                          |             |   follower on vref,
@@ -148,7 +148,7 @@ the blocks come from the extraction of the drawn channel.
 | block | function | supply current at tt | drawn size |
 |---|---|---|---|
 | `bias` | iref diode, filtered PMOS mirror line (one well for each filter chain), block references, vref and vknee, cascode levels | 1.8 uA, iref and the block references included | 50.00 x 15.29 um, 764.5 um2 |
-| `csa` | PMOS-input folded cascode in a guard ring, Cf 4 fF, 22 fF compensation, filtered fold sink | 10 uA | 22.30 x 18.70 um, 417.0 um2 |
+| `csa` | PMOS-input folded cascode in a guard ring, Cf 3.6 fF, 22 fF compensation, filtered fold sink | 10 uA | 22.30 x 18.70 um, 417.0 um2 |
 | `agfb` | knee follower pair with bodies on x, Cadd 56 fF | 4.5 uA | 9.80 x 13.01 um, 127.5 um2 |
 | `krum` | Krummenacher pair, 2.5 pF hold capacitor, range switch on the reference side | 2.5 nA fine, 10 nA coarse | 34.58 x 25.59 um, 884.9 um2 |
 | `follower` | NMOS source follower, out to sfo | 0.5 uA | 5.00 x 3.95 um, 19.8 um2 |

@@ -36,7 +36,7 @@ runs its long nets on Metal3 and vbp on Metal4.
 |---|---|---|---|
 | `follower` | 5.00 x 3.95 um | 19.8 um2 | source follower 2u/1u, sink mirror 0.25u/2u and 1u/2u |
 | `agfb` | 9.80 x 13.01 um | 127.5 um2 | current source 10u/4u in four fingers, knee follower pair 4u/0.3u, Cadd 56 fF |
-| `csa` | 22.30 x 18.70 um | 417.0 um2 | input device 10u/0.4u in a vdd tap ring and a substrate ring, sink 4.8u/2u and its diode, cascodes 8u/0.5u, load 10u/4u, sink gate filter, Cf 4 fF and Cc 22 fF |
+| `csa` | 22.30 x 18.70 um | 417.0 um2 | input device 10u/0.4u in a vdd tap ring and a substrate ring, sink 4.8u/2u and its diode, cascodes 8u/0.5u, load 10u/4u, sink gate filter, Cf 3.6 fF and Cc 22 fF |
 | `bias` | 50.00 x 15.29 um | 764.5 um2 | iref diode and eight copies, twenty filter devices 0.15u/20u in three wells, seven gate capacitors 5u/6u, level diodes as 20u segments, vcasp diode |
 | `comp` | 21.40 x 16.75 um | 358.5 um2 | input pair 12u/1u in one row of six fingers A B B A A B, sinks and references as 0.25u/16u stripes under one gate sheet with the sinks interleaved, mirror array of 0.5u/2u fingers on vdd, diode loads 0.5u/4u each in its own well |
 | `krum` | 34.58 x 25.59 um | 884.9 um2 | unit mirror of forty 0.4u/10u fingers in upright columns, interleaved with the tail finger in the middle and an ibias dummy at each end, pair 2u/8u, hold capacitor of six 5u/10u PMOS in one well on vss, range switches and inverter, PMOS mirror 1u/10u |
@@ -67,7 +67,7 @@ from Cf along the top edge of Cc, the strip from the out stack along its right e
 and the script takes the plate edges from the PCells, so a new capacitor size keeps
 them flush. The via to the Cc bottom plate must lie inside its Metal5, or it leaves a
 Metal5 island that fails M5.d and lvs. The out lead crosses the Metal5 margin of Cf,
-so the extraction shows about 0.18 fF from fb to out beside the 4 fF of Cf.
+so the extraction shows about 0.18 fF from fb to out beside the 3.6 fF of Cf.
 
 In `bias` the devices form three bands above the rails, and the NMOS level diodes fill
 the gaps between them. Wells of different nets must stand 1.8 um apart (NW.b1), and a
@@ -176,9 +176,11 @@ bits and I0. The array has five rows, the second row of each pair mirrored so th
 the two share one gate bar, and a dummy finger at each row end. The dummies of a
 pair line up and get a bar of their own, tied to vss, so lvs drops them. Each row
 carries two Metal2 tracks over its fingers, sources on the lower and drains on the
-upper, and Metal3 columns take each net to its cascode in the row above. Rref (18
+upper, and Metal3 columns take each net to its cascode in the row above. Rref (17
 strips) and Rth (9 strips) are one row of rhigh strips of the same width and length,
-side by side with a dummy strip at each end, linked in series on their heads.
+side by side with a dummy strip at each end, linked in series on their heads; the
+strip between the first dummy and Rref has both heads on vss, so the row keeps the
+pitch it had with 18 strips of Rref.
 Rth's tap for the coarse range reaches the range switch on Metal4. Each trim bit has
 a slice of its own above its bit cascode: the two switches share the bit node, and
 the inverter and buffer are an NMOS pair and a PMOS pair whose gates are joined
