@@ -78,9 +78,9 @@ record).
 
 ``hit`` is asynchronous. It can be shorter than a clock period near threshold,
 so you capture its rising edge with a latch as the trim logic does. At the
-100 MHz clock of the readout, one count of ToT is about 79 e in the fine range
+100 MHz clock of the readout, one count of ToT is about 78 e in the fine range
 and about 320 e in the coarse range (the slopes of the transfer record). The
-leading edge follows the injection by 30 ns at full scale and by 126 ns at 1 ke
+leading edge follows the injection by 30 ns at full scale and by 129 ns at 1 ke
 in the fine range, and this walk must be corrected from the ToT if you need the
 hit time to a few nanoseconds. The model's exponential correction leaves 1.5 to
 2.0 ns rms over 1.5 to 100 ke in the coarse range.
@@ -96,8 +96,10 @@ Each figure names its run and its netlist. The signoff run is the ``signoff run
 signoff/channel.toml`` of the CI run of 2026-12-21 (05:05 UTC), with every bench on
 the flat Magic extraction of the drawn channel; the stability and charge benches,
 which open the loop at block ports, ran on the extracted blocks. The records ``make
-transfer``, ``make walk``, ``make noise-parts`` and ``make mismatch`` ran on the same
-extraction. Each figure is the worst over tt
+transfer``, ``make walk``, ``make noise-parts``, ``make inl-fine`` and ``make
+crossings`` ran on the same extraction. ``make mismatch`` last ran on the channel
+before Cf went from 4 to 3.6 fF and Rref from 18 to 17 segments, so its 40-sample
+figures are of that channel. Each figure is the worst over tt
 (1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), at 0 and
 200 pA of leakage where the row asks for it. ENC is always an estimate from
 ``.noise``. Walk and jitter are figures of the model. INL is the largest distance
@@ -134,7 +136,7 @@ percent of the fitted ToT at the full-scale charge.
      - make inl-fine, extracted layout
    * - INL from 2 ke, both ranges
      - at most 2 % of full scale
-     - 1.36 % fine, 1.47 % coarse
+     - 1.21 % fine, 1.58 % coarse
      - tt, 0 pA, 64 charges a range
      - make transfer, extracted layout
    * - ToT reversals, both ranges
@@ -176,7 +178,8 @@ percent of the fitted ToT at the full-scale charge.
      - at most 40 e rms
      - 43.5 e rms, missed (23 to 29 e elsewhere)
      - ss_cold, 200 pA
-     - make mismatch, model search over transistor samples
+     - make mismatch on the channel with Cf of 4 fF and Rref of 18 segments, model
+       search over transistor samples
    * - walk residual after correction
      - at most 2 ns rms
      - 1.77, 1.49 and 2.02 ns, missed at ff_hot
@@ -257,7 +260,7 @@ Curves
 .. figure:: figures/trim_spread.png
 
    Threshold spread over 40 fixed-seed mismatch samples before trim (mid code)
-   and after the model's search, at each corner and leakage (``make mismatch``).
-   After trim it is 23 to 29 e rms, except 43.5 e rms at ss_cold and 200 pA, where
+   and after the model's search, at each corner and leakage (``make mismatch``, on
+   the channel with Cf of 4 fF and Rref of 18 segments). After trim it is 23 to 29 e rms, except 43.5 e rms at ss_cold and 200 pA, where
    5 of the 39 samples with figures find 900 e above code 15 on their static
    thresholds (one sample's transient stopped early and gave none).
