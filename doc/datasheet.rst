@@ -93,7 +93,7 @@ Results
 -------
 
 Each figure names its run and its netlist. The signoff run is the ``signoff run
-signoff/channel.toml`` of the CI run of 2026-12-21 (05:05 UTC), with every bench on
+signoff/channel.toml`` of the CI run of 2026-12-22 (started 00:00 UTC), with every bench on
 the flat Magic extraction of the drawn channel; the stability and charge benches,
 which open the loop at block ports, ran on the extracted blocks. The records ``make
 transfer``, ``make walk``, ``make noise-parts``, ``make inl-fine`` and ``make
@@ -116,17 +116,17 @@ percent of the fitted ToT at the full-scale charge.
      - run, netlist
    * - ToT at 100 ke, coarse range
      - at most 4 us
-     - 3.82 us
+     - 3.81 us
      - ss_cold, 200 pA
      - signoff run, extracted layout
    * - INL from 2 ke, fine range
      - at most 2 % of full scale
-     - 1.42 %
-     - tt, 0 pA, 17 charges
+     - 1.28 %
+     - ff_hot, 0 pA, 17 charges
      - signoff run, extracted layout
    * - INL from 2 ke, coarse range
      - at most 2 % of full scale
-     - 1.79 %
+     - 1.94 %
      - ss_cold, 0 pA, 17 charges
      - signoff run, extracted layout
    * - INL from 2 ke, fine range, at the search's code
@@ -146,32 +146,32 @@ percent of the fitted ToT at the full-scale charge.
      - signoff run, extracted layout
    * - ENC, fine range
      - at most 180 e rms
-     - 163.9 e rms
+     - 161.7 e rms
      - ff_hot, 0 pA, 70 C
      - signoff run, extracted layout
    * - ENC, fine range, layout configuration
      - at most 180 e rms
-     - 163.9 e rms
+     - 161.7 e rms
      - ff_hot, 0 pA, 70 C
      - CI run of the layout configuration, extracted layout
    * - ENC, fine range (stretch)
      - at most 120 e rms
-     - 163.9 e rms, missed
+     - 161.7 e rms, missed
      - ff_hot, 0 pA, 70 C
      - signoff run, extracted layout
    * - threshold spread after trim
      - at most 40 e rms
-     - 32.8 e rms
-     - ss_cold, 200 pA, 20 samples
+     - 28.9 e rms
+     - ff_hot, 200 pA, 20 samples
      - signoff run, model search over transistor samples
    * - threshold spread before trim
      - printed
-     - 148 to 173 e rms
+     - 111 to 122 e rms
      - 20 samples at each corner
      - signoff run, transistor samples
    * - samples with 900 e outside the span
      - none
-     - 2 of 120, missed
+     - 1 of 120, missed
      - ss_cold, 200 pA
      - signoff run, static thresholds
    * - threshold spread after trim, 40 samples
@@ -182,37 +182,37 @@ percent of the fitted ToT at the full-scale charge.
        search over transistor samples
    * - walk residual after correction
      - at most 2 ns rms
-     - 1.77, 1.49 and 2.02 ns, missed at ff_hot
+     - 1.80, 1.51 and 2.02 ns, missed at ff_hot
      - tt, ss_cold, ff_hot
      - signoff run (model bench), model fed by extracted-layout runs
    * - jitter at 1.5 ke, coarse
      - printed
-     - 2.5 to 4.4 ns rms
+     - 2.7 to 4.4 ns rms
      - tt, ss_cold, ff_hot
      - signoff run (model bench), model
    * - model ToT at 10 ke against transistors
      - within 3 %
-     - +0.79, +1.28 and +0.77 %
+     - +1.03, +1.48 and +0.88 %
      - tt, ss_cold, ff_hot
      - signoff run (model bench), extracted layout
    * - power
      - at most 24 uW
-     - 22.95 uW
+     - 22.98 uW
      - tt
      - signoff run, extracted layout
    * - CSA phase margin
      - at least 60 deg
-     - 66.5 deg
-     - ss_cold
+     - 64.5 deg
+     - ff_hot
      - signoff run (stability bench), extracted blocks
    * - start-up to within 1 mV of rest
      - at most 1 ms
-     - 304 us
+     - 303 us
      - tt
      - signoff run, extracted layout
    * - charge gain at 2 ke against 1/Cf
      - within 5 %
-     - -23 to -26 %, missed
+     - -25 to -28 %, missed
      - every corner
      - signoff run (charge bench), extracted blocks
    * - trim search in the channel transient
@@ -222,7 +222,7 @@ percent of the fitted ToT at the full-scale charge.
      - signoff run (cosim bench), extracted layout
    * - ToT of 10 ke after a full-scale pulse
      - within 1 %
-     - -4.8 to -9.4 %, missed
+     - -4.4 to -8.3 %, missed
      - every corner
      - signoff run, extracted layout
    * - size of the top cell

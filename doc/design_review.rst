@@ -115,7 +115,7 @@ quoted, it comes from the schematic run named in the results table of the README
        diode loads, no positive feedback; hysteresis from a switched current.
      - ``comp_block`` over 20 samples (rows ``comp_offset``,
        ``comp_hysteresis_mismatch``, ``comp_recovery_mismatch``: sigma
-       1.28 mV); ``trim`` (row ``trim_in_span``, open: 2 of 120 samples find
+       1.19 mV); ``trim`` (row ``trim_in_span``, open: 1 of 120 samples finds
        900 e above code 15 at ss_cold and 200 pA on its static thresholds).
    * - F2
      - The DAC currents are fixed while Rth follows the resistor corner, so the

@@ -119,7 +119,8 @@ Figures
 -------
 
 The table holds the figures that ``signoff sim signoff/channel.toml model``
-printed at each corner on 2026-12-21 (I0 of five units, the knee lane on Metal5),
+printed at each corner in the CI run of 2026-12-22 (Cf of 3.6 fF, Rref of 17
+segments, I0 of five units),
 with the whole channel and every leaf simulated from its extraction, at 0 pA of
 leakage. Walk and jitter are model figures, and the ToT
 error compares the model with the transistor run.
@@ -133,69 +134,69 @@ error compares the model with the transistor run.
      - ss_cold
      - ff_hot
    * - walk residual, coarse, 1.5 to 100 ke (ns rms, model)
-     - 1.767
-     - 1.492
-     - 2.023
+     - 1.799
+     - 1.506
+     - 2.022
    * - jitter at 1.5 ke, coarse (ns rms, model)
-     - 3.315
-     - 2.479
-     - 4.379
+     - 3.37
+     - 2.667
+     - 4.426
    * - jitter at 1.5 ke, fine (ns rms, model)
-     - 3.83
-     - 2.933
-     - 4.323
+     - 3.849
+     - 2.948
+     - 4.865
    * - model ToT at 10 ke against transistors (%)
-     - 0.7914
-     - 1.277
-     - 0.7706
+     - 1.035
+     - 1.475
+     - 0.8815
    * - ToT at 10 ke on transistors (us)
-     - 1.861
-     - 2.047
-     - 1.595
+     - 1.805
+     - 1.985
+     - 1.536
    * - ToT at 10 ke on the model (us)
-     - 1.876
-     - 2.073
-     - 1.608
+     - 1.824
+     - 2.015
+     - 1.549
    * - Ikrum, fine (nA)
-     - 2.447
-     - 2.197
-     - 3.156
+     - 2.439
+     - 2.186
+     - 3.175
    * - Ikrum, coarse (nA)
-     - 10.24
-     - 10.14
-     - 11.06
+     - 10.25
+     - 10.17
+     - 11.04
    * - n, fine
-     - 1.252
-     - 1.273
-     - 1.202
+     - 1.251
+     - 1.271
+     - 1.204
    * - n, coarse
-     - 1.252
-     - 1.3
-     - 1.215
+     - 1.253
+     - 1.301
+     - 1.214
    * - V0, fine (mV)
-     - -1.114
-     - -0.9128
-     - -3.545
+     - -0.9548
+     - -0.6494
+     - -4.002
    * - V0, coarse (mV)
-     - -5.381
-     - -9.414
-     - -3.626
+     - -5.462
+     - -9.586
+     - -3.497
    * - tail capacitance, fine (fF)
-     - 5.768
-     - 5.94
-     - 5.626
+     - 5.756
+     - 5.894
+     - 5.637
    * - gate share of it, fine (fF)
      - 1.023
-     - 1.007
-     - 1.031
+     - 1.006
+     - 1.03
    * - mirror drift, fine (per us)
-     - 0.01334
-     - 0.01813
-     - 0.01278
+     - 0.01333
+     - 0.01812
+     - 0.01277
    * - Cf of the adaptive fit (fF)
-     - 6.619
-     - 7.16
-     - 6.127
+     - 6.271
+     - 6.787
+     - 5.815
 
 With I0 of nine units, 1.5 ke in the coarse range gave no hit at the mid code at
 ff_hot, and the walk residual missed 2 ns at tt and ss_cold, because the threshold

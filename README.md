@@ -42,9 +42,9 @@ predicts the walk, the jitter and the ToT. The datasheet for users of the IP is
 ## Results
 
 The table below is the one that `signoff run signoff/channel.toml` wrote in the
-`.ci/run` of a clean clone with an empty HOME on 2026-12-21 (05:05 UTC, 27.6 minutes
-in all), with every bench on the flat Magic extraction of the drawn channel; the
-stability and charge benches, which open the loop at block ports, ran on the
+`.ci/run` of a clean clone with an empty HOME on 2026-12-22 (started 00:00 UTC,
+73.2 minutes in all), with every bench on the flat Magic extraction of the drawn
+channel; the stability and charge benches, which open the loop at block ports, ran on the
 extracted blocks. Each figure is the worst over tt (1.20 V, 27 C), ss_cold (ss,
 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), with 0 and 200 pA of detector leakage
 where the row asks for it. ENC is an estimate from `.noise`, and walk and jitter are
@@ -56,47 +56,47 @@ extraction.
 |---|---|---|---|---|---|---|---|
 | 0.3 ke gives no hit; 10 ke gives exactly one pulse that returns to baseline | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | the same at every corner and at both ends of the leakage range | at most 0 | 0 |  | tt ileak=0 | 0 | 0 | met on the schematic |
-| tot_100ke_coarse | at most 4 | 3.8165 | us | ss_cold ileak=200p | 3.163 | 3.8165 | met on the schematic |
-| 2 ke to 25 ke | at most 2 | 1.423 | % of full scale | tt ileak=0 | 0.544 | 1.423 | met on the schematic |
-| 2 ke to 100 ke | at most 2 | 1.786 | % of full scale | ss_cold ileak=0 | 0.815 | 1.786 | met on the schematic |
+| tot_100ke_coarse | at most 4 | 3.8098 | us | ss_cold ileak=200p | 3.1575 | 3.8098 | met on the schematic |
+| 2 ke to 25 ke | at most 2 | 1.28 | % of full scale | ff_hot ileak=0 | 0.645 | 1.28 | met on the schematic |
+| 2 ke to 100 ke | at most 2 | 1.942 | % of full scale | ss_cold ileak=0 | 0.904 | 1.942 | met on the schematic |
 | monotonic_fine | at most 0 | 0 |  | tt ileak=0 | 0 | 0 | met on the schematic |
 | monotonic_coarse | at most 0 | 0 |  | tt ileak=0 | 0 | 0 | met on the schematic |
-| estimate from .noise, with the leakage shot noise | at most 180 | 163.87 | e rms | ff_hot ileak=0 temp=70 | 136.1 | 163.87 | met on the schematic |
-| enc_fine_stretch | at most 120 | 163.87 | e rms | ff_hot ileak=0 temp=70 | 136.1 | 163.87 | missed on the schematic (stretch) |
-| fine range; the model's search over transistor mismatch samples | at most 40 | 32.77 | e rms | ss_cold ileak=200p, sigma of 20 samples | 19.312 | 32.77 | met on the schematic |
-| printed; fine range, before the search | no limit | 168.05 | e rms | tt ileak=0, sigma of 20 samples | 148.19 | 172.89 | measured on the schematic (stretch) |
-| 1.5 ke to 100 ke, noise-free, after the exponential correction | at most 2 | 2.0233 | ns rms | ff_hot | 1.4921 | 2.0233 | missed on the schematic |
-| walk_residual_stretch | at most 1 | 2.0233 | ns rms | ff_hot | 1.4921 | 2.0233 | missed on the schematic (stretch) |
-| printed; at 1.5 ke | no limit | 3.3146 | ns rms | tt | 2.479 | 4.3786 | measured on the schematic (stretch) |
-| model against transistors, ToT at 10 ke, fine range | at least -3, at most 3 | 1.277 | % | ss_cold | 0.77057 | 1.277 | met on the schematic |
-| power | at most 24 | 22.951 | uW | tt | 22.951 | 22.951 | met on the schematic |
-| csa_phase_margin | at least 60 | 66.48 | deg | ss_cold | 66.48 | 73.33 | met on the schematic |
-| startup | at most 1000 | 303.74 | us | tt | 245.54 | 303.74 | met on the schematic |
+| estimate from .noise, with the leakage shot noise | at most 180 | 161.65 | e rms | ff_hot ileak=0 temp=70 | 134.74 | 161.65 | met on the schematic |
+| enc_fine_stretch | at most 120 | 161.65 | e rms | ff_hot ileak=0 temp=70 | 134.74 | 161.65 | missed on the schematic (stretch) |
+| fine range; the model's search over transistor mismatch samples | at most 40 | 28.937 | e rms | ff_hot ileak=200p, sigma of 20 samples | 22.074 | 28.937 | met on the schematic |
+| printed; fine range, before the search | no limit | 117.06 | e rms | tt ileak=0, sigma of 20 samples | 111.3 | 122.03 | measured on the schematic (stretch) |
+| 1.5 ke to 100 ke, noise-free, after the exponential correction | at most 2 | 2.0223 | ns rms | ff_hot | 1.506 | 2.0223 | missed on the schematic |
+| walk_residual_stretch | at most 1 | 2.0223 | ns rms | ff_hot | 1.506 | 2.0223 | missed on the schematic (stretch) |
+| printed; at 1.5 ke | no limit | 3.37 | ns rms | tt | 2.6674 | 4.4255 | measured on the schematic (stretch) |
+| model against transistors, ToT at 10 ke, fine range | at least -3, at most 3 | 1.4753 | % | ss_cold | 0.88147 | 1.4753 | met on the schematic |
+| power | at most 24 | 22.985 | uW | tt | 22.985 | 22.985 | met on the schematic |
+| csa_phase_margin | at least 60 | 64.49 | deg | ff_hot | 64.49 | 73.11 | met on the schematic |
+| startup | at most 1000 | 303.44 | us | tt | 245.16 | 303.44 | met on the schematic |
 | trim_cosim | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_route | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_setup_slack | at least 0 | 4.932 | ns | tt | 4.932 | 4.932 | met |
 | logic_hold_slack | at least 0 | 0.115 | ns | tt | 0.115 | 0.115 | met |
-| share of the knee follower current in the out device at the baseline | at most 1 | 0.16893 | % | ff_hot | 0.11506 | 0.16893 | met on the schematic |
-| charge gain at 2 ke against 1/Cf | at least -5, at most 5 | -25.99 | % | ff_hot | -25.99 | -23.29 | missed on the schematic |
-| out at 100 ke, charge transfer with the Krummenacher off | at least 0.28 | 0.1507 | V | ff_hot | 0.1507 | 0.255 | missed on the schematic |
+| share of the knee follower current in the out device at the baseline | at most 1 | 0.17543 | % | ff_hot | 0.1163 | 0.17543 | met on the schematic |
+| charge gain at 2 ke against 1/Cf | at least -5, at most 5 | -28.12 | % | ff_hot | -28.12 | -25.42 | missed on the schematic |
+| out at 100 ke, charge transfer with the Krummenacher off | at least 0.28 | 0.1491 | V | ff_hot | 0.1491 | 0.252 | missed on the schematic |
 | eight 10 ke hits on 180 e rms of injected noise give one pulse each | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | comp_hysteresis | at least 4, at most 10 | 8.4083 | mV | ff_hot | 7.526 | 8.4083 | met on the schematic |
 | one clean pulse after sfo sat at 0.05 V for 4 us | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | spread of the trip point over fixed-seed mismatch, of which the 24 mV DAC span at sfo must hold 3 sigma besides the corner spread and the 6 mV leakage shift | at most 1.5 | 1.1916 | mV | tt, sigma of 20 samples | 1.1916 | 1.1916 | met on the schematic |
 | every mismatch sample | at least 4, at most 10 | 8.7544 | mV | tt sample 18 | 7.4434 | 8.7544 | met on the schematic |
 | one clean pulse after saturation in every mismatch sample | at least 2, at most 2 | 2 |  | tt sample 1 | 2 | 2 | met on the schematic |
-| smallest DAC step in either range, at least half an LSB | at least 0.8 | 1.1357 | mV | ss_cold | 1.1357 | 1.5762 | met on the schematic |
-| code-0 threshold 90 us after a 10 us ramp of every supply, against the operating point | at most 1 | 0.00039385 | % | ff_hot | 1.199e-05 | 0.00039385 | met on the schematic |
-| 1 where 900 e lies below code 0 or above code 15 | at most 0 | 1 |  | ss_cold ileak=200p sample 11 | 0 | 1 | missed on the schematic |
-| largest excursion of sfo above its rest within 10 us after a full-scale pulse; negative only if sfo has not come back | at least -2, at most 2 | 17.107 | mV | ss_cold ileak=0 range=1 | 2.686 | 17.107 | missed on the schematic |
-| ToT of 10 ke 10 us after a full-scale pulse against the same hit alone | at least -1, at most 1 | -9.437 | % | ss_cold ileak=200p range=0 | -9.437 | -4.812 | missed on the schematic |
+| smallest DAC step in either range, at least half an LSB | at least 0.8 | 1.2025 | mV | ss_cold | 1.2025 | 1.6674 | met on the schematic |
+| code-0 threshold 90 us after a 10 us ramp of every supply, against the operating point | at most 1 | 0.00037235 | % | ff_hot | 3.3944e-05 | 0.00037235 | met on the schematic |
+| 1 where 900 e lies below code 0 or above code 15 | at most 0 | 1 |  | ss_cold ileak=200p sample 7 | 0 | 1 | missed on the schematic |
+| largest excursion of sfo above its rest within 10 us after a full-scale pulse; negative only if sfo has not come back | at least -2, at most 2 | 18.094 | mV | ss_cold ileak=0 range=1 | 2.791 | 18.094 | missed on the schematic |
+| ToT of 10 ke 10 us after a full-scale pulse against the same hit alone | at least -1, at most 1 | -8.325 | % | ss_cold ileak=200p range=0 | -8.325 | -4.413 | missed on the schematic |
 
 In the same run `signoff run signoff/channel_layout.toml` passed drc, lvs and pex of
 the seven blocks and the channel, caught the planted layout fault and the
 Krummenacher fault by lvs, met the function row on the extracted channel and gave an
-ENC of 163.9 e rms at worst (ff_hot, 70 C, 0 pA). Its pitch rows read 50.00 um wide
+ENC of 161.7 e rms at worst (ff_hot, 70 C, 0 pA). Its pitch rows read 50.00 um wide
 and 100.45 um tall. Both configurations ended SIGNOFF OPEN, every planted fault
 caught. Rows not met yet are listed with their figures in `signoff/pending`, which CI
 prints.
