@@ -12,16 +12,16 @@ xreplica vdd vref bl vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 * straight, so the replica carries the DAC total plus this sink at every code.
 * diode, 0.1 uA at 50 nA/sq, low enough for the 0.15u taps below
 xibias ibias ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* about 0.15 uA, so the replica carries about 0.45 uA at tt with five units of I0
+* about 0.15 uA, so the replica carries about 0.46 uA at tt with five units of I0
 xfixed bl ibias vss vss sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
 
 * Reference current
 * Two NMOS at a density ratio of 2, the wide one on Rref, under a PMOS mirror.
-* The loop settles near Iref x Rref = UT ln 2 (19.7 mV and 93 nA at tt), and
+* The loop settles near Iref x Rref = UT ln 2 (20 mV and 93 nA at tt), and
 * every DAC unit is a copy of one unit of xm1. Rth and Rref are strips of the same
 * rhigh segment, so the threshold voltage is UT ln 2 times a ratio of segment
 * counts and does not carry the resistor spread.
-* mirror, two 0.3u/3u units each, gm/ID 15 at 77 nA
+* mirror, two 0.3u/3u units each, gm/ID about 16 at 93 nA
 xp2 pg pg vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 xp1 ncas pg vdd vdd sg13_lv_pmos w=0.6u l=3u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 * six DAC units, 16 nA/um, gm/ID 30, deep in weak inversion at every corner
