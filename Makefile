@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup run test pytest signoff gmid layout cosim crossings inl-fine mismatch transfer noise-parts walk plots clean
+.PHONY: setup run test pytest signoff gmid layout cosim crossings inl-fine inl-coarse mismatch transfer noise-parts walk plots clean
 
 # Python packages of the measurement code, the tests and the layout scripts
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
@@ -71,6 +71,9 @@ crossings: setup
 
 inl-fine: layout
 	@$(call RECORD,inl_fine)
+
+inl-coarse: layout
+	@$(call RECORD,inl_coarse)
 
 mismatch: setup
 	@signoff run records/mismatch.toml > records/mismatch.log 2>&1; status=$$?; \

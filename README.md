@@ -115,6 +115,7 @@ means that everything that failed is on the pending list.
 | `make layout` | draws every finished block into `build/gds/` (GDS is never committed) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and keeps the tables in `records/` |
 | `make inl-fine` | runs the fine-range ToT bench at the search's code, with 16 and 33 charges, at the three corners and the slow, hot crossings, and keeps the tables in `records/` |
+| `make inl-coarse` | runs the coarse-range ToT bench at the search's code, with 33 charges evenly from 2 ke and no knee point, at the three corners, and keeps the tables in `records/` |
 | `make mismatch` | runs the trim bench over 40 mismatch samples at the three corners and keeps the tables in `records/` |
 | `make transfer` | records the 64-point ToT transfer curve in each range at tt in `records/` |
 | `make cosim` | builds the trim search as a d_cosim library for ngspice (`build/cosim/`) |
