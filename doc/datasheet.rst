@@ -96,8 +96,8 @@ Each figure names its run and its netlist. The signoff run is the ``signoff run
 signoff/channel.toml`` of the CI run of 2026-12-22 (started 00:00 UTC), with every bench on
 the flat Magic extraction of the drawn channel; the stability and charge benches,
 which open the loop at block ports, ran on the extracted blocks. The records ``make
-transfer``, ``make walk``, ``make noise-parts``, ``make inl-fine`` and ``make
-crossings`` ran on the same extraction. ``make mismatch`` last ran on the channel
+transfer``, ``make walk``, ``make noise-parts``, ``make inl-fine``, ``make
+inl-coarse`` and ``make crossings`` ran on the same extraction. ``make mismatch`` last ran on the channel
 before Cf went from 4 to 3.6 fF and Rref from 18 to 17 segments, so its 40-sample
 figures are of that channel. Each figure is the worst over tt
 (1.20 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.26 V, 70 C), at 0 and
@@ -126,9 +126,14 @@ percent of the fitted ToT at the full-scale charge.
      - signoff run, extracted layout
    * - INL from 2 ke, coarse range
      - at most 2 % of full scale
-     - 1.94 %
-     - ss_cold, 0 pA, 17 charges
+     - 1.94 % on 17 charges (16 and the knee at code 7)
+     - ss_cold, 0 pA
      - signoff run, extracted layout
+   * - INL from 2 ke, coarse range, at the search's code
+     - at most 2 % of full scale
+     - 2.19 % on 33 charges evenly, missed
+     - ss_cold, 0 pA, code 7 (2.17 % at 200 pA, code 8; 0.99 to 1.55 % at tt and ff_hot)
+     - make inl-coarse, extracted layout
    * - INL from 2 ke, fine range, at the search's code
      - at most 2 % of full scale
      - 1.77 % on 17 charges, 1.88 % on 34

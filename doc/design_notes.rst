@@ -134,6 +134,63 @@ The two ranges pull Cf apart: from 4 to 3.43 fF the fine INL at the worst crossi
 fell by about 0.85 % for each fF and the coarse INL at ss_cold rose by about 0.45 %,
 so 3.6 fF is the size that meets both.
 
+Coarse-range linearity
+----------------------
+
+On 33 charges evenly from 2 ke to 100 ke at the code that the search finds, the
+coarse INL reads 2.191 % at ss_cold and 0 pA (code 7) and 2.166 % at 200 pA (code 8)
+(``make inl-coarse``). The CI bench, with 16 charges and a point at the knee, reads
+1.942 %. The local slope of ToT against charge falls from 34.7 ns/ke at 10 to 30 ke
+to 31.2 ns/ke at 100 ke, so the curve bows and both ends lie below the line, the 2 ke
+point by 82 ns. A diagnostic run at ss_cold shows the hold node rising by 7.1 mV
+during a 100 ke pulse, because the mirror diode, which carries half the tail, keeps
+charging it while the pair is steered off. In weak inversion (n near 1.3) that takes
+about 20 % off the compensation current by the end of the pulse, so long pulses
+discharge faster.
+
+Six attempts let the diode carry less than half the tail. They were run on the
+schematic at ss_cold in the coarse range (0 and 200 pA), at ss, 70 C, 1.26 V and
+200 pA in the fine range, and at ff_hot for the margin, unless they name the drawn
+channel. The schematic of the channel as built reads 2.182 and 2.164 % coarse,
+1.574 % fine, 3.63 and 3.72 us at 100 ke and 61.5 deg.
+
+1. Four 0.5u/8u units a side, one sfo unit on the diode and three to vdd, and a 1:4
+   mirror: 1.138 and 1.175 % coarse, 1.393 % fine and 60.6 deg, but 3.80 and
+   3.88 us at 100 ke, to which the extraction adds about 0.09 us against the 4 us
+   row. A first cut with the bl side as one 2 um device sat 11 mV off balance,
+   because the narrow units have another threshold, and no code fired on 937 e.
+2. Attempt 1 with the tail at L 9.5 um: 3.82 us at 100 ke, 1.198 % coarse, and the
+   margin fell to 59.2 deg.
+3. Two units a side and a 1:2 mirror: 1.554 % coarse at 200 pA and 3.79 us.
+4. Three bl units against four sfo units and a 1:3 mirror, so that a pulse
+   discharges at up to 4/7 of the tail: 1.096 and 1.134 % coarse, 1.404 % fine,
+   3.40 and 3.47 us at 100 ke and 65.0 deg. On the drawn channel it read 1.192 and
+   1.144 % coarse at ss_cold and 68.2 deg at ff_hot, but at ff_hot in the fine
+   range the comparator fired at rest at the mid code. The hold capacitor, an
+   accumulation PMOS with its well at vss, has 1.1 V across its oxide there and
+   leaks 330 pA, close to the diode's 1/7 share, and the rest of sfo sat 23.7 mV
+   below bl (7.8 mV as built).
+5. Attempt 4 with the source, drain and well of the hold capacitor on vdd, where it
+   works in depletion, gives 0.8 to 1.0 pF instead of 1.7 to 3.4 pF and leaks
+   almost nothing. The drawn channel read 1.376 and 1.328 % coarse at ss_cold, a
+   rest offset of 1.8 mV at ff_hot, a walk residual of 1.99 ns at ff_hot and a
+   smaller recovery error (1.98 mV and -5.65 % fine, 10.6 mV and -5.77 % coarse at
+   ss_cold). The trim bench at ss_cold and 200 pA read 161.6 e rms before trim,
+   54.9 e after and 3 of 20 samples outside the span.
+6. Attempt 5 with 1u/8u units, to halve the mismatch of the single unit on the
+   diode: 1.397 and 1.352 % coarse and 1.726 % fine at ff_hot on the CI bench, but
+   the trim bench read 167.7 e rms before trim, 48.4 e after and 2 of 20 samples
+   outside the span. The channel as built reads 122.0, 25.9 and 1 on the same
+   bench. The mid-code thresholds sat lower (504 e on average against 592 e),
+   partly because 3/7 of the tail on the bl side at rest lets leakage move the
+   rest further (6.2 against 5.1 mV at ss_cold on the levels bench). The cause of
+   the larger spread was not found.
+
+Attempts 5 and 6 meet the INL on 33 charges, but they turn the trim spread after
+trim at ss_cold and 200 pA (at most 40 e rms) into a miss and raise the samples
+outside the span from 1 to 3 and 2, so neither is kept. The channel keeps its first pair, and the
+coarse INL on 33 charges stays open at 2.191 %.
+
 Noise summary of the compiled models
 ------------------------------------
 

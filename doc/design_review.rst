@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reading it against the
 requirements and working concrete cases by hand. The table keeps each fault that
 held, its severity, the fix carried into the design, and the bench that covers it.
 A later review of the plan added the cases S1 to S3, a review of the first cut
-added F1 to F7, and a review of the drawn channel added F8 and F9. Where a figure is
+added F1 to F7, and a review of the drawn channel added F8 to F10. Where a figure is
 quoted, it comes from the schematic run named in the results table of the README.
 
 .. list-table::
@@ -180,3 +180,9 @@ quoted, it comes from the schematic run named in the results table of the README
      - Cf of 3.6 fF lifts the pulse; Rref of 17 segments keeps the DAC span
        in electrons (design notes).
      - ``make inl-fine`` (rows ``inl_fine_crossing``, ``inl_fine_dense``).
+   * - F10
+     - On 33 even charges the hold drift bows the coarse ToT, 2.19 % at ss_cold.
+     - row missed
+     - Not repaired. Six attempts cut the diode's share; the two that met it
+       cost the trim spread (design notes).
+     - ``make inl-coarse`` (row ``inl_coarse_dense``, open).

@@ -99,7 +99,9 @@ Krummenacher fault by lvs, met the function row on the extracted channel and gav
 ENC of 161.7 e rms at worst (ff_hot, 70 C, 0 pA). Its pitch rows read 50.00 um wide
 and 100.45 um tall. Both configurations ended SIGNOFF OPEN, every planted fault
 caught. Rows not met yet are listed with their figures in `signoff/pending`, which CI
-prints.
+prints. Among them is the coarse INL on 33 charges evenly from 2 ke at the search's
+code, which `make inl-coarse` reads as 2.191 % at ss_cold and 0 pA on the extracted
+channel, against the 1.942 % of the CI bench above.
 
 ## Using it
 
