@@ -183,8 +183,12 @@ channel. The schematic of the channel as built reads 2.182 and 2.164 % coarse,
    outside the span. The channel as built reads 122.0, 25.9 and 1 on the same
    bench. The mid-code thresholds sat lower (504 e on average against 592 e),
    partly because 3/7 of the tail on the bl side at rest lets leakage move the
-   rest further (6.2 against 5.1 mV at ss_cold on the levels bench). The cause of
-   the larger spread was not found.
+   rest further (6.2 against 5.1 mV at ss_cold on the levels bench). The samples
+   draw other mismatch than those of the channel as built, because the fixed seeds
+   map to device instances: sample by sample, the mid-code thresholds of attempt 6
+   correlate by 0.08 with the channel as built and by 0.62 with attempt 5. Twenty
+   samples therefore do not separate the design from the draw, and the cause of the
+   larger spread is not known.
 
 Attempts 5 and 6 meet the INL on 33 charges, but they turn the trim spread after
 trim at ss_cold and 200 pA (at most 40 e rms) into a miss and raise the samples
